@@ -1,0 +1,72 @@
+"""Start-up time of the bias: the last exit of every bias current from its final band."""
+
+import argparse
+import os
+import sys
+
+import numpy as np
+
+from records import WaveError, crossings
+
+
+def read_startup(path):
+    """Time, supply, bias currents (one row each) and the start-up branch from startup.txt."""
+    try:
+        with open(path) as handle:
+            header = handle.readline().split()
+            data = np.array([line.split() for line in handle if line.strip()], dtype=float)
+    except (OSError, ValueError) as error:
+        raise WaveError(f"cannot read {path}: {error}") from error
+    if data.ndim != 2 or data.shape[0] < 2 or data.shape[1] < 4 or data.shape[1] != len(header):
+        raise WaveError(f"{path} needs time, supply, one bias current or more and the start-up branch")
+    if not np.all(np.isfinite(data)):
+        raise WaveError(f"{path} holds a value that is not finite")
+    return data[:, 0], data[:, 1], data[:, 2:-1].T, data[:, -1]
+
+
+def startup_time(time, supply, currents, vdd, band=0.05):
+    """Seconds from the supply passing 90% of vdd to the last exit of any current from its band.
+
+    Each current's final value is its last sample, so the record must end with a tenth in
+    which no current leaves its band. A current that is already inside its band when the
+    supply passes 90% counts as zero, so the result is never negative.
+    """
+    passes = crossings(time, supply, 0.9 * vdd, "rise")
+    if passes.size == 0:
+        raise WaveError("the supply never passes 90% of vdd")
+    start = passes[0]
+    latest = start
+    for current in np.atleast_2d(currents):
+        final = current[-1]
+        if final == 0:
+            raise WaveError("a bias current ends at zero")
+        outside = np.abs(current - final) > band * abs(final)
+        if outside.any():
+            last = np.nonzero(outside)[0][-1]
+            latest = max(latest, time[last + 1])
+    if latest > time[-1] - 0.1 * (time[-1] - start):
+        raise WaveError("a bias current still moves in the last tenth of the record")
+    return max(latest - start, 0.0)
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("folder", nargs="?", default=os.environ.get("SIGNOFF_DIR", "."))
+    arguments = parser.parse_args()
+    try:
+        vdd = float(os.environ.get("SIGNOFF_VDD", "nan"))
+        if not np.isfinite(vdd):
+            raise WaveError("SIGNOFF_VDD is not set")
+        time, supply, currents, start_branch = read_startup(
+            os.path.join(arguments.folder, "startup.txt"))
+        seconds = startup_time(time, supply, currents, vdd)
+        bias = np.sum(np.abs(currents[:, -1]))
+        print(f"t_us = {seconds * 1e6:.4f}")
+        print(f"start_branch_pct = {100 * abs(start_branch[-1]) / bias:.4f}")
+    except WaveError as error:
+        print(f"startup.py: {error}", file=sys.stderr)
+        sys.exit(1)
+
+
+if __name__ == "__main__":
+    main()

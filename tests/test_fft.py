@@ -1,0 +1,35 @@
+import numpy as np
+import pytest
+
+from fft import sfdr_db
+from records import WaveError
+
+N = 64
+
+
+def tone(cycles, amplitude, phase=0.0):
+    return amplitude * np.sin(2 * np.pi * cycles * np.arange(N) / N + phase)
+
+
+def test_known_spur_reads_72_db():
+    record = tone(31, 0.4) + tone(29, 0.4 * 10 ** (-72 / 20), 0.3)
+    assert sfdr_db(record) == pytest.approx(72.0, abs=0.1)
+
+
+def test_worst_spur_is_taken_in_either_order():
+    small, large = 0.4 * 10 ** (-80 / 20), 0.4 * 10 ** (-70 / 20)
+    first = tone(31, 0.4) + tone(3, small) + tone(29, large)
+    second = tone(31, 0.4) + tone(3, large) + tone(29, small)
+    assert sfdr_db(first) == pytest.approx(70.0, abs=0.1)
+    assert sfdr_db(second) == pytest.approx(70.0, abs=0.1)
+
+
+def test_dc_is_not_a_spur():
+    record = tone(31, 0.4) + 0.05 + tone(5, 0.4 * 10 ** (-75 / 20))
+    assert sfdr_db(record) == pytest.approx(75.0, abs=0.1)
+
+
+@pytest.mark.parametrize("record", [[], [0.1] * 4, [0.1, float("nan")] * 8, np.zeros(N)])
+def test_bad_record_fails(record):
+    with pytest.raises(WaveError):
+        sfdr_db(record)
