@@ -1,0 +1,32 @@
+* th_core: the sampling core, the part to be drawn
+
+.subckt th_core vinp vinn voutp voutn vcm vcmi vcmref vbp vcp vcn vbn p1e p1 p2 p1eb p1b p2b vdd vss
+
+* input switches on p1
+xinp vinp xp p1 p1b vdd vss bootsw
+xinn vinn xn p1 p1b vdd vss bootsw
+
+* hold capacitors and S2
+xsamp xp yp vcmi p1e vss sampler
+xsamn xn yn vcmi p1e vss sampler
+
+* S3 closes the loop around Ch in hold
+xs3p voutp xp p2 p2b vdd vss bootsw wsw=S3_W wcb=S3_CB
+xs3n voutn xn p2 p2b vdd vss bootsw wsw=S3_W wcb=S3_CB
+
+* yp drives the inverting input, so the loop through Ch is negative
+xota yn yp voutp voutn cmc vbp vcp vcn vbn vdd vss ota
+xcmfb voutp voutn cmc vcm vcmref p1 p1b p2 p2b vdd vss cmfb
+
+* S4 resets the outputs in track
+xs4 voutp voutn p1 p1b vdd vss bootsw wsw=S4_W wcb=S4_CB
+
+* wire estimates
+cwxp xp vss 15f
+cwxn xn vss 15f
+cwyp yp vss 8f
+cwyn yn vss 8f
+cwop voutp vss 25f
+cwon voutn vss 25f
+cwcmc cmc vss 5f
+.ends
