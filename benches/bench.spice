@@ -7,13 +7,33 @@ xprecharge preset array precharge prechargeb vdd vss bootsw
 xarray array vss cap_cmim w=25.8u l=25.8u
 .ends
 
-* the converter's timing from the bench clock: array on from clk fall to 2 ns before clk rise,
-* precharged to the opposite full scale through the track phase
-.subckt converter_timing connect connectb precharge prechargeb supply vss period=100n
-bconnect connect vss v = v(supply) * v(wconnect)
-bconnectb connectb vss v = v(supply) * (1 - v(wconnect))
-bprecharge precharge vss v = v(supply) * v(wprecharge)
-bprechargeb prechargeb vss v = v(supply) * (1 - v(wprecharge))
+* The converter's timing from the bench clock: the array is on from clk fall to 2 ns before
+* clk rise and precharged through the track phase. While stretch is 1 the clock stays low,
+* so the array stays on.
+.subckt converter_timing connect connectb precharge prechargeb stretch supply vss period=100n
+bconnect connect vss v = v(supply) * max(v(wconnect), v(stretch))
+bconnectb connectb vss v = v(supply) * (1 - max(v(wconnect), v(stretch)))
+bprecharge precharge vss v = v(supply) * v(wprecharge) * (1 - v(stretch))
+bprechargeb prechargeb vss v = v(supply) * (1 - v(wprecharge) * (1 - v(stretch)))
 vwconnect wconnect vss pulse(0 1 {period/2 + 0.2n} 0.1n 0.1n {period/2 - 2.4n} {period})
 vwprecharge wprecharge vss pulse(0 1 {1n} 0.1n 0.1n {period/2 - 3n} {period})
+.ends
+
+* boosh in its surroundings: 100 ohm front end, vcm through 1 kohm with 5 pF, clock through
+* 50 ohm (high = track, held low while stretch is 1), the converter on each output
+.subckt testbed vdd vddc vss sp sn en stretch voutp voutn vcm period=100n
+vwclock wclock vss pulse(0 1 0 100p 100p {period/2 - 100p} {period})
+bclock clks vss v = v(vdd) * v(wclock) * (1 - v(stretch))
+rclock clks clk 50
+rsourcep sp vinp 100
+rsourcen sn vinn 100
+bvcm vcms vss v = v(vdd) / 2
+rvcm vcms vcm 1k
+xvcm vcm vss cap_cmim w=57.7u l=57.7u
+xdut vdd vss vinp vinn voutp voutn vcm clk en boosh
+xtiming connect connectb precharge prechargeb stretch vddc vss converter_timing period={period}
+bpresetp presetp vss v = v(vcm) - 0.2
+bpresetn presetn vss v = v(vcm) + 0.2
+xloadp voutp presetp connect connectb precharge prechargeb vddc vss converter
+xloadn voutn presetn connect connectb precharge prechargeb vddc vss converter
 .ends

@@ -1,0 +1,28 @@
+droop: a full-scale sample held 1 us, drift per 50 ns of hold
+.include src/boosh.spice
+.include src/th_core.spice
+.include benches/bench.spice
+.param tramp=100n period=100n
+
+vsupply vdd 0 pwl(0 0 {tramp} {vdd})
+vss vss 0 0
+vconverter vddc 0 pwl(0 0 {tramp} {vdd})
+ben en 0 v = v(vdd)
+
+* +FS taken by clock 41 (fall at 4.05 us), whose hold is stretched to 5.3 us
+bsourcep sp 0 v = v(vdd)/2 + 0.2
+bsourcen sn 0 v = v(vdd)/2 - 0.2
+vstretch stretch 0 pwl(0 0 4.06u 0 4.0601u 1 5.29u 1 5.2901u 0)
+
+xbed vdd vddc vss sp sn en stretch voutp voutn vcm testbed period={period}
+
+.save v(xbed.clk) v(voutp) v(voutn)
+.meas tran fall when v(xbed.clk)={vdd/2} fall=41
+.meas tran early find v(voutp,voutn) at=4.1u
+.meas tran late find v(voutp,voutn) at=5.1u
+.meas tran droop_mv param='abs(late - early) / 20 * 1000'
+.control
+set num_threads=1
+tran 0.2n 5.2u
+.endc
+.end

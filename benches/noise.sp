@@ -1,0 +1,54 @@
+noise: charge frozen on Y in track, put on Ch in hold, and the closed loop in hold
+.include src/bias.spice
+.include benches/holdloop.spice
+.include benches/loopbench.spice
+.param period=100n
+
+* probe current into Y for its capacitance, and the charge on each Y plate over Ch
+iyprobe 0 yp dc 0 ac 0
+vratio ratio 0 1
+* a reference input that .noise needs, outside the circuit
+vreference reference 0 dc 0 ac 1
+rreference reference 0 1k noisy=0
+bcharge charge 0 v = v(ratio) * (v(yp) - v(yn)) - (v(xloop.xp) - v(xloop.xn))
+
+.control
+set num_threads=1
+
+* track: levels from a transient, then Ch + C_Y from the admittance of one Y plate
+alter vmode dc = 0
+tran 0.1n 1.05u
+meas tran yp_track find v(yp) at=1.045u
+meas tran yn_track find v(yn) at=1.045u
+meas tran cmc_track find v(cmc) at=1.045u
+alter vdcyp dc = $&yp_track
+alter vdcyn dc = $&yn_track
+alter vdccmc dc = $&cmc_track
+alter iyprobe acmag = 1
+ac lin 1 1meg 1meg
+let c_total = imag(1 / v(yp)) / (2 * pi * 1e6)
+let ratio_value = real(c_total) / 1p
+alter iyprobe acmag = 0
+alter vratio dc = $&ratio_value
+noise v(charge) vreference dec 20 1k 100g
+* the integrated totals are in the second plot of each noise run
+setplot noise2
+let sampled_v2 = onoise_total * onoise_total
+print sampled_v2 > noise.txt
+
+* hold: the closed loop with the arrays
+alter vmode dc = 1
+tran 0.1n 1.05u
+meas tran yp_hold find v(yp) at=1.045u
+meas tran yn_hold find v(yn) at=1.045u
+meas tran cmc_hold find v(cmc) at=1.045u
+alter vdcyp dc = $&yp_hold
+alter vdcyn dc = $&yn_hold
+alter vdccmc dc = $&cmc_hold
+noise v(voutp, voutn) vreference dec 20 1k 100g
+setplot noise4
+let hold_v2 = onoise_total * onoise_total
+print hold_v2 >> noise.txt
+print ratio_value
+.endc
+.end

@@ -1,0 +1,32 @@
+sfdr: coherent 64-sample record at 31/64 of the clock, 0.8 Vpp differential
+.include src/boosh.spice
+.include src/th_core.spice
+.include benches/bench.spice
+.param tramp=100n period=100n fin={31/(64*period)}
+
+* supplies, 100 ns ramp; the converter has its own supply
+vsupply vdd 0 pwl(0 0 {tramp} {vdd})
+vss vss 0 0
+vconverter vddc 0 pwl(0 0 {tramp} {vdd})
+ben en 0 v = v(vdd)
+vstretch stretch 0 0
+
+* full-scale sine, a small phase offset keeps samples off the zero crossings
+bsourcep sp 0 v = v(vdd)/2 + 0.2 * sin(2 * pi * {fin} * time + 0.3)
+bsourcen sn 0 v = v(vdd)/2 - 0.2 * sin(2 * pi * {fin} * time + 0.3)
+
+xbed vdd vddc vss sp sn en stretch voutp voutn vcm testbed period={period}
+
+* 40 clocks to start, then clocks 41 to 104 are read 45 ns into hold
+.save v(xbed.clk) v(voutp) v(voutn)
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+tran 0.2n 10.4u
+let clk = v(xbed.clk)
+let outp = v(voutp)
+let outn = v(voutn)
+wrdata sfdr.txt clk outp outn
+.endc
+.end
