@@ -1,0 +1,47 @@
+# Design failures
+
+Each entry is a failure met while designing, with its cause and the fix that went in.
+
+## OTA
+
+**Plain folded cascode short of the gain budget.** The kit's unit devices at the bias block's
+densities have an intrinsic gain of only 15 to 25 at the drain voltage they get, so a plain folded
+cascode came to about 45 dB against the 72 dB budget. Fix: each cascode has its own booster
+amplifier, referenced to a replica stack of one sink unit under one cascode unit.
+
+**cmc balance 18 mV off vcmref.** With 10 vbn and 5 cmc sink units per side, cmc settled 18 mV
+above vcmref at typical, and the switched-capacitor loop turns that directly into an output CM
+error. The NMOS units lose more current to their low drain voltage than the PMOS units do. Fix: one
+more vbn unit and 10 units on cmc, which leaves cmc within -3.3 to +4.4 mV of vcmref at every corner.
+
+## CMFB
+
+**Mid-rail switches in the dead band at slow.** At ss, 1.08 V, -40 C a 1 um NMOS switch at 0.54 V
+measured 250 kohm and a 1 um / 2 um transmission gate 122 kohm. Fix: transmission gates sized for
+their time constant at slow (3.2 ns in hold and 1.9 ns in track, against 4.5 ns, a tenth of the phase).
+
+**CM error of 21 to 27 mV at fast.** Switch charge lands on cmc, which the OTA's cmc gates load
+heavily, and a sense-to-refresh ratio of 4 multiplied the error. Fix: larger caps and a ratio of 2,
+which gives 15.2 mV at clock 30 in the cmfb bench.
+
+## Bias
+
+**Beta multiplier current spread.** A plain beta multiplier with rppd or rhigh moved its current
+by -39 % and +76 % between slow and fast, because the mobility and resistor temperature
+coefficients add. Fix: the multiplier only biases one NMOS, and the 10 uA unit is that device's Vgs
+across an rhigh resistor, whose coefficients cancel those of Vgs.
+
+**Supply current at fast over budget.** The first cut drew 82 uA at fast. Fix: the multiplier
+branches went from 2.3 to 1.3 uA, 76 uA in all.
+
+**Start-up branch too strong.** A 0.15 um / 20 um pull-up drew 0.29 uA after start. Fix: 60 um
+long, about 0.1 uA.
+
+## Phase generator
+
+**Gaps too short at ff, 1.32 V, -40 C.** With sg13g2_dlygate4sd1_1 in the feedback paths the gap from
+p1e to p1 was 0.20 ns. Fix: sg13g2_dlygate4sd3_1 in all three delay paths (0.37 ns there).
+
+**The phase bench found no starting point at slow.** With the flip-flops in the circuit, ngspice
+stopped with 'timestep too small' while solving the initial state. Fix: the bench ramps vdd from 0
+over 5 ns, so the start is trivial and the flip-flops come up in reset.
