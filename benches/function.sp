@@ -21,6 +21,14 @@ bsourcen sn 0 v = v(vdd)/2 - 0.2 * sin(2 * pi * {fin} * (time - 3.95u) + pi/2)
 vstretch stretch 0 0
 xbed vdd vddc vss sp sn en stretch voutp voutn vcm testbed period={period}
 
+* While en is low, bench switches empty every CMFB cap, as a long stop would through leakage.
+vempty empty 0 pwl(0 0 4.9u 0 4.91u 1 5.1u 1 5.11u 0)
+.model emptyswitch sw(vt=0.5 vh=0.1 ron=100 roff=1e15)
+semptyp voutp xbed.xdut.xcore.cmc empty 0 emptyswitch
+semptyn voutn xbed.xdut.xcore.cmc empty 0 emptyswitch
+semptyrp xbed.xdut.xcore.xcmfb.refresh_outp xbed.xdut.xcore.xcmfb.refresh_cmcp empty 0 emptyswitch
+semptyrn xbed.xdut.xcore.xcmfb.refresh_outn xbed.xdut.xcore.xcmfb.refresh_cmcn empty 0 emptyswitch
+
 .save v(xbed.clk) v(en) v(xbed.xdut.p1e) v(sp) v(sn) v(voutp) v(voutn) v(vcm)
 .control
 set num_threads=1

@@ -8,11 +8,11 @@ xinp vinp xp p1 p1b vdd vss bootsw
 xinn vinn xn p1 p1b vdd vss bootsw
 xsamp xp yp vcmi p1e vss sampler
 xsamn xn yn vcmi p1e vss sampler
-xs3p voutp xp p2 p2b vdd vss bootsw wsw=S3_W wcb=S3_CB
-xs3n voutn xn p2 p2b vdd vss bootsw wsw=S3_W wcb=S3_CB
+xs3p voutp xp p2 p2b vdd vss bootsw
+xs3n voutn xn p2 p2b vdd vss bootsw
 xota yn yp otap otan cmc vbp vcp vcn vbn vdd vss ota
 xcmfb voutp voutn cmc vcm vcmref p1 p1b p2 p2b vdd vss cmfb
-xs4 voutp voutn p1 p1b vdd vss bootsw wsw=S4_W wcb=S4_CB
+xs4 voutp voutn p1 p1b vdd vss bootsw
 cwxp xp vss 15f
 cwxn xn vss 15f
 cwyp yp vss 8f

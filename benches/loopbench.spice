@@ -44,13 +44,19 @@ vproben voutn otan dc 0 ac 0
 iprobep 0 otap dc 0 ac 0
 iproben 0 otan dc 0 ac 0
 
-* bench-only DC paths of 1 Gohm for the nodes that hold only charge in hold, kept
-* noiseless because their kT/C would otherwise land on the held output
-rdcyp yp dcyp 1g noisy=0
-rdcyn yn dcyn 1g noisy=0
-rdccmc cmc dccmc 1g noisy=0
-vdcyp dcyp 0 0.3
-vdcyn dcyn 0 0.3
-vdccmc dccmc 0 0.4
-
-
+* Bench-only DC paths for the nodes that hold only charge in hold (Y, cmc). Each is a
+* 10 Mohm path to its level from a hold-phase transient, plus a unity servo on the output error
+* that closes the loop at DC, since the open-loop gain would rail the outputs for a microvolt of
+* error. The paths are 10 Mohm rather than 1 Gohm because about 50 pA of input-pair gate leakage
+* would move Y by 50 mV across 1 Gohm. They are noiseless so that their kT/C is not counted.
+rdcyp yp dcyp 10meg noisy=0
+rdcyn yn dcyn 10meg noisy=0
+rdccmc cmc dccmc 10meg noisy=0
+vtargetyp targetyp 0 0.3
+vtargetyn targetyn 0 0.3
+vtargetcmc targetcmc 0 0.4
+vtargetoutp targetoutp 0 0.6
+vtargetoutn targetoutn 0 0.6
+bdcyp dcyp 0 v = v(targetyp) + v(voutp) - v(targetoutp)
+bdcyn dcyn 0 v = v(targetyn) + v(voutn) - v(targetoutn)
+bdccmc dccmc 0 v = v(targetcmc) + (v(voutp) + v(voutn) - v(targetoutp) - v(targetoutn)) / 2

@@ -34,9 +34,11 @@ repeat $cases
   set outn_hold = "$&outn_hold"
 
   * operating point on the DC paths, checked against the transient
-  alter vdcyp dc = $yp_hold
-  alter vdcyn dc = $yn_hold
-  alter vdccmc dc = $cmc_hold
+  alter vtargetyp dc = $yp_hold
+  alter vtargetyn dc = $yn_hold
+  alter vtargetcmc dc = $cmc_hold
+  alter vtargetoutp dc = $outp_hold
+  alter vtargetoutn dc = $outn_hold
   op
   let errors = vector(5)
   let errors[0] = abs(v(yp) - $yp_hold)
@@ -47,13 +49,13 @@ repeat $cases
   let err = vecmax(errors)
   let sat = 1
   foreach device xtail xinp xinn xcaspp xcaspn xsourcep xsourcen
-    let margin = abs(@n.xloop.xota.$device.nsg13_lv_pmos[vds]) - abs(@n.xloop.xota.$device.nsg13_lv_pmos[vdss])
+    let margin = abs(@n.xloop.xota.{$device}.nsg13_lv_pmos[vds]) - abs(@n.xloop.xota.{$device}.nsg13_lv_pmos[vdss])
     if margin < sat
       let sat = margin
     end
   end
   foreach device xsinkp xsinkn xcmcp xcmcn xcasnp xcasnn
-    let margin = @n.xloop.xota.$device.nsg13_lv_nmos[vds] - @n.xloop.xota.$device.nsg13_lv_nmos[vdss]
+    let margin = @n.xloop.xota.{$device}.nsg13_lv_nmos[vds] - @n.xloop.xota.{$device}.nsg13_lv_nmos[vdss]
     if margin < sat
       let sat = margin
     end
@@ -78,7 +80,7 @@ repeat $cases
   ac dec 40 100k 10g
   let tv = -(v(otap) + $sign * v(otan)) / (v(voutp) + $sign * v(voutn))
   let betav = mag((v(yp) + $sign * v(yn)) / (v(voutp) + $sign * v(voutn)))
-  meas ac beta_now find betav at=1e6
+  meas ac beta_now find betav at=10e6
   set beta_value = "$&beta_now"
   set voltage_plot = "$curplot"
   alter vprobep acmag = 0

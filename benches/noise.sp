@@ -21,9 +21,13 @@ tran 0.1n 1.05u
 meas tran yp_track find v(yp) at=1.045u
 meas tran yn_track find v(yn) at=1.045u
 meas tran cmc_track find v(cmc) at=1.045u
-alter vdcyp dc = $&yp_track
-alter vdcyn dc = $&yn_track
-alter vdccmc dc = $&cmc_track
+meas tran outp_track find v(voutp) at=1.045u
+meas tran outn_track find v(voutn) at=1.045u
+alter vtargetyp dc = $&yp_track
+alter vtargetyn dc = $&yn_track
+alter vtargetcmc dc = $&cmc_track
+alter vtargetoutp dc = $&outp_track
+alter vtargetoutn dc = $&outn_track
 alter iyprobe acmag = 1
 ac lin 1 1meg 1meg
 let c_total = imag(1 / v(yp)) / (2 * pi * 1e6)
@@ -42,9 +46,13 @@ tran 0.1n 1.05u
 meas tran yp_hold find v(yp) at=1.045u
 meas tran yn_hold find v(yn) at=1.045u
 meas tran cmc_hold find v(cmc) at=1.045u
-alter vdcyp dc = $&yp_hold
-alter vdcyn dc = $&yn_hold
-alter vdccmc dc = $&cmc_hold
+meas tran outp_hold find v(voutp) at=1.045u
+meas tran outn_hold find v(voutn) at=1.045u
+alter vtargetyp dc = $&yp_hold
+alter vtargetyn dc = $&yn_hold
+alter vtargetcmc dc = $&cmc_hold
+alter vtargetoutp dc = $&outp_hold
+alter vtargetoutn dc = $&outn_hold
 noise v(voutp, voutn) vreference dec 20 1k 100g
 setplot noise4
 let hold_v2 = onoise_total * onoise_total

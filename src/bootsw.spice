@@ -1,3 +1,49 @@
-* placeholder, replaced by the design
-.subckt bootsw vin vout phi phib vdd vss
-.ends
+* bootsw: bootstrapped NMOS switch after Abo and Gray (IEEE JSSC, 1999)
+.subckt bootsw vin vout phi phib vdd vss wsw=14u wcb=20u
+.param fsw={max(1, floor(wsw/2u + 0.5))}
+.param wf={wsw/fsw}
+.param nd={floor((fsw + 1)/2)}
+.param ns={fsw + 1 - nd}
+
+* main switch
+* 14u: 100 ohm at ss, -40 C and 0.79 V with about 1 V of boost; fingers of 2u
+xswitch vout gate vin vss sg13_lv_nmos w={wsw} l=0.13u ng={fsw}
++ ad={nd*wf*0.3u} pd={nd*2*(wf + 0.3u)} as={ns*wf*0.3u} ps={ns*2*(wf + 0.3u)}
+
+* boost capacitor
+* 20u x 20u (0.6 pF): 9.5x to 11x the gate and node parasitics of a 14u switch.
+* The bottom plate (MINUS) carries the larger substrate capacitance, so it sits on the driven node.
+xboost top bottom cap_cmim w={wcb} l={wcb}
+
+* recharge in hold
+* Every PMOS sits in one n-well tied to top, the highest node of the cell.
+xcharge vdd gate top top sg13_lv_pmos w=4u l=0.13u ng=2 as=0.6p ad=1.2p ps=4.6u pd=9.2u
+xground bottom phib vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u
+
+* bottom plate to the input
+xinput vin gate bottom vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u
+* Narrow on purpose: it only stops the bottom plate from dipping below vss while the gate is
+* still below threshold, and a wider one lifts top ahead of the gate.
+xprime vin phi bottom vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u
+
+* top plate to the gate
+xlift top control gate top sg13_lv_pmos w=4u l=0.13u ng=2 as=0.6p ad=1.2p ps=4.6u pd=9.2u
+xkeep top gate control top sg13_lv_pmos w=0.3u l=1u ng=1 as=0.09p ad=0.09p ps=1.2u pd=1.2u
+xstart control phi bottom vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u
+xtrack control gate bottom vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u
+
+* gate discharge
+* xoff returns to the bottom plate, not to vss, so the cascode never sees more than the boost
+* voltage. xraise holds tail at vdd in track for the same reason, and at turn-on it
+* precharges the gate through xcascode from vdd rather than from the boost capacitor.
+xcascode gate vdd tail vss sg13_lv_nmos w=4u l=0.13u ng=2 as=1.2p ad=0.6p ps=9.2u pd=4.6u
+xoff tail phib bottom vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u
+xraise vdd phib tail top sg13_lv_pmos w=4u l=0.13u ng=2 as=0.6p ad=1.2p ps=4.6u pd=9.2u
+
+* wire estimates
+cw_gate gate vss 5f
+cw_top top vss 10f
+cw_bottom bottom vss 10f
+cw_control control vss 2f
+cw_tail tail vss 2f
+.ends bootsw

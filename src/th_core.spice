@@ -11,15 +11,15 @@ xsamp xp yp vcmi p1e vss sampler
 xsamn xn yn vcmi p1e vss sampler
 
 * S3 closes the loop around Ch in hold
-xs3p voutp xp p2 p2b vdd vss bootsw wsw=S3_W wcb=S3_CB
-xs3n voutn xn p2 p2b vdd vss bootsw wsw=S3_W wcb=S3_CB
+xs3p voutp xp p2 p2b vdd vss bootsw
+xs3n voutn xn p2 p2b vdd vss bootsw
 
 * yp drives the inverting input, so the loop through Ch is negative
 xota yn yp voutp voutn cmc vbp vcp vcn vbn vdd vss ota
 xcmfb voutp voutn cmc vcm vcmref p1 p1b p2 p2b vdd vss cmfb
 
 * S4 resets the outputs in track
-xs4 voutp voutn p1 p1b vdd vss bootsw wsw=S4_W wcb=S4_CB
+xs4 voutp voutn p1 p1b vdd vss bootsw
 
 * wire estimates
 cwxp xp vss 15f

@@ -1,0 +1,25 @@
+"""The loop-gain bench must print no margin when its floating nodes have no DC path."""
+
+import os
+import re
+import shutil
+import subprocess
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+
+
+def test_pm_without_dc_paths_prints_no_margin(tmp_path):
+    assert shutil.which("signoff"), "signoff is needed for this test"
+    for folder in ("src", "benches", "signoff"):
+        shutil.copytree(os.path.join(ROOT, folder), tmp_path / folder)
+    bench = tmp_path / "benches" / "loopbench.spice"
+    lines = bench.read_text().splitlines()
+    kept = [line for line in lines if not re.match(r"^rdc\w+ ", line)]
+    assert len(lines) - len(kept) == 3
+    bench.write_text("\n".join(kept) + "\n")
+
+    subprocess.run(["signoff", "sim", "signoff/boosh.toml", "pm", "--corner", "typ"],
+                   cwd=tmp_path, capture_output=True, text=True, timeout=900)
+    log = (tmp_path / "build/signoff/boosh.sim.pm/spec/pm/typ/run.log").read_text()
+    assert re.search(r"^op_err_mv\s*=", log, re.MULTILINE), "the check itself did not run"
+    assert not re.search(r"^pm_deg\s*=", log, re.MULTILINE)
