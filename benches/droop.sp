@@ -17,12 +17,14 @@ vstretch stretch 0 pwl(0 0 4.06u 0 4.0601u 1 5.29u 1 5.2901u 0)
 xbed vdd vddc vss sp sn en stretch voutp voutn vcm testbed period={period}
 
 .save v(xbed.clk) v(voutp) v(voutn)
-.meas tran fall when v(xbed.clk)={vdd/2} fall=41
-.meas tran early find v(voutp,voutn) at=4.1u
-.meas tran late find v(voutp,voutn) at=5.1u
-.meas tran droop_mv param='abs(late - early) / 20 * 1000'
 .control
 set num_threads=1
 tran 0.2n 5.2u
+meas tran early_p find v(voutp) at=4.1u
+meas tran early_n find v(voutn) at=4.1u
+meas tran late_p find v(voutp) at=5.1u
+meas tran late_n find v(voutn) at=5.1u
+let droop_mv = abs((late_p - late_n) - (early_p - early_n)) / 20 * 1000
+print droop_mv
 .endc
 .end

@@ -59,4 +59,16 @@ vtargetoutp targetoutp 0 0.6
 vtargetoutn targetoutn 0 0.6
 bdcyp dcyp 0 v = v(targetyp) + v(voutp) - v(targetoutp)
 bdcyn dcyn 0 v = v(targetyn) + v(voutn) - v(targetoutn)
+* The boost caps of the switches hold their charge in the same way, so their top plates
+* get plain paths to their transient levels.
+rdctop_xinp xloop.xinp.top dctop_xinp 10meg noisy=0
+rdctop_xinn xloop.xinn.top dctop_xinn 10meg noisy=0
+rdctop_xs3p xloop.xs3p.top dctop_xs3p 10meg noisy=0
+rdctop_xs3n xloop.xs3n.top dctop_xs3n 10meg noisy=0
+rdctop_xs4 xloop.xs4.top dctop_xs4 10meg noisy=0
+vdctop_xinp dctop_xinp 0 1
+vdctop_xinn dctop_xinn 0 1
+vdctop_xs3p dctop_xs3p 0 1
+vdctop_xs3n dctop_xs3n 0 1
+vdctop_xs4 dctop_xs4 0 1
 bdccmc dccmc 0 v = v(targetcmc) + (v(voutp) + v(voutn) - v(targetoutp) - v(targetoutn)) / 2

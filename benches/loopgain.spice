@@ -39,6 +39,10 @@ repeat $cases
   alter vtargetcmc dc = $cmc_hold
   alter vtargetoutp dc = $outp_hold
   alter vtargetoutn dc = $outn_hold
+  foreach switch xinp xinn xs3p xs3n xs4
+    meas tran top_level find v(xloop.{$switch}.top) at=1.045u
+    alter vdctop_{$switch} dc = $&top_level
+  end
   op
   let errors = vector(5)
   let errors[0] = abs(v(yp) - $yp_hold)
@@ -92,8 +96,10 @@ repeat $cases
   alter iproben acmag = 1
   alter iproben acphase = $phase
   ac dec 40 100k 10g
+  * Ti = -(1 + d) / d with d the probe current as ngspice reports it, checked against a
+  * gm-Ro loop of known gain
   let d = (i(vprobep) + $sign * i(vproben)) / 2
-  let ti = (1 + d) / d
+  let ti = -(1 + d) / d
   let loop = ({$voltage_plot}.tv * ti - 1) / ({$voltage_plot}.tv + ti + 2)
   let loop_mag = mag(loop)
   let loop_phase = 180 / pi * cph(loop)

@@ -28,6 +28,10 @@ alter vtargetyn dc = $&yn_track
 alter vtargetcmc dc = $&cmc_track
 alter vtargetoutp dc = $&outp_track
 alter vtargetoutn dc = $&outn_track
+foreach switch xinp xinn xs3p xs3n xs4
+  meas tran top_level find v(xloop.{$switch}.top) at=1.045u
+  alter vdctop_{$switch} dc = $&top_level
+end
 alter iyprobe acmag = 1
 ac lin 1 1meg 1meg
 let c_total = imag(1 / v(yp)) / (2 * pi * 1e6)
@@ -53,6 +57,10 @@ alter vtargetyn dc = $&yn_hold
 alter vtargetcmc dc = $&cmc_hold
 alter vtargetoutp dc = $&outp_hold
 alter vtargetoutn dc = $&outn_hold
+foreach switch xinp xinn xs3p xs3n xs4
+  meas tran top_level find v(xloop.{$switch}.top) at=1.045u
+  alter vdctop_{$switch} dc = $&top_level
+end
 noise v(voutp, voutn) vreference dec 20 1k 100g
 setplot noise4
 let hold_v2 = onoise_total * onoise_total

@@ -2,41 +2,45 @@ offset: held output for a zero differential input, started near its settled stat
 .include src/boosh.spice
 .include src/th_core.spice
 .include benches/bench.spice
-.param period=100n start_cmc=0.4 start_cmi=0.3
+.param period=100n
 
-* DC supply; en low for the operating point, so the phase generator starts reset
-vsupply vdd 0 {vdd}
+* supply ramp of 5 ns from zero, en low until 400 ns, so the phase generator starts reset
+vsupply vdd 0 pwl(0 0 5n {vdd})
 vss vss 0 0
-vconverter vddc 0 {vdd}
-ven en 0 pwl(0 0 20n 0 20.1n {vdd})
+vconverter vddc 0 pwl(0 0 5n {vdd})
+ven en 0 pwl(0 0 400n 0 400.1n {vdd})
 vstretch stretch 0 0
-bsourcep sp 0 v = {vdd/2}
-bsourcen sn 0 v = {vdd/2}
+bsourcep sp 0 v = v(vdd) / 2
+bsourcen sn 0 v = v(vdd) / 2
 
 xbed vdd vddc vss sp sn en stretch voutp voutn vcm testbed period={period}
 
-* Every CMFB cap and the nodes that only hold charge start at their designed levels. The
-* levels of vcmref and vcmi come from an operating point first, since they follow the corner.
-.ic v(voutp)={vdd/2} v(voutn)={vdd/2}
-+ v(xbed.xdut.xcore.cmc)={start_cmc}
-+ v(xbed.xdut.xcore.xcmfb.refresh_outp)={vdd/2} v(xbed.xdut.xcore.xcmfb.refresh_outn)={vdd/2}
-+ v(xbed.xdut.xcore.xcmfb.refresh_cmcp)={start_cmc} v(xbed.xdut.xcore.xcmfb.refresh_cmcn)={start_cmc}
-+ v(xbed.xdut.xcore.yp)={start_cmi} v(xbed.xdut.xcore.yn)={start_cmi}
-+ v(xbed.xdut.xcore.xp)={vdd/2} v(xbed.xdut.xcore.xn)={vdd/2}
+* Bench switches set every CMFB cap and the nodes that only hold charge to their designed
+* levels from 300 to 390 ns, once the bias runs, and then let go. Nothing is stored between runs.
+vpreset preset 0 pwl(0 0 300n 0 300.1n 1 390n 1 390.1n 0)
+.model presetswitch sw(vt=0.5 vh=0.1 ron=100 roff=1e15)
+blevelcm levelcm 0 v = v(vcm)
+blevelref levelref 0 v = v(xbed.xdut.vcmref)
+blevelcmi levelcmi 0 v = v(xbed.xdut.vcmi)
+spresetop voutp levelcm preset 0 presetswitch
+spreseton voutn levelcm preset 0 presetswitch
+spresetcmc xbed.xdut.xcore.cmc levelref preset 0 presetswitch
+spresetrop xbed.xdut.xcore.xcmfb.refresh_outp levelcm preset 0 presetswitch
+spresetron xbed.xdut.xcore.xcmfb.refresh_outn levelcm preset 0 presetswitch
+spresetrcp xbed.xdut.xcore.xcmfb.refresh_cmcp levelref preset 0 presetswitch
+spresetrcn xbed.xdut.xcore.xcmfb.refresh_cmcn levelref preset 0 presetswitch
+spresetyp xbed.xdut.xcore.yp levelcmi preset 0 presetswitch
+spresetyn xbed.xdut.xcore.yn levelcmi preset 0 presetswitch
 
-* the sixth sample, 45 ns into its hold
-.save v(voutp) v(voutn) v(xbed.xdut.vcmref) v(xbed.xdut.vcmi)
+* The first track phase starts at the 500 ns clock rise, so the sixth sample is taken at the
+* 1.05 us clock fall and read 45 ns later.
+.save v(voutp) v(voutn)
 .control
 set num_threads=1
-op
-let cmc_level = v(xbed.xdut.vcmref)
-let cmi_level = v(xbed.xdut.vcmi)
-alterparam start_cmc = $&cmc_level
-alterparam start_cmi = $&cmi_level
-reset
-tran 0.2n 0.6u
-meas tran held find v(voutp,voutn) at=0.595u
-let offset_mv = held * 1000
+tran 0.2n 1.1u uic
+meas tran outp_read find v(voutp) at=1.095u
+meas tran outn_read find v(voutn) at=1.095u
+let offset_mv = (outp_read - outn_read) * 1000
 print offset_mv
 .endc
 .end

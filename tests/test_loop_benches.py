@@ -5,6 +5,8 @@ import re
 import shutil
 import subprocess
 
+import pytest
+
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
 
@@ -15,7 +17,7 @@ def test_pm_without_dc_paths_prints_no_margin(tmp_path):
     bench = tmp_path / "benches" / "loopbench.spice"
     lines = bench.read_text().splitlines()
     kept = [line for line in lines if not re.match(r"^rdc\w+ ", line)]
-    assert len(lines) - len(kept) == 3
+    assert len(lines) - len(kept) == 8
     bench.write_text("\n".join(kept) + "\n")
 
     subprocess.run(["signoff", "sim", "signoff/boosh.toml", "pm", "--corner", "typ"],
@@ -23,3 +25,11 @@ def test_pm_without_dc_paths_prints_no_margin(tmp_path):
     log = (tmp_path / "build/signoff/boosh.sim.pm/spec/pm/typ/run.log").read_text()
     assert re.search(r"^op_err_mv\s*=", log, re.MULTILINE), "the check itself did not run"
     assert not re.search(r"^pm_deg\s*=", log, re.MULTILINE)
+
+
+def test_tian_formula_on_a_loop_of_known_gain(tmp_path):
+    case = os.path.join(ROOT, "tests", "cases", "tian_loop.sp")
+    run = subprocess.run(["ngspice", "-b", case], cwd=tmp_path, capture_output=True, text=True)
+    found = re.findall(r"^loop_gain\s*=\s*(\S+)", run.stdout, re.MULTILINE)
+    assert len(found) == 1
+    assert float(found[0]) == pytest.approx(10 / 3, rel=1e-3)
