@@ -24,19 +24,20 @@ def sfdr_db(samples):
     return 20 * np.log10(spectrum[carrier] / spurs.max())
 
 
-def held_record(table, first, count, delay, vdd):
-    """Differential output read delay after each clock fall, from clock `first` (1-based)."""
+def held_record(table, after, count, delay, vdd):
+    """Differential output read `delay` after each of `count` clock falls from `after` on."""
     falls = crossings(table["time"], table["clk"], vdd / 2, "fall")
-    if falls.size < first + count - 1:
-        raise WaveError(f"only {falls.size} clock falls in the record")
-    instants = falls[first - 1:first - 1 + count] + delay
+    falls = falls[falls >= after]
+    if falls.size < count:
+        raise WaveError(f"only {falls.size} clock falls after {after:g} s")
+    instants = falls[:count] + delay
     return value_at(table["time"], table["outp"] - table["outn"], instants)
 
 
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("folder", nargs="?", default=os.environ.get("SIGNOFF_DIR", "."))
-    parser.add_argument("--first", type=int, default=41)
+    parser.add_argument("--after", type=float, default=4e-6)
     parser.add_argument("--count", type=int, default=64)
     parser.add_argument("--delay", type=float, default=45e-9)
     arguments = parser.parse_args()
@@ -46,7 +47,7 @@ def main():
             raise WaveError("SIGNOFF_VDD is not set")
         table = read_table(os.path.join(arguments.folder, "sfdr.txt"),
                            ["time", "clk", "outp", "outn"])
-        record = held_record(table, arguments.first, arguments.count, arguments.delay, vdd)
+        record = held_record(table, arguments.after, arguments.count, arguments.delay, vdd)
         print(f"sfdr_db = {sfdr_db(record):.2f}")
     except WaveError as error:
         print(f"fft.py: {error}", file=sys.stderr)

@@ -45,17 +45,22 @@ def sample_errors(table, falls, first, count, vdd, delay=45e-9, window=5e-9):
     return np.array(errors), np.array(held), np.array(inputs)
 
 
-def settled_clock(table, falls, vdd, delay=45e-9, band=0.02):
-    """First enabled clock from which the output CM stays within band of vcm, read in hold."""
+def common_mode(table, falls, delay=45e-9):
+    """Output CM error against vcm, read in hold at every enabled clock."""
     time = table["time"]
     instants = falls + delay
     instants = instants[instants <= time[-1]]
-    mode = value_at(time, (table["outp"] + table["outn"]) / 2 - table["vcm"], instants)
+    return value_at(time, (table["outp"] + table["outn"]) / 2 - table["vcm"], instants)
+
+
+def settled_clock(table, falls, vdd, delay=45e-9, band=0.02):
+    """First enabled clock from which the output CM stays within band of vcm, or None."""
+    mode = common_mode(table, falls, delay)
     outside = np.nonzero(np.abs(mode) > band)[0]
     if outside.size == 0:
         return 1
     if outside[-1] == mode.size - 1:
-        raise WaveError("the output CM is outside its band at the end of the segment")
+        return None
     return int(outside[-1]) + 2
 
 
@@ -81,7 +86,10 @@ def main():
             errors, held, inputs = sample_errors(table, falls, first, arguments.count, vdd)
             worst = max(worst, float(np.max(np.abs(errors))))
             records.append((held, inputs))
-            print(f"cm_clock_{index} = {settled_clock(table, falls, vdd)}")
+            clock = settled_clock(table, falls, vdd)
+            if clock is not None:
+                print(f"cm_clock_{index} = {clock}")
+            print(f"cm_error_mv_{index} = {common_mode(table, falls)[-1] * 1e3:.2f}")
         print(f"err_mv = {worst * 1e3:.4f}")
         if arguments.plot:
             plot(records, arguments.plot)

@@ -6,13 +6,15 @@ xbias vdd vss vbp vcp vcn vbn vcmi vcmref vdd bias
 * Phases start in hold while mode is 1 and in track while it is 0, so the operating
 * point is the state under test. In both, a read 45 ns into a period sees that state.
 vmode mode 0 1
+* sampled = 1 holds p1e low, the state just after the sampling instant
+vsampled sampled 0 0
 vhold1e hold1e 0 pulse(0 1 {period/2 + 2n} 100p 100p {period/2 - 4n} {period})
 vhold1 hold1 0 pulse(0 1 {period/2 + 1.5n} 100p 100p {period/2 - 3n} {period})
 vhold2 hold2 0 pulse(1 0 {period/2} 100p 100p {period/2} {period})
 vtrack1e track1e 0 pulse(1 0 {period/2 - 1.9n} 100p 100p {period/2 + 4n} {period})
 vtrack1 track1 0 pulse(1 0 {period/2 - 1.4n} 100p 100p {period/2 + 3n} {period})
 vtrack2 track2 0 pulse(0 1 {period/2} 100p 100p {period/2} {period})
-bp1e p1e 0 v = {vdd} * (v(mode) * v(hold1e) + (1 - v(mode)) * v(track1e))
+bp1e p1e 0 v = {vdd} * (v(mode) * v(hold1e) + (1 - v(mode)) * v(track1e)) * (1 - v(sampled))
 bp1 p1 0 v = {vdd} * (v(mode) * v(hold1) + (1 - v(mode)) * v(track1))
 bp2 p2 0 v = {vdd} * (v(mode) * v(hold2) + (1 - v(mode)) * v(track2))
 bp1eb p1eb 0 v = {vdd} - v(p1e)
@@ -45,10 +47,11 @@ iprobep 0 otap dc 0 ac 0
 iproben 0 otan dc 0 ac 0
 
 * Bench-only DC paths for the nodes that hold only charge in hold (Y, cmc). Each is a
-* 10 Mohm path to its level from a hold-phase transient, plus a unity servo on the output error
-* that closes the loop at DC, since the open-loop gain would rail the outputs for a microvolt of
-* error. The paths are 10 Mohm rather than 1 Gohm because about 50 pA of input-pair gate leakage
-* would move Y by 50 mV across 1 Gohm. They are noiseless so that their kT/C is not counted.
+* 10 Mohm path to its level from a hold-phase transient, plus a servo of gain 10 on the output error
+* (differential for Y, common mode for cmc) that closes the loop at DC, since the open-loop gain
+* would rail the outputs for a microvolt of error. The paths are 10 Mohm rather than 1 Gohm
+* because about 50 pA of input-pair gate leakage would move Y by 50 mV across 1 Gohm. They are
+* noiseless so that their kT/C is not counted.
 rdcyp yp dcyp 10meg noisy=0
 rdcyn yn dcyn 10meg noisy=0
 rdccmc cmc dccmc 10meg noisy=0
@@ -57,8 +60,8 @@ vtargetyn targetyn 0 0.3
 vtargetcmc targetcmc 0 0.4
 vtargetoutp targetoutp 0 0.6
 vtargetoutn targetoutn 0 0.6
-bdcyp dcyp 0 v = v(targetyp) + v(voutp) - v(targetoutp)
-bdcyn dcyn 0 v = v(targetyn) + v(voutn) - v(targetoutn)
+bdcyp dcyp 0 v = v(targetyp) + 5 * (v(voutp) - v(voutn) - v(targetoutp) + v(targetoutn))
+bdcyn dcyn 0 v = v(targetyn) - 5 * (v(voutp) - v(voutn) - v(targetoutp) + v(targetoutn))
 * The boost caps of the switches hold their charge in the same way, so their top plates
 * get plain paths to their transient levels.
 rdctop_xinp xloop.xinp.top dctop_xinp 10meg noisy=0
@@ -71,4 +74,4 @@ vdctop_xinn dctop_xinn 0 1
 vdctop_xs3p dctop_xs3p 0 1
 vdctop_xs3n dctop_xs3n 0 1
 vdctop_xs4 dctop_xs4 0 1
-bdccmc dccmc 0 v = v(targetcmc) + (v(voutp) + v(voutn) - v(targetoutp) - v(targetoutn)) / 2
+bdccmc dccmc 0 v = v(targetcmc) + 5 * (v(voutp) + v(voutn) - v(targetoutp) - v(targetoutn))

@@ -32,11 +32,16 @@ foreach switch xinp xinn xs3p xs3n xs4
   meas tran top_level find v(xloop.{$switch}.top) at=1.045u
   alter vdctop_{$switch} dc = $&top_level
 end
+* Ch + C_Y is read just after the sampling instant, with S2 open, because through S2 the
+* admittance of Y would also hold the decoupling cap of vcmi
+alter vsampled dc = 1
 alter iyprobe acmag = 1
 ac lin 1 1meg 1meg
 let c_total = imag(1 / v(yp)) / (2 * pi * 1e6)
 let ratio_value = real(c_total) / 1p
+print c_total
 alter iyprobe acmag = 0
+alter vsampled dc = 0
 alter vratio dc = $&ratio_value
 noise v(charge) vreference dec 20 1k 100g
 * the integrated totals are in the second plot of each noise run
@@ -65,6 +70,5 @@ noise v(voutp, voutn) vreference dec 20 1k 100g
 setplot noise4
 let hold_v2 = onoise_total * onoise_total
 print hold_v2 >> noise.txt
-print ratio_value
 .endc
 .end

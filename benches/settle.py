@@ -54,8 +54,8 @@ def main():
         output = table["outp"] - table["outn"]
         results = [settle_error(table["time"], output, fall) for fall in falls]
         worst = max(results, key=lambda result: result[0])
-        print(f"err_mv = {worst[0] * 1e3:.5f}")
-        print(f"slope_mv_per_us = {max(abs(result[1]) for result in results) * 1e-3:.5f}")
+        print(f"err_mv = {worst[0] * 1e3:.6g}")
+        print(f"slope_mv_per_us = {max(abs(result[1]) for result in results) * 1e-3:.6g}")
     except WaveError as error:
         print(f"settle.py: {error}", file=sys.stderr)
         sys.exit(1)

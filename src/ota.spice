@@ -65,23 +65,26 @@ xcmcp foldp cmc vss vss sg13_lv_nmos w=20u l=0.5u ng=10 as=3.6p ad=3p ps=27.6u p
 xcmcn foldn cmc vss vss sg13_lv_nmos w=20u l=0.5u ng=10 as=3.6p ad=3p ps=27.6u pd=23u
 
 * NMOS cascodes
-* 12 units at 5 uA each: half the unit density lowers Vdsat for the output swing at slow
-xcasnp outp gatenp foldp vss sg13_lv_nmos w=24u l=0.25u ng=12 as=4.2p ad=3.6p ps=32.2u pd=27.6u
-xcasnn outn gatenn foldn vss sg13_lv_nmos w=24u l=0.25u ng=12 as=4.2p ad=3.6p ps=32.2u pd=27.6u
+* 24 units at a quarter of the unit density, for the output at vcm - 0.2 V at fast
+xcasnp outp gatenp foldp vss sg13_lv_nmos w=48u l=0.25u ng=24 as=7.8p ad=7.2p ps=55.8u pd=51.6u
+xcasnn outn gatenn foldn vss sg13_lv_nmos w=48u l=0.25u ng=24 as=7.8p ad=7.2p ps=55.8u pd=51.6u
 
 * PMOS sources and cascodes
 * sources: 6 vbp units, 60 uA per side
 xsourcep sourcep vbp vdd vdd sg13_lv_pmos w=24u l=0.5u ng=6 as=4.2p ad=3.6p ps=32.2u pd=27.6u
 xsourcen sourcen vbp vdd vdd sg13_lv_pmos w=24u l=0.5u ng=6 as=4.2p ad=3.6p ps=32.2u pd=27.6u
-* cascodes: 12 units at half density, as for the NMOS side
-xcaspp outp gatepp sourcep vdd sg13_lv_pmos w=48u l=0.25u ng=12 as=8.4p ad=7.2p ps=60.2u pd=51.6u
-xcaspn outn gatepn sourcen vdd sg13_lv_pmos w=48u l=0.25u ng=12 as=8.4p ad=7.2p ps=60.2u pd=51.6u
+* cascodes: 24 units at a quarter of the unit density, so the cascode stays saturated with
+* the output at vcm + 0.2 V at typical
+xcaspp outp gatepp sourcep vdd sg13_lv_pmos w=96u l=0.25u ng=24 as=15.6p ad=14.4p ps=111.8u pd=103.2u
+xcaspn outn gatepn sourcen vdd sg13_lv_pmos w=96u l=0.25u ng=24 as=15.6p ad=14.4p ps=111.8u pd=103.2u
 
 * replica levels for the boosters
 xrefn_sink refn vbn vss vss sg13_lv_nmos w=2u l=0.5u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u
-xrefn_cas vdd vcn refn vss sg13_lv_nmos w=2u l=0.25u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u
+* half a cascode unit lowers refn, which gives the sinks less and the cascodes more headroom
+xrefn_cas vdd vcn refn vss sg13_lv_nmos w=1u l=0.25u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
 xrefp_source refp vbp vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u
-xrefp_cas vss vcp refp vdd sg13_lv_pmos w=4u l=0.25u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u
+* half a cascode unit lifts refp, which gives the PMOS sources less and the cascodes more headroom
+xrefp_cas vss vcp refp vdd sg13_lv_pmos w=2u l=0.25u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u
 
 * cascode boosters
 xboostnp foldp refn gatenp vbp vcn vbn vdd vss ota_nboost

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from fft import sfdr_db
+from fft import held_record, sfdr_db
 from records import WaveError
 
 N = 64
@@ -33,3 +33,20 @@ def test_dc_is_not_a_spur():
 def test_bad_record_fails(record):
     with pytest.raises(WaveError):
         sfdr_db(record)
+
+
+def test_record_starts_at_the_first_fall_after_the_given_time():
+    time = np.arange(0, 2e-6, 0.5e-9)
+    clock = np.where((time % 100e-9) < 50e-9, 1.2, 0.0)
+    output = np.floor(time / 100e-9 - 0.5)
+    table = {"time": time, "clk": clock, "outp": output, "outn": np.zeros_like(time)}
+    record = held_record(table, 1e-6, 8, 45e-9, 1.2)
+    assert list(record) == pytest.approx(list(range(10, 18)))
+
+
+def test_short_record_fails():
+    time = np.arange(0, 1e-6, 0.5e-9)
+    clock = np.where((time % 100e-9) < 50e-9, 1.2, 0.0)
+    table = {"time": time, "clk": clock, "outp": time, "outn": time}
+    with pytest.raises(WaveError):
+        held_record(table, 0.5e-6, 8, 45e-9, 1.2)

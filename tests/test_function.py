@@ -77,3 +77,9 @@ def test_missing_column_fails(tmp_path):
     path.write_text(" ".join(COLUMNS[:-1]) + "\n" + " ".join(["0"] * 8) + "\n")
     with pytest.raises(WaveError):
         read_table(str(path), COLUMNS)
+
+
+def test_output_cm_that_never_settles_has_no_clock():
+    table = record([0.0] * 12)
+    table["outp"] = table["outp"] + 0.05
+    assert settled_clock(table, enabled_clocks(table, VDD)[0], VDD) is None

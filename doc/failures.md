@@ -45,3 +45,21 @@ p1e to p1 was 0.20 ns. Fix: sg13g2_dlygate4sd3_1 in all three delay paths (0.37 
 **The phase bench found no starting point at slow.** With the flip-flops in the circuit, ngspice
 stopped with 'timestep too small' while solving the initial state. Fix: the bench ramps vdd from 0
 over 5 ns, so the start is trivial and the flip-flops come up in reset.
+
+## Hold loop
+
+**PMOS cascode out of saturation at full scale.** With the output at vcm + 0.2 V at typical the
+PMOS cascode's drain-source voltage was 18 mV short of its saturation voltage, so pm.sp printed no
+margin. Fix: the cascodes went to 24 units at a quarter of the unit density, and the booster's
+replica cascode to half a unit, which moves headroom from the PMOS sources to the cascodes
+(+5 mV at typical).
+
+**Loop-gain bench without an operating point for the boost caps.** At slow the first pm.sp read
+beta = 0.15 and 9 degrees, because the .op leaves the charge of S3's boost cap undefined, so S3 was
+nearly off. Fix: the top plate of every switch's boost cap gets a 10 Mohm bench path to its level
+from the hold-phase transient, as Y and cmc do.
+
+**Operating point railed with plain DC paths.** Paths to fixed levels left the OTA open-loop at DC,
+so a microvolt of error on Y or cmc railed the outputs (673 mV from the transient). Fix: each path
+carries a unity servo on the output error, so the DC loop is closed at the transient's state, and
+the paths are 10 Mohm because about 50 pA of gate leakage would move Y by 50 mV across 1 Gohm.
