@@ -20,11 +20,13 @@ xbed vdd vddc vss sp sn en stretch voutp voutn vcm testbed period={period}
 .control
 set num_threads=1
 tran 0.2n 5.2u
-meas tran early_p find v(voutp) at=4.1u
-meas tran early_n find v(voutn) at=4.1u
-meas tran late_p find v(voutp) at=5.1u
-meas tran late_n find v(voutn) at=5.1u
-let droop_mv = abs((late_p - late_n) - (early_p - early_n)) / 20 * 1000
+* the drift is read as a difference of the held value from its start, since a measure keeps
+* about six digits of its value
+let held = v(voutp) - v(voutn)
+meas tran early find held at=4.1u
+let drift = held - early
+meas tran late find drift at=5.1u
+let droop_mv = abs(late) / 20 * 1000
 print droop_mv
 .endc
 .end

@@ -38,9 +38,10 @@ spresetyn xbed.xdut.xcore.yn levelcmi preset 0 presetswitch
 .control
 set num_threads=1
 tran 0.2n 1.1u uic
-meas tran outp_read find v(voutp) at=1.095u
-meas tran outn_read find v(voutn) at=1.095u
-let offset_mv = (outp_read - outn_read) * 1000
+* read the difference itself, since a measure keeps about six digits of its value
+let held = v(voutp) - v(voutn)
+meas tran held_read find held at=1.095u
+let offset_mv = held_read * 1000
 print offset_mv
 .endc
 .end

@@ -16,10 +16,11 @@ bsourcen sn 0 v = v(vdd)/2 - 0.2 * sin(2 * pi * {fin} * time)
 xbed vdd vddc vss sp sn en stretch voutp voutn vcm testbed period={period}
 
 .save i(vsupply) v(vdd)
-.meas tran current avg i(vsupply) from=1u to=2u
-.meas tran power_mw param='-current * {vdd} * 1000'
 .control
 set num_threads=1
 tran 0.2n 2u
+meas tran current avg i(vsupply) from=1u to=2u
+let power_mw = -current * vecmax(v(vdd)) * 1000
+print power_mw
 .endc
 .end

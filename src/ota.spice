@@ -47,11 +47,11 @@ cw_out out vss 3f $ wire estimate
 * input pair and tail
 * tail: 20 vbp units, 200 uA, for gm above 1.2 mS at fast and slew above 160 uA after DIBL
 xtail tail vbp vdd vdd sg13_lv_pmos w=80u l=0.5u ng=20 as=13.2p ad=12p ps=94.6u pd=86u
-* pair: 48 um2 each for about 0.5 mV sigma, W/L 192 for gm/Id near 16 at slow
+* pair: 60 um2 each, the top of the plan's range, W/L 240 for gm/Id near 16 at slow
 * The wells are tied to the sources to lower |Vth| by about 50 mV, which the
 * tail needs at slow.
-xinp foldn inp tail tail sg13_lv_pmos w=96u l=0.5u ng=24 as=15.6p ad=14.4p ps=111.8u pd=103.2u
-xinn foldp inn tail tail sg13_lv_pmos w=96u l=0.5u ng=24 as=15.6p ad=14.4p ps=111.8u pd=103.2u
+xinp foldn inp tail tail sg13_lv_pmos w=120u l=0.5u ng=30 as=18.6p ad=18p ps=139.3u pd=129u
+xinn foldp inn tail tail sg13_lv_pmos w=120u l=0.5u ng=30 as=18.6p ad=18p ps=139.3u pd=129u
 
 * folding sinks
 * 7 vbn units and 10 units on cmc per side for 100 uA of input and 60 uA of cascode
@@ -59,10 +59,16 @@ xinn foldp inn tail tail sg13_lv_pmos w=96u l=0.5u ng=24 as=15.6p ad=14.4p ps=11
 * than the PMOS units do. Putting 10 units on cmc keeps its balance within a few mV
 * of vcmref at every corner, and the SC loop turns any such offset into an output
 * CM error.
-xsinkp foldp vbn vss vss sg13_lv_nmos w=14u l=0.5u ng=7 as=2.4p ad=2.4p ps=18.4u pd=18.4u
-xsinkn foldn vbn vss vss sg13_lv_nmos w=14u l=0.5u ng=7 as=2.4p ad=2.4p ps=18.4u pd=18.4u
-xcmcp foldp cmc vss vss sg13_lv_nmos w=20u l=0.5u ng=10 as=3.6p ad=3p ps=27.6u pd=23u
-xcmcn foldn cmc vss vss sg13_lv_nmos w=20u l=0.5u ng=10 as=3.6p ad=3p ps=27.6u pd=23u
+* Each sink is a stack of two devices of twice the width, the same W/L as its units at four
+* times the area, because the sinks' mismatch set most of the output offset.
+xsinkp foldp vbn sinkp vss sg13_lv_nmos w=28u l=0.5u ng=14 as=4.2p ad=4.2p ps=32.2u pd=32.2u
+xsinkp_low sinkp vbn vss vss sg13_lv_nmos w=28u l=0.5u ng=14 as=4.2p ad=4.2p ps=32.2u pd=32.2u
+xsinkn foldn vbn sinkn vss sg13_lv_nmos w=28u l=0.5u ng=14 as=4.2p ad=4.2p ps=32.2u pd=32.2u
+xsinkn_low sinkn vbn vss vss sg13_lv_nmos w=28u l=0.5u ng=14 as=4.2p ad=4.2p ps=32.2u pd=32.2u
+xcmcp foldp cmc cmcp vss sg13_lv_nmos w=40u l=0.5u ng=20 as=6.3p ad=6p ps=46.3u pd=46u
+xcmcp_low cmcp cmc vss vss sg13_lv_nmos w=40u l=0.5u ng=20 as=6.3p ad=6p ps=46.3u pd=46u
+xcmcn foldn cmc cmcn vss sg13_lv_nmos w=40u l=0.5u ng=20 as=6.3p ad=6p ps=46.3u pd=46u
+xcmcn_low cmcn cmc vss vss sg13_lv_nmos w=40u l=0.5u ng=20 as=6.3p ad=6p ps=46.3u pd=46u
 
 * NMOS cascodes
 * 24 units at a quarter of the unit density, for the output at vcm - 0.2 V at fast

@@ -2,6 +2,27 @@
 
 Each entry is a failure met while designing, with its cause and the fix that went in.
 
+## Bootstrapped switch
+
+**Top plate and cascode over-stressed at turn-off.** The gate fell before the top plate, and the
+discharge cascode's tail went to 0 V while the gate was still at vin + vdd. Fix: the discharge
+device returns to the bottom plate instead of vss, and a PMOS holds the cascode's tail at vdd in
+track.
+
+**Latch in hold with a weak discharge device.** The charge, lift and track devices held the gate
+near 0.7 V in hold. Fix: the discharge device stays at 2 um.
+
+**Bottom plate dipped to -0.27 V at turn-on.** The gate charge was drawn through the boost cap
+before the input device conducted. Fix: the gate is precharged from vdd through the cascode, and a
+narrow NMOS on phi holds the bottom plate up. A wide one lifted the top plate ahead of the gate, so
+it is 0.5 um.
+
+**Control node dragged below vss at turn-off.** Fix: the keeper's source is tied to the top plate
+(0.3 um / 1 um) and the bottom-plate ground device is 2 um.
+
+**A 4 um S3 over-stressed.** Its gate-drain voltage reached 1.48 V at fast, because X lagged the
+boosted gate on a full-scale step. Fix: S3 (and S4) use the input switch's full size.
+
 ## OTA
 
 **Plain folded cascode short of the gain budget.** The kit's unit devices at the bias block's
