@@ -11,8 +11,11 @@ from records import WaveError, crossings, read_table, value_at
 COLUMNS = ["time", "clk", "en", "p1e", "inp", "inn", "outp", "outn", "vcm"]
 
 
-def enabled_clocks(table, vdd):
-    """Clock falls grouped by the en pulse that they fall in, from power-up or each en rise."""
+def enabled_clocks(table, vdd, delay=45e-9):
+    """Clock falls grouped by the en pulse that they fall in, from power-up or each en rise.
+
+    A fall counts only if its read, `delay` later, comes before en falls again.
+    """
     time = table["time"]
     falls = crossings(time, table["clk"], vdd / 2, "fall")
     starts = list(crossings(time, table["en"], vdd / 2, "rise"))
@@ -22,7 +25,7 @@ def enabled_clocks(table, vdd):
     segments = []
     for start in starts:
         stop = min(s for s in stops if s > start)
-        segments.append(falls[(falls > start) & (falls < stop)])
+        segments.append(falls[(falls > start) & (falls + delay < stop)])
     return segments
 
 

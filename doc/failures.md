@@ -84,3 +84,13 @@ from the hold-phase transient, as Y and cmc do.
 so a microvolt of error on Y or cmc railed the outputs (673 mV from the transient). Fix: each path
 carries a unity servo on the output error, so the DC loop is closed at the transient's state, and
 the paths are 10 Mohm because about 50 pA of gate leakage would move Y by 50 mV across 1 Gohm.
+
+## Offset
+
+**Output offset of 12.6 mV (|mean| + 3 sigma, typical, 30 samples) against 6 mV.** The folding
+sinks carry 170 uA per side in 2 um / 0.5 um units, so their current mismatch, referred to the input
+through the pair's gm and to the output through 1/beta, set most of the offset. Fix: every sink is
+a stack of two devices of twice the width (the unit's W/L at four times the area), which gave
+6.18 mV. Stacking the PMOS sources the same way gave 6.46 mV, so they were put back. A 60 um2 input
+pair gave 6.00 mV, and four-device stacks for the vbn sinks gave 6.80 mV, so the vbn sinks are not
+what is left. The row stays open at about 2 mV of output sigma.
