@@ -6,7 +6,7 @@ import sys
 
 import numpy as np
 
-from records import WaveError, crossings, read_table, value_at
+from records import WaveError, supply_voltage, crossings, read_table, value_at
 
 
 def sfdr_db(samples):
@@ -42,9 +42,7 @@ def main():
     parser.add_argument("--delay", type=float, default=45e-9)
     arguments = parser.parse_args()
     try:
-        vdd = float(os.environ.get("SIGNOFF_VDD", "nan"))
-        if not np.isfinite(vdd):
-            raise WaveError("SIGNOFF_VDD is not set")
+        vdd = supply_voltage()
         table = read_table(os.path.join(arguments.folder, "sfdr.txt"),
                            ["time", "clk", "outp", "outn"])
         record = held_record(table, arguments.after, arguments.count, arguments.delay, vdd)

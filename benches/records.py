@@ -1,5 +1,7 @@
 """Readers for the tables that the benches write with wrdata."""
 
+import os
+
 import numpy as np
 
 
@@ -57,3 +59,14 @@ def value_at(time, signal, instants):
     if instants.size and (instants.min() < time[0] or instants.max() > time[-1]):
         raise WaveError("an instant lies outside the record")
     return np.interp(instants, time, signal)
+
+
+def supply_voltage():
+    """The corner's vdd, which signoff passes to every post script."""
+    try:
+        vdd = float(os.environ["SIGNOFF_VDD"])
+    except (KeyError, ValueError) as error:
+        raise WaveError("SIGNOFF_VDD is not set to a number") from error
+    if not np.isfinite(vdd) or vdd <= 0:
+        raise WaveError("SIGNOFF_VDD is out of range")
+    return vdd

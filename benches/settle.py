@@ -6,7 +6,7 @@ import sys
 
 import numpy as np
 
-from records import WaveError, crossings, read_table, value_at
+from records import WaveError, supply_voltage, crossings, read_table, value_at
 
 
 def settle_error(time, output, fall, read=45e-9, fit=(600e-9, 1000e-9)):
@@ -43,9 +43,7 @@ def main():
     parser.add_argument("--steps", type=int, default=2)
     arguments = parser.parse_args()
     try:
-        vdd = float(os.environ.get("SIGNOFF_VDD", "nan"))
-        if not np.isfinite(vdd):
-            raise WaveError("SIGNOFF_VDD is not set")
+        vdd = supply_voltage()
         table = read_table(os.path.join(arguments.folder, "settle.txt"),
                            ["time", "clk", "outp", "outn"])
         falls = stretched_falls(table, vdd)

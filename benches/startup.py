@@ -6,7 +6,7 @@ import sys
 
 import numpy as np
 
-from records import WaveError, crossings
+from records import WaveError, supply_voltage, crossings
 
 
 def read_startup(path):
@@ -54,9 +54,7 @@ def main():
     parser.add_argument("folder", nargs="?", default=os.environ.get("SIGNOFF_DIR", "."))
     arguments = parser.parse_args()
     try:
-        vdd = float(os.environ.get("SIGNOFF_VDD", "nan"))
-        if not np.isfinite(vdd):
-            raise WaveError("SIGNOFF_VDD is not set")
+        vdd = supply_voltage()
         time, supply, currents, start_branch = read_startup(
             os.path.join(arguments.folder, "startup.txt"))
         seconds = startup_time(time, supply, currents, vdd)

@@ -22,16 +22,21 @@ on ``signoff/pending``.
      - serious
      - S3 and S4 are bootstrapped switches (bootsw). The CMFB switches stay transmission gates
        because their measured time constant at slow is at most a tenth of their phase.
-     - ``ron`` bench at slow, typ and fast (project rows ``ron_input`` and ``ron_s3``); ``pm`` at
-       every corner with the output at vcm and at vcm + 0.2 V per side. The CMFB switch time
-       constants were measured once at slow (doc/failures.md). Status: covered.
+     - ``ron`` bench at slow, typ and fast (project rows ``ron_input`` and ``ron_quadratic``; S3
+       and S4 are the input switch's own size); ``pm`` at every corner with the output at vcm and
+       at vcm + 0.2 V per side. The CMFB switches' time constants were measured once at slow, but
+       their resistance sweep over 0.29-0.79 V is not built. Status: partly open
+       (``cmfb_switch_sweep``).
    * - 2
      - In hold, Y and cmc connect only to capacitors and off switches, so the loop-gain benches
        would find a railed operating point and print a large, wrong margin.
      - serious
-     - Bench-only, noiseless 1 Gohm paths set those nodes to their levels from a hold-phase
-       transient. The bench prints no figure if its operating point is more than 20 mV from that
-       transient or an OTA device leaves saturation.
+     - Bench-only, noiseless paths set those nodes to their levels from a hold-phase transient.
+       They are 10 Mohm with a servo of gain 10 on the output error, because input-pair gate
+       leakage moves Y by about 50 mV across 1 Gohm and the open-loop gain rails the outputs for a
+       microvolt of error. The boost caps' top plates get such paths too. The bench prints no
+       figure if its operating point is more than 20 mV from that transient or an OTA device
+       leaves saturation (Vds below PSP's vdss).
      - ``pm`` and ``cmpm`` print ``op_err_mv`` and ``sat_margin_mv``;
        ``tests/test_loop_benches.py`` runs a copy of ``pm.sp`` without the paths and checks that it
        prints no margin. Status: covered.
@@ -41,8 +46,10 @@ on ``signoff/pending``.
      - serious
      - Gate-source, gate-drain and drain-source voltages of every device stay within
        vdd + 0.05 V; wells and junctions stay within the kit's ratings.
-     - ``stress`` bench at fast (input at the top of its range + 50 mV) and at slow (bottom
-       - 50 mV); project row ``stress_headroom`` holds its headroom at or above 0. Status: covered.
+     - ``stress`` bench at every corner with the input at vdd/2 +- 0.3 V, beyond the top of the
+       range + 50 mV and the bottom - 50 mV; project row ``stress_headroom`` holds its headroom at
+       or above 0 (13.3 mV at slow). Skew between phi and phib is not covered. Status: partly open
+       (``bootsw_phase_skew``).
    * - 4
      - A start-up time measured from a fixed point or a first crossing counts the ramp itself with
        the 100 us ramp, and goes negative when the bias follows the supply.
@@ -66,8 +73,9 @@ on ``signoff/pending``.
      - strain_mismatch runs at typical; the offset and strain decks start near their settled
        state (the CMFB caps at their designed levels as initial conditions) and run 6 clocks;
        the whole circuit must simulate a clock in at most 4 s of CPU.
-     - The README records the CPU time per clock of the function bench at typical and the time
-       of each row. Status: covered.
+     - The README records the CPU time per clock at typical (5.2 s, power bench, 20 clocks) and
+       the time of the whole sign-off (18 minutes on 8 cores). The clock is over its 4 s. Status:
+       open (``cpu_per_clock``).
    * - 7
      - The settling reference at 200 ns counted droop as settling error (0.205 mV with both
        budgets met).
