@@ -7,15 +7,15 @@ xprecharge preset array precharge prechargeb vdd vss bootsw
 xarray array vss cap_cmim w=25.8u l=25.8u
 .ends
 
-* The converter's timing from the bench clock: the array is on from clk fall to 2 ns before
-* clk rise and precharged through the track phase. While stretch is 1 the clock stays low,
-* so the array stays on.
+* The converter's timing from the bench clock: the array is on from 3 ns after clk fall, once
+* p2 is up and S4 is open, to 2 ns before clk rise, and precharged through the track phase.
+* While stretch is 1 the clock stays low, so the array stays on.
 .subckt converter_timing connect connectb precharge prechargeb stretch supply vss period=100n
 bconnect connect vss v = v(supply) * max(v(wconnect), v(stretch))
 bconnectb connectb vss v = v(supply) * (1 - max(v(wconnect), v(stretch)))
 bprecharge precharge vss v = v(supply) * v(wprecharge) * (1 - v(stretch))
 bprechargeb prechargeb vss v = v(supply) * (1 - v(wprecharge) * (1 - v(stretch)))
-vwconnect wconnect vss pulse(0 1 {period/2 + 0.2n} 0.1n 0.1n {period/2 - 2.4n} {period})
+vwconnect wconnect vss pulse(0 1 {period/2 + 3n} 0.1n 0.1n {period/2 - 5.2n} {period})
 vwprecharge wprecharge vss pulse(0 1 {1n} 0.1n 0.1n {period/2 - 3n} {period})
 .ends
 

@@ -10,11 +10,12 @@ vconverter vddc 0 pwl(0 0 {tramp} {vdd})
 ben en 0 v = v(vdd)
 
 * input at -FS until clock 41 (fall at 4.05 us) takes +FS, whose hold is stretched to
-* 6 us; the input goes back to -FS at 6.3 us for clock 65 (fall at 6.45 us), stretched to 8.4 us
-vstep step 0 pwl(0 -1 3.9u -1 3.91u 1 6.3u 1 6.31u -1)
+* 5.19 us; the input goes back to -FS at 5.5 us for clock 57 (fall at 5.65 us), stretched to
+* 6.79 us
+vstep step 0 pwl(0 -1 3.9u -1 3.91u 1 5.5u 1 5.51u -1)
 bsourcep sp 0 v = v(vdd)/2 + 0.2 * v(step)
 bsourcen sn 0 v = v(vdd)/2 - 0.2 * v(step)
-vstretch stretch 0 pwl(0 0 4.06u 0 4.0601u 1 5.99u 1 5.9901u 0 6.46u 0 6.4601u 1 8.39u 1 8.3901u 0)
+vstretch stretch 0 pwl(0 0 4.06u 0 4.0601u 1 5.19u 1 5.1901u 0 5.66u 0 5.6601u 1 6.79u 1 6.7901u 0)
 
 xbed vdd vddc vss sp sn en stretch voutp voutn vcm testbed period={period}
 
@@ -23,7 +24,7 @@ xbed vdd vddc vss sp sn en stretch voutp voutn vcm testbed period={period}
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran 0.2n 8.4u
+tran 0.2n 6.8u
 let clk = v(xbed.clk)
 let outp = v(voutp)
 let outn = v(voutn)

@@ -3,8 +3,9 @@ Design review
 
 The plan was reviewed before any design work by reviewers who saw only the specification and the
 plan. Each finding below is a failing case that they worked through by hand. A second reading of
-the plan gave cases R1 to R5. The table gives the fix and the test or run that now covers each
-one. A finding is open where its covering part is not built yet, and such findings also stand
+the plan gave cases R1 to R5. The changes that the first cut made to the plan were then reviewed
+once more by a reviewer who saw only the specification, the plan and the list of changes, which
+gave cases C1 to C6. The table gives the fix and the test or run that now covers each one. A finding is open where its covering part is not built yet, and such findings also stand
 on ``signoff/pending``.
 
 .. list-table::
@@ -128,8 +129,9 @@ on ``signoff/pending``.
        0.25 pF and the CM loop may ring there while cm_pm in hold passes. Arrays that come back
        at 45 ns with old charge leave a kick with 5 ns to settle.
      - serious
-     - The arrays connect at clk fall and disconnect 2 ns before clk rise, and the benches switch
-       them so through bootsw transistors, precharged to the opposite full scale in track.
+     - The arrays connect 3 ns after clk fall, once p2 is up and S4 is open (case C5), and
+       disconnect 2 ns before clk rise. The benches switch them so through bootsw transistors,
+       precharged to the opposite full scale in track.
        ``cmpm`` also runs in track without the arrays.
      - Every whole-circuit bench (``benches/bench.spice``); ``cmpm`` prints the worse of hold
        and track. Status: covered.
@@ -160,3 +162,53 @@ on ``signoff/pending``.
      - The model takes the switch out of a3 and adds -R(vin) Ch dvin/dt at the sampling instant,
        with R(vin) from the switch simulation at the same corner.
      - Comes with the model. Status: open (pending).
+   * - C1
+     - The output offset reads 6.0 mV against 6 mV, and a 3 sigma figure from 30 samples carries
+       about 13 % of sampling error, so any change that moves the draws can move it past the limit.
+     - serious
+     - Rank the contributors one device at a time and give the dominant ones more area or less
+       gm. The sinks were stacked to four times their area (12.6 to 6.2 mV), and further tries are
+       in doc/failures.md.
+     - ``offset`` row. Status: open (``boosh:spec:offset``).
+   * - C2
+     - The four cascode boosters and the bias loop have no stability bench. A full-scale step can
+       lift a folding node by about 0.7 V and saturate its booster, whose recovery is not in the
+       settling budget.
+     - serious
+     - A Tian probe at each booster output with the main loop closed in hold, at every corner, and
+       the same for the bias loop; the settling row at slow covers the step (0.0003 mV).
+     - ``settle`` at every corner covers the step. The booster and bias loop benches are not
+       built. Status: open (``booster_stability``).
+   * - C3
+     - With en low every switch is open, so an S3 charge mismatch of 0.6 mV on Y rails the outputs
+       within about 20 ns. When en returns, S4 closes across about 1.1 V and its boosted gate can
+       exceed vdd + 0.05 V against the low output. The function bench's switches that empty the
+       CMFB caps also tie the outputs to cmc, which hides this, and they need nets that the drawn
+       core will not expose.
+     - serious
+     - Keep S2, S4 and the CMFB track switches closed while en is low (a change to the en rule of
+       the plan), test en from power-up with en low and every cap at 0 V, and check over-stress
+       on S3 and S4 in the running circuit.
+     - Not built. Status: open (``en_low_state``).
+   * - C4
+     - Each side sinks 170 uA against 160 uA of supply, so the CMFB holds cmc a few mV from
+       vcmref and the output CM sits off vcm at every corner.
+     - minor
+     - Six vbn units per side, or seven PMOS source units.
+     - ``function`` prints the CM error in hold: 17.5 mV at typ, 15.6 mV at slow, -2.5 mV at fast,
+       inside the 20 mV window but using most of it. Status: open (``cm_error``).
+   * - C5
+     - The arrays connected at clk fall while S4 was still on for 0.3-1.8 ns, so S4 erased their
+       precharge and the opposite full-scale kick was never exercised.
+     - minor
+     - Connect the arrays once p2 is up.
+     - ``benches/bench.spice`` connects them 3 ns after clk fall. S3's larger step in the
+       over-stress check is not added yet. Status: covered for the kick, open for S3's stress
+       (``bootsw_phase_skew``).
+   * - C6
+     - At 5.2 s per clock the runs come to about 1800 clocks, over the 4 s per clock budget.
+     - serious
+     - Shorten the stretched holds to just past the fit window, and measure again once the
+       extracted netlists exist.
+     - The settle bench's holds end 1.15 us after the clock fall. The whole sign-off took
+       18 minutes on 8 cores. Status: open (``cpu_per_clock``).

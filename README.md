@@ -23,8 +23,9 @@ first-cut transistors. The core is not drawn yet.
 In track (clk high) the input switches charge plate X of each Ch while S2 holds plate Y at vcmi,
 and S4 shorts the outputs. The sample is taken when p1e falls, so the input switch's charge cannot
 reach the held charge. In hold (clk low) S3 joins X to the output, Ch closes the loop around the
-OTA, and the output settles to the sampled input. The converter must connect its arrays at clk
-fall and disconnect them before clk rises, and it reads the output 45-50 ns into hold. The output is
+OTA, and the output settles to the sampled input. The converter must connect its arrays once p2
+is up (the benches use 3 ns after clk fall) and disconnect them before clk rises, and it reads the
+output 45-50 ns into hold. The output is
 valid from the 30th enabled clock after the later of bias start and en rising.
 
 ## Ports
