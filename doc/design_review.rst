@@ -75,7 +75,7 @@ on ``signoff/pending``.
        state (the CMFB caps at their designed levels as initial conditions) and run 6 clocks;
        the whole circuit must simulate a clock in at most 4 s of CPU.
      - The README records the CPU time per clock at typical (5.2 s, power bench, 20 clocks) and
-       the time of the whole sign-off (18 minutes on 8 cores). The clock is over its 4 s. Status:
+       the time of CI on a clean clone (22 minutes on 8 cores). The clock is over its 4 s. Status:
        open (``cpu_per_clock``).
    * - 7
      - The settling reference at 200 ns counted droop as settling error (0.205 mV with both
@@ -169,14 +169,14 @@ on ``signoff/pending``.
      - Rank the contributors one device at a time and give the dominant ones more area or less
        gm. The sinks were stacked to four times their area (12.6 to 6.2 mV), and further tries are
        in doc/failures.md.
-     - ``offset`` row. Status: open (``boosh:spec:offset``).
+     - ``offset`` row, 6.02 mV at typ. Status: open (``boosh:spec:offset``).
    * - C2
      - The four cascode boosters and the bias loop have no stability bench. A full-scale step can
        lift a folding node by about 0.7 V and saturate its booster, whose recovery is not in the
        settling budget.
      - serious
      - A Tian probe at each booster output with the main loop closed in hold, at every corner, and
-       the same for the bias loop; the settling row at slow covers the step (0.0003 mV).
+       the same for the bias loop; the settling row at slow covers the step (0.0008 mV).
      - ``settle`` at every corner covers the step. The booster and bias loop benches are not
        built. Status: open (``booster_stability``).
    * - C3
@@ -195,8 +195,8 @@ on ``signoff/pending``.
        vcmref and the output CM sits off vcm at every corner.
      - minor
      - Six vbn units per side, or seven PMOS source units.
-     - ``function`` prints the CM error in hold: 17.5 mV at typ, 15.6 mV at slow, -2.5 mV at fast,
-       inside the 20 mV window but using most of it. Status: open (``cm_error``).
+     - ``function`` prints the CM error in hold: -1.9 mV at typ, 6.1 mV at slow, -17.4 mV at
+       fast, inside the 20 mV window but using most of it at fast. Status: open (``cm_error``).
    * - C5
      - The arrays connected at clk fall while S4 was still on for 0.3-1.8 ns, so S4 erased their
        precharge and the opposite full-scale kick was never exercised.
@@ -210,5 +210,5 @@ on ``signoff/pending``.
      - serious
      - Shorten the stretched holds to just past the fit window, and measure again once the
        extracted netlists exist.
-     - The settle bench's holds end 1.15 us after the clock fall. The whole sign-off took
-       18 minutes on 8 cores. Status: open (``cpu_per_clock``).
+     - The settle bench's holds end 1.15 us after the clock fall. CI on a clean clone took
+       22 minutes on 8 cores. Status: open (``cpu_per_clock``).

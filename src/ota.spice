@@ -47,7 +47,7 @@ cw_out out vss 3f $ wire estimate
 * input pair and tail
 * tail: 20 vbp units, 200 uA, for gm above 1.2 mS at fast and slew above 160 uA after DIBL
 xtail tail vbp vdd vdd sg13_lv_pmos w=80u l=0.5u ng=20 as=13.2p ad=12p ps=94.6u pd=86u
-* pair: 60 um2 each, the top of the plan's range, W/L 240 for gm/Id near 16 at slow
+* pair: 60 um2 each for offset, W/L 240 for gm/Id near 16 at slow
 * The wells are tied to the sources to lower |Vth| by about 50 mV, which the
 * tail needs at slow.
 xinp foldn inp tail tail sg13_lv_pmos w=120u l=0.5u ng=30 as=18.6p ad=18p ps=139.3u pd=129u

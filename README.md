@@ -42,19 +42,19 @@ valid from the 30th enabled clock after the later of bias start and en rising.
 ## Results
 
 Every row of the specification and the project's own rows, from `signoff run signoff/boosh.toml`
-at commit 0894801 (figures from the schematic, since the core is not drawn yet). The figure is
+at commit 1dd2337, in its CI run (figures from the schematic, since the core is not drawn yet). The figure is
 the worst over the corners of the row. Rows marked open stand on `signoff/pending`.
 
 | row | limit | figure | worst corner | source | status |
 |---|---|---|---|---|---|
 | function_typ | err <= 4 mV | 0.395 mV | typ | schematic | met |
-| function | err <= 4 mV | 0.687 mV | slow | schematic | met |
-| sfdr | >= 66 dB | 106.8 dB | slow | schematic | met |
-| offset | -6 to 6 mV, \|mean\| + 3 sigma, 30 samples | 6.004 mV | typ | schematic | open |
-| strain | <= 0.2 mV | 0.00002 mV | typ | schematic, uniform cases only | met |
-| strain_mismatch | <= 0.2 mV, 2 samples | 0.138 mV | typ | schematic, uniform cases only | met |
-| settle | <= 0.2 mV | 0.00031 mV | slow | schematic | met |
-| droop | <= 0.2 mV | 0.000028 mV | fast | schematic | met |
+| function | err <= 4 mV | 0.686 mV | slow | schematic | met |
+| sfdr | >= 66 dB | 99.7 dB | slow | schematic | met |
+| offset | -6 to 6 mV, \|mean\| + 3 sigma, 30 samples | 6.019 mV | typ | schematic | open |
+| strain | <= 0.2 mV | 0.00001 mV | typ | schematic, uniform cases only | met |
+| strain_mismatch | <= 0.2 mV, 2 samples | 0.140 mV | typ | schematic, uniform cases only | met |
+| settle | <= 0.2 mV | 0.00083 mV | slow | schematic | met |
+| droop | <= 0.2 mV | 0.000012 mV | fast | schematic | met |
 | pm | >= 55 deg | 78.4 deg | fast | schematic | met |
 | cm_pm | >= 45 deg | 72.6 deg | slow | schematic | met |
 | startup | <= 5 us | 1.24 us | slow, 100 us ramp | schematic | met |
@@ -68,13 +68,14 @@ the worst over the corners of the row. Rows marked open stand on `signoff/pendin
 | ron_input (own) | <= 120 ohm | 97.3 ohm | slow | schematic | met |
 | ron_quadratic (own) | <= 5 % | 0.93 % | slow | schematic | met |
 | stress_headroom (own) | >= 0 mV | 13.3 mV | slow | schematic | met |
-| cm_startup (own) | <= 30 clocks | 16 clocks | typ | schematic | met (function.py re-read of the same run) |
-| cm_restart (own) | <= 30 clocks | 14 clocks | fast | schematic | met |
+| cm_startup (own) | <= 30 clocks | 13 clocks | fast | schematic | met |
+| cm_restart (own) | <= 30 clocks | 15 clocks | fast | schematic | met |
 
-The offset row misses by a few microvolts on its 30 fixed samples, with about 2 mV of output
+The offset row misses by about 20 uV on its 30 fixed samples, with about 2 mV of output
 sigma; doc/failures.md has the attempts. The whole circuit takes about 5.2 s of CPU for
 each 100 ns clock at typical (the power bench, 20 clocks), above the 4 s per clock that the CI
-budget assumes. The whole sign-off took 18 minutes on 8 cores (8020 s of CPU).
+budget assumes. CI on a clean clone took 22 minutes on 8 cores (7930 s of CPU), of which the
+sign-off's rows took 1173 s of wall time.
 
 ## Tools and commands
 

@@ -2,14 +2,15 @@
 
 BOOSH samples a 0.8 Vpp differential input at 10 MS/s and holds it for a SAR converter's 1 pF
 arrays. It runs from one supply of 1.08-1.32 V and draws 0.64 mW at 1.2 V. Every figure here comes
-from ngspice on the schematic (the core is not drawn yet), at commit 0894801. The rows of the
-specification are in the README. The block figures below are from
-`signoff sim signoff/boosh.toml BENCH --corner CORNER` on the same commit.
+from ngspice on the schematic (the core is not drawn yet). The block figures below are from
+`signoff sim signoff/boosh.toml BENCH --corner CORNER` at commit 0894801, and the rows of the
+specification, in the README, from the CI run of commit 1dd2337.
 
 ![Held samples against the input at typical](function_typ.png)
 
 The plot shows the held sample minus the input at its sampling instant, for the eight power-up
-samples and the eight samples after a restart with emptied CMFB caps (function bench, typical).
+samples and the eight samples after a restart with emptied CMFB caps (function bench, typical,
+commit 0894801; `make sim` draws it again as build/function.png).
 
 ## Operation
 
@@ -22,7 +23,7 @@ converter reads the output 45-50 ns into hold. When en is low every phase is low
 is open. The phase generator clears at once on en low and restarts with a whole track phase.
 
 Valid samples start at the 30th enabled clock after the later of bias start and en rising. The
-CMFB needs at most 16 clocks from empty caps (function bench, every corner).
+CMFB needs at most 15 clocks from empty caps (function bench, every corner).
 
 ## Blocks
 
@@ -60,7 +61,7 @@ ff, 1.32 V, -40 C, and the latest p2 rise, 2.48 ns, at ss, 1.08 V, 125 C.
 
 ## Known limits of this release
 
-- The output offset before trim reads 6.00 mV (|mean| + 3 sigma, 30 samples, typical) against
+- The output offset before trim reads 6.02 mV (|mean| + 3 sigma, 30 samples, typical) against
   6 mV.
 - The noise estimate reads 220 uVrms against the 150 uVrms stretch target. The gain-boosted OTA in
   hold gives most of it.
