@@ -9,8 +9,8 @@ class WaveError(Exception):
     pass
 
 
-def read_table(path, columns):
-    """Columns by name from a wrdata file written with wr_singlescale and wr_vecnames."""
+def read_wrdata(path):
+    """Column names and values of a wrdata file written with wr_singlescale and wr_vecnames."""
     try:
         with open(path) as handle:
             header = handle.readline().split()
@@ -27,7 +27,12 @@ def read_table(path, columns):
         raise WaveError(f"{path} holds a value that is not a number") from error
     if not np.all(np.isfinite(data)):
         raise WaveError(f"{path} holds a value that is not finite")
-    names = [name.lower() for name in header]
+    return [name.lower() for name in header], data
+
+
+def read_table(path, columns):
+    """Columns by name from a wrdata file, the first being time."""
+    names, data = read_wrdata(path)
     table = {}
     for column in columns:
         if column.lower() not in names:

@@ -6,21 +6,14 @@ import sys
 
 import numpy as np
 
-from records import WaveError, supply_voltage, crossings
+from records import WaveError, crossings, read_wrdata, supply_voltage
 
 
 def read_startup(path):
     """Time, supply, bias currents (one row each) and the start-up branch from startup.txt."""
-    try:
-        with open(path) as handle:
-            header = handle.readline().split()
-            data = np.array([line.split() for line in handle if line.strip()], dtype=float)
-    except (OSError, ValueError) as error:
-        raise WaveError(f"cannot read {path}: {error}") from error
-    if data.ndim != 2 or data.shape[0] < 2 or data.shape[1] < 4 or data.shape[1] != len(header):
+    _, data = read_wrdata(path)
+    if data.shape[0] < 2 or data.shape[1] < 4:
         raise WaveError(f"{path} needs time, supply, one bias current or more and the start-up branch")
-    if not np.all(np.isfinite(data)):
-        raise WaveError(f"{path} holds a value that is not finite")
     return data[:, 0], data[:, 1], data[:, 2:-1].T, data[:, -1]
 
 
