@@ -3,7 +3,7 @@
 .subckt boosh vdd vss vinp vinn voutp voutn vcm clk en
 xbias vdd vss vbp vcp vcn vbn vcmi vcmref vdd bias
 xphase clk en p1e p1 p2 p1eb p1b p2b vdd vss phasegen
-xcore vinp vinn voutp voutn vcm vcmi vcmref vbp vcp vcn vbn p1e p1 p2 p1eb p1b p2b vdd vss th_core
+xcore vinp vinn voutp voutn voutp voutn vcm vcmi vcmref vbp vcp vcn vbn p1e p1 p2 p1eb p1b p2b vdd vss th_core
 
 * wire estimates, phase and bias routes from the edge of the core
 cwp1e p1e vss 20f

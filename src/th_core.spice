@@ -1,6 +1,6 @@
 * th_core: the sampling core, the part to be drawn
 
-.subckt th_core vinp vinn voutp voutn vcm vcmi vcmref vbp vcp vcn vbn p1e p1 p2 p1eb p1b p2b vdd vss
+.subckt th_core vinp vinn voutp voutn otap otan vcm vcmi vcmref vbp vcp vcn vbn p1e p1 p2 p1eb p1b p2b vdd vss
 
 * input switches on p1
 xinp vinp xp p1 p1b vdd vss bootsw
@@ -14,8 +14,9 @@ xsamn xn yn vcmi p1e vss sampler
 xs3p voutp xp p2 p2b vdd vss bootsw
 xs3n voutn xn p2 p2b vdd vss bootsw
 
-* yp drives the inverting input, so the loop through Ch is negative
-xota yn yp voutp voutn cmc vbp vcp vcn vbn vdd vss ota
+* yp drives the inverting input, so the loop through Ch is negative. The OTA outputs leave
+* the core on their own ports, which the level above joins to voutp and voutn.
+xota yn yp otap otan cmc vbp vcp vcn vbn vdd vss ota
 xcmfb voutp voutn cmc vcm vcmref p1 p1b p2 p2b vdd vss cmfb
 
 * S4 resets the outputs in track
