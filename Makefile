@@ -15,7 +15,7 @@ all: sim
 
 $(VENV)/bin/activate:
 	python3 -m venv $(VENV)
-	$(VENV)/bin/pip install --quiet --disable-pip-version-check numpy scipy matplotlib pytest
+	$(VENV)/bin/pip install --quiet --disable-pip-version-check numpy scipy matplotlib pytest klayout
 
 # whole circuit at typical, and the plot of held samples against the input
 sim: $(VENV)/bin/activate

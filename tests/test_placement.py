@@ -1,0 +1,63 @@
+import pytest
+
+from devices import Finger
+from netlists import NetlistError, subcircuits
+from placement import extracted_devices, place
+
+SCHEMATIC = """
+.subckt pair outa outb ina inb tail
+xa outa ina tail tail sg13_lv_pmos w=8u l=0.5u ng=2
+xb outb inb tail tail sg13_lv_pmos w=8u l=0.5u ng=2
+.ends
+.subckt core outa outb ina inb vdd vss
+xpair outa outb ina inb tail pair
+xtail tail vss vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1
+.ends
+"""
+
+EXTRACTED = """* core, extracted by Magic
+.subckt core outa outb ina inb vdd vss
+X0 tail inb outb tail sg13_lv_pmos w=4u l=0.5u
+X1 outa ina tail tail sg13_lv_pmos w=4u l=0.5u
+X2 vdd vdd vdd vdd sg13_lv_pmos w=4u l=0.5u
+X3 tail vss vdd vdd sg13_lv_pmos w=4u l=0.5u
+X4 outb inb tail tail sg13_lv_pmos w=4u l=0.5u
+X5 tail ina outa tail sg13_lv_pmos w=4u l=0.5u
+.ends core
+"""
+
+
+def finger(device, x, kind="p"):
+    return Finger(device, kind, 0.5, 4.0, x, 0.0, "x")
+
+
+def fingers():
+    return [finger("xpair.xa", 1.0), finger("xpair.xb", 2.0), finger("xpair.xb", 3.0),
+            finger("xpair.xa", 4.0), finger("xtail", 6.0), finger("dummy", 0.0)]
+
+
+def test_every_extracted_device_gets_a_finger_of_its_schematic_device():
+    extracted = extracted_devices(EXTRACTED, "core")
+    placed = place(extracted, subcircuits(SCHEMATIC), "core", fingers())
+    assert sorted(placed) == ["x0", "x1", "x2", "x3", "x4", "x5"]
+    assert {placed["x1"].x, placed["x5"].x} == {1.0, 4.0}
+    assert {placed["x0"].x, placed["x4"].x} == {2.0, 3.0}
+    assert placed["x3"].x == 6.0
+    assert placed["x2"].device == "dummy"
+
+
+def test_a_finger_count_that_differs_fails():
+    extracted = extracted_devices(EXTRACTED.replace("X5 tail ina outa tail sg13_lv_pmos w=4u l=0.5u\n", ""), "core")
+    with pytest.raises(NetlistError):
+        place(extracted, subcircuits(SCHEMATIC), "core", fingers())
+
+
+def test_a_device_the_schematic_lacks_fails():
+    extracted = extracted_devices(EXTRACTED, "core")
+    with pytest.raises(NetlistError):
+        place(extracted, subcircuits(SCHEMATIC), "core", fingers()[:-1] + [finger("xpair.xc", 9.0)])
+
+
+def test_a_missing_cell_fails():
+    with pytest.raises(NetlistError):
+        extracted_devices(EXTRACTED, "other")
