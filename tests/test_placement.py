@@ -2,6 +2,7 @@ import pytest
 
 from devices import Finger
 from netlists import NetlistError, subcircuits
+from merge import merge
 from placement import extracted_devices, place
 
 SCHEMATIC = """
@@ -40,10 +41,19 @@ def test_every_extracted_device_gets_a_finger_of_its_schematic_device():
     extracted = extracted_devices(EXTRACTED, "core")
     placed = place(extracted, subcircuits(SCHEMATIC), "core", fingers())
     assert sorted(placed) == ["x0", "x1", "x2", "x3", "x4", "x5"]
-    assert {placed["x1"].x, placed["x5"].x} == {1.0, 4.0}
-    assert {placed["x0"].x, placed["x4"].x} == {2.0, 3.0}
-    assert placed["x3"].x == 6.0
-    assert placed["x2"].device == "dummy"
+    assert {placed["x1"][0].x, placed["x5"][0].x} == {1.0, 4.0}
+    assert {placed["x0"][0].x, placed["x4"][0].x} == {2.0, 3.0}
+    assert placed["x3"][0].x == 6.0
+    assert placed["x2"][0].device == "dummy"
+
+
+def test_a_merged_device_takes_all_its_fingers():
+    merged = merge(EXTRACTED)
+    placed = place(extracted_devices(merged, "core"), subcircuits(SCHEMATIC), "core", fingers())
+    assert len(placed) == 4
+    assert sorted(len(found) for found in placed.values()) == [1, 1, 2, 2]
+    pair = [found for found in placed.values() if found[0].device == "xpair.xa"][0]
+    assert sorted(f.x for f in pair) == [1.0, 4.0]
 
 
 def test_a_finger_count_that_differs_fails():
