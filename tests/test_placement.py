@@ -18,12 +18,12 @@ xtail tail vss vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1
 
 EXTRACTED = """* core, extracted by Magic
 .subckt core outa outb ina inb vdd vss
-X0 tail inb outb tail sg13_lv_pmos w=4u l=0.5u
-X1 outa ina tail tail sg13_lv_pmos w=4u l=0.5u
-X2 vdd vdd vdd vdd sg13_lv_pmos w=4u l=0.5u
-X3 tail vss vdd vdd sg13_lv_pmos w=4u l=0.5u
-X4 outb inb tail tail sg13_lv_pmos w=4u l=0.5u
-X5 tail ina outa tail sg13_lv_pmos w=4u l=0.5u
+X0 tail inb outb tail sg13_lv_pmos w=4u l=0.5u ad=1p as=1p pd=4u ps=4u
+X1 outa ina tail tail sg13_lv_pmos w=4u l=0.5u ad=1p as=1p pd=4u ps=4u
+X2 vdd vdd vdd vdd sg13_lv_pmos w=4u l=0.5u ad=1p as=1p pd=4u ps=4u
+X3 tail vss vdd vdd sg13_lv_pmos w=4u l=0.5u ad=1p as=1p pd=4u ps=4u
+X4 outb inb tail tail sg13_lv_pmos w=4u l=0.5u ad=1p as=1p pd=4u ps=4u
+X5 tail ina outa tail sg13_lv_pmos w=4u l=0.5u ad=1p as=1p pd=4u ps=4u
 .ends core
 """
 
@@ -57,7 +57,7 @@ def test_a_merged_device_takes_all_its_fingers():
 
 
 def test_a_finger_count_that_differs_fails():
-    extracted = extracted_devices(EXTRACTED.replace("X5 tail ina outa tail sg13_lv_pmos w=4u l=0.5u\n", ""), "core")
+    extracted = extracted_devices(EXTRACTED.replace("X5 tail ina outa tail sg13_lv_pmos w=4u l=0.5u ad=1p as=1p pd=4u ps=4u\n", ""), "core")
     with pytest.raises(NetlistError):
         place(extracted, subcircuits(SCHEMATIC), "core", fingers())
 
