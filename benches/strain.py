@@ -23,10 +23,15 @@ CHANGE = {
     ("p", "biaxial"): (0.3, -0.9),
 }
 
-# strain direction for a channel along x
-DIRECTION = {"uniaxial_x": "parallel", "uniaxial_y": "perpendicular", "biaxial": "biaxial"}
+LOADS = ("uniaxial_x", "uniaxial_y", "biaxial")
+CASES = [(load, sense) for load in LOADS for sense in ("compressive", "tensile")]
 
-CASES = [(load, sense) for load in DIRECTION for sense in ("compressive", "tensile")]
+# Gradients rise from 0 at one edge of the core's box to the full strain at the other. A far-edge
+# gradient plus its near-edge twin is the uniform case, so to first order its shift is the
+# uniform shift less the near-edge one.
+PROFILES = {"x_from_left": ("x", False), "x_from_right": ("x", True),
+            "y_from_bottom": ("y", False), "y_from_top": ("y", True)}
+TWIN = {"x_from_right": "x_from_left", "y_from_top": "y_from_bottom"}
 
 DEVICE = re.compile(r"^(x\S+\s.*?\bsg13_lv_([np])mos\b)(.*)$", re.IGNORECASE)
 WIDTH = re.compile(r"(\bw\s*=\s*)(\{[^}]*\}|\S+)", re.IGNORECASE)
@@ -36,29 +41,73 @@ class StrainError(Exception):
     pass
 
 
-def width_factor(kind, load, sense, strain=0.06):
+def relation(load, along):
+    """How a load acts on a channel running along x or y."""
+    if load == "biaxial":
+        return "biaxial"
+    return "parallel" if load.endswith(along) else "perpendicular"
+
+
+def width_factor(kind, load, sense, strain=0.06, along="x"):
     """Width scale of an n or p device for one case, at `strain` percent."""
-    compressive, tensile = CHANGE[(kind, DIRECTION[load])]
+    compressive, tensile = CHANGE[(kind, relation(load, along))]
     change = tensile if sense == "tensile" else compressive
     return 1 + change / 100 * strain / 0.06
 
 
-def scale_netlist(text, load, sense):
-    """The netlist with the width of every sg13_lv device scaled for one uniform case."""
-    lines, scaled = [], 0
+def local_strain(profile, x, y, box, strain=0.06):
+    """Strain in percent at (x, y) for a uniform case (profile None) or a gradient across box."""
+    if profile is None:
+        return strain
+    axis, reverse = PROFILES[profile]
+    low, high = (box[0], box[2]) if axis == "x" else (box[1], box[3])
+    share = ((x if axis == "x" else y) - low) / (high - low)
+    if not -1e-9 <= share <= 1 + 1e-9:
+        raise StrainError(f"a finger at ({x}, {y}) lies outside the core's box")
+    return strain * (1 - share if reverse else share)
+
+
+def drawn_widths(placed, load, sense, profile, box):
+    """{device: total width in um} of every extracted device, each finger strained where it lies."""
+    return {name: sum(finger.width * width_factor(finger.kind, load, sense,
+                                                  local_strain(profile, finger.x, finger.y, box),
+                                                  finger.along)
+                      for finger in fingers)
+            for name, fingers in placed.items()}
+
+
+def scale_netlist(text, load, sense, strain=0.06, widths=None, cell=None):
+    """The netlist with every sg13_lv device's width scaled for one case. Devices of subcircuit
+    `cell` listed in `widths` take that width (um); every other device takes `strain` with its
+    channel along x, which is the strain at the core's centre for a gradient."""
+    widths = {name.lower(): width for name, width in (widths or {}).items()}
+    lines, scaled, current, used = [], 0, None, set()
     for line in join_continuations(text):
+        words = line.split()
+        if words and words[0].lower() == ".subckt":
+            current = words[1].lower()
+        elif words and words[0].lower() == ".ends":
+            current = None
         match = DEVICE.match(line)
         if match:
-            factor = width_factor(match.group(2).lower(), load, sense)
+            name = words[0].lower()
+            if current == cell and name in widths:
+                replacement = f"{widths[name]:.6f}u"
+                used.add(name)
+            else:
+                factor = width_factor(match.group(2).lower(), load, sense, strain)
+                replacement = None
             line, count = WIDTH.subn(
-                lambda width: f"{width.group(1)}{{({width.group(2).strip('{}')})*{factor:.6f}}}",
-                line, count=1)
+                lambda width: f"{width.group(1)}{replacement}" if replacement else
+                f"{width.group(1)}{{({width.group(2).strip('{}')})*{factor:.6f}}}", line, count=1)
             if count != 1:
                 raise StrainError(f"a device without a width: {line}")
             scaled += 1
         lines.append(line)
     if scaled == 0:
         raise StrainError("no sg13_lv device in the netlist")
+    if used != set(widths):
+        raise StrainError(f"{len(set(widths) - used)} placed devices are not in subcircuit {cell}")
     return "\n".join(lines) + "\n"
 
 

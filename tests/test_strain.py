@@ -1,6 +1,8 @@
 import pytest
 
-from strain import (StrainError, read_offset, scale_netlist, width_factor, worst_shift)
+from devices import Finger
+from strain import (StrainError, drawn_widths, local_strain, read_offset, scale_netlist, width_factor,
+                    worst_shift)
 
 
 def test_table_entries_for_a_channel_along_x():
@@ -38,3 +40,51 @@ def test_garbled_offset_fails(log):
 
 def test_offset_is_read():
     assert read_offset("noise\n offset_mv = -1.25\n") == pytest.approx(-1.25)
+
+
+def test_a_channel_along_y_takes_the_perpendicular_entry():
+    assert width_factor("n", "uniaxial_x", "tensile", along="y") == pytest.approx(1.025)
+    assert width_factor("p", "uniaxial_y", "tensile", along="y") == pytest.approx(0.912)
+    assert width_factor("p", "biaxial", "compressive", along="y") == pytest.approx(1.003)
+
+
+@pytest.mark.parametrize("profile, strain", [
+    (None, 0.06), ("x_from_left", 0.015), ("x_from_right", 0.045),
+    ("y_from_bottom", 0.03), ("y_from_top", 0.03)])
+def test_local_strain_across_the_box(profile, strain):
+    assert local_strain(profile, 2.5, 10.0, (0.0, 0.0, 10.0, 20.0)) == pytest.approx(strain)
+
+
+def test_a_finger_outside_the_box_fails():
+    with pytest.raises(StrainError):
+        local_strain("x_from_left", 12.0, 0.0, (0.0, 0.0, 10.0, 20.0))
+
+
+def test_drawn_width_strains_each_finger_where_it_lies():
+    near = Finger("xa", "n", 0.5, 2.0, 0.0, 5.0, "x")
+    far = Finger("xa", "n", 0.5, 2.0, 10.0, 5.0, "x")
+    widths = drawn_widths({"x1": [near, far]}, "uniaxial_x", "tensile", "x_from_left", (0, 0, 10, 10))
+    assert widths["x1"] == pytest.approx(2.0 + 2.0 * 1.108)
+    widths = drawn_widths({"x1": [near, far]}, "uniaxial_x", "tensile", "x_from_right", (0, 0, 10, 10))
+    assert widths["x1"] == pytest.approx(2.0 * 1.108 + 2.0)
+
+
+NETLIST = """.subckt th_core a b vss
+X0 a b vss vss sg13_lv_nmos w=4u l=0.5u ng=2
+.ends th_core
+.subckt bias a vss
+xm a a vss vss sg13_lv_pmos w=2u l=1u
+.ends bias
+"""
+
+
+def test_drawn_widths_go_to_the_core_and_the_centre_strain_elsewhere():
+    lines = scale_netlist(NETLIST, "uniaxial_x", "tensile", strain=0.03, widths={"X0": 4.5},
+                          cell="th_core").splitlines()
+    assert "w=4.500000u" in lines[1]
+    assert "w={(2u)*0.956000}" in lines[4]
+
+
+def test_a_placed_device_missing_from_the_core_fails():
+    with pytest.raises(StrainError):
+        scale_netlist(NETLIST, "biaxial", "tensile", widths={"X7": 1.0}, cell="th_core")
