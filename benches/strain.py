@@ -1,17 +1,27 @@
 """Offset shift under package strain: the offset deck rerun with every width scaled.
 
-Each case scales the width of every transistor by 1 + change x strain / 0.06 %, with the
-change in saturation current from Table I of "Performance Enhancement of Ring Oscillators and
-Transimpedance Amplifiers by Package Strain" (IEEE Trans. Electron Devices, 2006). Every channel
-runs along x, so uniaxial strain along x is parallel to the channel and along y perpendicular.
-Until the core is drawn only the uniform cases run. The gradient cases (0 to 0.06 % from each
-edge of the core along x and along y, 24 more runs) need each finger's place from the drawn core.
+Each case scales a transistor's width by 1 + change x strain / 0.06 %, with the change in saturation
+current from Table I of "Performance Enhancement of Ring Oscillators and Transimpedance Amplifiers by
+Package Strain" (IEEE Trans. Electron Devices, 2006) for its type and for the load along or across
+its channel. In the drawn core every finger takes the strain where it lies and its own channel
+direction, both read from the GDS; the undrawn blocks take the strain at the core's centre with
+their channels along x. Six cases (uniaxial along x, along y, biaxial; compressive, tensile) run
+uniformly and as gradients from 0 at one edge of the core's box to 0.06 % at the other, along x and y
+from each edge.
 """
 
+import argparse
+import glob
 import os
 import re
 import subprocess
 import sys
+
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "layout"))
+
+from devices import LayoutError, read_fingers  # noqa: E402
+from netlists import NetlistError, logical_lines, split_instance, subcircuits  # noqa: E402
+from placement import extracted_devices, place  # noqa: E402
 
 # Table I, saturation-current change in % at 0.06 % strain: (compressive, tensile)
 CHANGE = {
@@ -140,17 +150,48 @@ def worst_shift(unstrained, strained):
     return abs(strained[case] - unstrained), case
 
 
-def deck_body(root):
-    """The offset deck with the parent levels inlined, since their widths are scaled too."""
-    text = open(os.path.join(root, "benches", "offset.sp")).read()
+def deck_body(root, netlist, deck="benches/offset.sp"):
+    """The offset deck, every include inlined (the parent levels' widths are scaled too) but those
+    whose subcircuits the netlist already holds."""
+    known = set(subcircuits(netlist))
     body = []
-    for line in text.splitlines()[1:]:
+    for line in open(os.path.join(root, deck)).read().splitlines()[1:]:
         include = re.match(r"^\s*\.include\s+(\S+)", line, re.IGNORECASE)
-        if include and include.group(1).startswith("src/"):
-            body.append(open(os.path.join(root, include.group(1))).read())
+        if include:
+            text = open(os.path.join(root, include.group(1))).read()
+            defined = set(subcircuits(text))
+            if not defined or not defined <= known:
+                body.append(text)
         else:
             body.append(line)
     return "\n".join(body) + "\n"
+
+
+def drawn_instances(body, cell="th_core"):
+    """Names of the deck's top-level instances of `cell`."""
+    names = []
+    for line in logical_lines(body):
+        words = line.split()
+        if words and words[0].startswith("x") and "=" not in words[-1] and words[-1] == cell:
+            names.append(words[0])
+    return names
+
+
+def flatten_paths(body, instances):
+    """Inner paths below a drawn instance as its extracted netlist names them (xcore.a.b to xcore.a_b)."""
+    for name in instances:
+        body = re.sub(rf"\b({re.escape(name)})\.([A-Za-z_][\w.]*)",
+                      lambda match: f"{match.group(1)}.{match.group(2).replace('.', '_')}", body,
+                      flags=re.IGNORECASE)
+    return body
+
+
+def is_extracted(cells, cell="th_core"):
+    """True where the netlist holds `cell` as a flat extraction, with no instance of another cell."""
+    if cell not in cells:
+        return False
+    lines = cells[cell][1]
+    return not any(line.startswith("x") and split_instance(line)[1] in cells for line in lines)
 
 
 def simulate(folder, title, header, netlist, body):
@@ -167,31 +208,68 @@ def simulate(folder, title, header, netlist, body):
     return read_offset(run.stdout)
 
 
+def case_names():
+    """Every strained case as (load, sense, profile), uniform cases first."""
+    return [(load, sense, profile) for profile in (None, *PROFILES) for load, sense in CASES]
+
+
+def name_of(load, sense, profile):
+    return f"{load}_{sense}" + (f"_{profile}" if profile else "")
+
+
 def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--layout", default="build/layout/th_core.gds")
+    parser.add_argument("--all", action="store_true", default=bool(os.environ.get("BOOSH_STRAIN_ALL")),
+                        help="simulate the far-edge gradients too, rather than computing them")
+    arguments = parser.parse_args()
     root = os.getcwd()
     try:
         folder = os.environ["SIGNOFF_DIR"]
         header = open(os.environ["SIGNOFF_HEADER"]).read()
-        cells = open(os.environ["SIGNOFF_NETLIST"]).read()
+        netlist = open(os.environ["SIGNOFF_NETLIST"]).read()
     except (KeyError, OSError) as error:
         print(f"strain.py: {error}", file=sys.stderr)
         sys.exit(1)
     try:
-        body = deck_body(root)
-        unstrained = simulate(os.path.join(folder, "unstrained"), "offset, unstrained",
-                              header, cells, body)
+        cells = subcircuits(netlist)
+        drawn = is_extracted(cells)
+        body = deck_body(root, netlist)
+        if drawn:
+            body = flatten_paths(body, drawn_instances(body))
+            fingers, box = read_fingers(arguments.layout)
+            schematic = subcircuits(*[open(path).read() for path in sorted(glob.glob(os.path.join(root, "src", "*.spice")))])
+            placed = place(extracted_devices(netlist, "th_core"), schematic, "th_core", fingers)
+            cases = case_names()
+        else:
+            print("th_core is not drawn in this netlist: uniform cases only")
+            cases = [(load, sense, None) for load, sense in CASES]
+
+        unstrained = simulate(os.path.join(folder, "unstrained"), "offset, unstrained", header, netlist, body)
         strained = {}
-        for load, sense in CASES:
-            name = f"{load}_{sense}"
-            netlist = scale_netlist(cells, load, sense)
-            strained[name] = simulate(os.path.join(folder, name), f"offset, {name}",
-                                      header, netlist, body)
-            print(f"case {name}: offset {strained[name]:+.5f} mV, "
-                  f"shift {strained[name] - unstrained:+.5f} mV")
+        for load, sense, profile in cases:
+            name = name_of(load, sense, profile)
+            if profile in TWIN and not arguments.all:
+                uniform, near = strained[name_of(load, sense, None)], strained[name_of(load, sense, TWIN[profile])]
+                strained[name] = uniform + unstrained - near
+                print(f"case {name}: offset {strained[name]:+.5f} mV, shift {strained[name] - unstrained:+.5f} mV"
+                      f" (computed: uniform less {TWIN[profile]})")
+                continue
+            if drawn:
+                widths = drawn_widths(placed, load, sense, profile, box)
+                centre = local_strain(profile, (box[0] + box[2]) / 2, (box[1] + box[3]) / 2, box)
+                scaled = scale_netlist(netlist, load, sense, centre, widths, "th_core")
+            else:
+                scaled = scale_netlist(netlist, load, sense)
+            strained[name] = simulate(os.path.join(folder, name), f"offset, {name}", header, scaled, body)
+            print(f"case {name}: offset {strained[name]:+.5f} mV, shift {strained[name] - unstrained:+.5f} mV")
         shift, case = worst_shift(unstrained, strained)
         print(f"unstrained offset {unstrained:+.5f} mV, worst case {case}")
-        print(f"shift_mv = {shift:.5f}")
-    except StrainError as error:
+        if drawn:
+            print(f"shift_mv = {shift:.5f}")
+        else:
+            print(f"uniform_shift_mv = {shift:.5f}")
+    except (StrainError, NetlistError, LayoutError, OSError) as error:
         print(f"strain.py: {error}", file=sys.stderr)
         sys.exit(1)
 

@@ -1,8 +1,9 @@
 import pytest
 
 from devices import Finger
-from strain import (StrainError, drawn_widths, local_strain, read_offset, scale_netlist, width_factor,
-                    worst_shift)
+from netlists import subcircuits
+from strain import (StrainError, drawn_instances, drawn_widths, flatten_paths, is_extracted, local_strain,
+                    read_offset, scale_netlist, width_factor, worst_shift)
 
 
 def test_table_entries_for_a_channel_along_x():
@@ -88,3 +89,26 @@ def test_drawn_widths_go_to_the_core_and_the_centre_strain_elsewhere():
 def test_a_placed_device_missing_from_the_core_fails():
     with pytest.raises(StrainError):
         scale_netlist(NETLIST, "biaxial", "tensile", widths={"X7": 1.0}, cell="th_core")
+
+
+DECK = """.include src/th_core.spice
+xcore a b vss th_core
+spreset xcore.xcmfb.refresh_outp level preset 0 switch
+.save v(xcore.yp) v(xbed.xdut.node)
+"""
+
+
+def test_inner_paths_of_a_drawn_instance_are_flattened():
+    body = flatten_paths(DECK, drawn_instances(DECK))
+    assert "xcore.xcmfb_refresh_outp" in body
+    assert "v(xcore.yp)" in body
+    assert "xbed.xdut.node" in body
+
+
+def test_a_flat_core_counts_as_extracted_and_a_hierarchical_one_does_not():
+    flat = subcircuits(".subckt th_core a vss\nX0 a a vss vss sg13_lv_nmos w=1u l=1u\n.ends\n")
+    hierarchical = subcircuits(".subckt ota a vss\nxm a a vss vss sg13_lv_nmos w=1u l=1u\n.ends\n"
+                               ".subckt th_core a vss\nxota a vss ota\n.ends\n")
+    assert is_extracted(flat)
+    assert not is_extracted(hierarchical)
+    assert not is_extracted(subcircuits(".subckt ota a\n.ends\n"))
