@@ -21,14 +21,18 @@ xcharge vdd gate top top sg13_lv_pmos w=4u l=0.13u ng=2 as=0.6p ad=1.2p ps=4.6u 
 xground bottom phib vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u
 
 * bottom plate to the input
-xinput vin gate bottom vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u
+* 1u: at turn-off the bottom plate is pulled to vss while this device is still on, and its current
+* is the kick into the input. It only has to carry the bottom plate up to vin at turn-on.
+xinput vin gate bottom vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
 * Narrow on purpose: it only stops the bottom plate from dipping below vss while the gate is
 * still below threshold, and a wider one lifts top ahead of the gate.
 xprime vin phi bottom vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u
 
 * top plate to the gate
 xlift top control gate top sg13_lv_pmos w=4u l=0.13u ng=2 as=0.6p ad=1.2p ps=4.6u pd=9.2u
-xkeep top gate control top sg13_lv_pmos w=0.3u l=1u ng=1 as=0.09p ad=0.09p ps=1.2u pd=1.2u
+* Short keeper: a long one couples the gate's precharge into control through its channel, and
+* control then rises above top when phib falls ahead of phi.
+xkeep top gate control top sg13_lv_pmos w=0.3u l=0.3u ng=1 as=0.09p ad=0.09p ps=1.2u pd=1.2u
 xstart control phi bottom vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u
 xtrack control gate bottom vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u
 
@@ -38,7 +42,9 @@ xtrack control gate bottom vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15
 * precharges the gate through xcascode from vdd rather than from the boost capacitor.
 xcascode gate vdd tail vss sg13_lv_nmos w=4u l=0.13u ng=2 as=1.2p ad=0.6p ps=9.2u pd=4.6u
 xoff tail phib bottom vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u
-xraise vdd phib tail top sg13_lv_pmos w=4u l=0.13u ng=2 as=0.6p ad=1.2p ps=4.6u pd=9.2u
+* 1.5u: a slower precharge keeps control within vdd + 50 mV of the bottom plate when phib is
+* early, and a faster one lets the bottom plate rise ahead of the gate when phib is late
+xraise vdd phib tail top sg13_lv_pmos w=1.5u l=0.13u ng=1 as=0.45p ad=0.45p ps=3.6u pd=3.6u
 
 * wire estimates
 cw_gate gate vss 5f
