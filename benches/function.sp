@@ -9,20 +9,21 @@ vsupply vdd 0 pwl(0 0 {tramp} {vdd})
 vss vss 0 0
 vconverter vddc 0 pwl(0 0 {tramp} {vdd})
 
-* en follows the supply, drops for three clocks and comes back at 5.17 us
-vwindow window 0 pwl(0 1 4.87u 1 4.8701u 0 5.17u 0 5.1701u 1)
+* en follows the supply, drops for seven clocks and comes back at 5.57 us
+vwindow window 0 pwl(0 1 4.87u 1 4.8701u 0 5.57u 0 5.5701u 1)
 ben en 0 v = v(vdd) * v(window)
 
-* a slow full-scale sine, sample 40 at its positive peak and the restart samples running
-* to its negative peak
+* a slow full-scale sine, sample 40 at its positive peak and the restart samples around
+* its negative peak
 bsourcep sp 0 v = v(vdd)/2 + 0.2 * sin(2 * pi * {fin} * (time - 3.95u) + pi/2)
 bsourcen sn 0 v = v(vdd)/2 - 0.2 * sin(2 * pi * {fin} * (time - 3.95u) + pi/2)
 
 vstretch stretch 0 0
 xbed vdd vddc vss sp sn en stretch voutp voutn vcm testbed period={period}
 
-* While en is low, bench switches empty every CMFB cap, as a long stop would through leakage.
-vempty empty 0 pwl(0 0 4.9u 0 4.91u 1 5.1u 1 5.11u 0)
+* Early in the stop, bench switches empty every CMFB cap, as a long stop would through leakage,
+* and then leave the rest state to hold the outputs for 0.6 us.
+vempty empty 0 pwl(0 0 4.9u 0 4.91u 1 4.95u 1 4.96u 0)
 .model emptyswitch sw(vt=0.5 vh=0.1 ron=100 roff=1e15)
 semptyp voutp xbed.xdut.xcore.cmc empty 0 emptyswitch
 semptyn voutn xbed.xdut.xcore.cmc empty 0 emptyswitch
@@ -34,7 +35,7 @@ semptyrn xbed.xdut.xcore.xcmfb.refresh_outn xbed.xdut.xcore.xcmfb.refresh_cmcn e
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran 0.2n 8.91u
+tran 0.2n 9.31u
 let clk = v(xbed.clk)
 let en = v(en)
 let p1e = v(xbed.xdut.p1e)

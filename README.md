@@ -37,7 +37,7 @@ valid from the 30th enabled clock after the later of bias start and en rising.
 | voutp, voutn | output | held output, CM = vcm, into 1 pF per side |
 | vcm | input | the converter's CM reference, vdd/2 |
 | clk | input | 10 MHz, 50 % duty, high = track |
-| en | input | 1 = run, 0 = every switch open and every phase low, synchronised to clk |
+| en | input | 1 = run, 0 = rest in track (p1e and p1 high, p2 low: S2, S4, the input switches and the CMFB track switches closed, S3 open), synchronised to clk |
 
 ## Results
 
