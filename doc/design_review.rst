@@ -25,9 +25,8 @@ on ``signoff/pending``.
        because their measured time constant at slow is at most a tenth of their phase.
      - ``ron`` bench at slow, typ and fast (project rows ``ron_input`` and ``ron_quadratic``; S3
        and S4 are the input switch's own size); ``pm`` at every corner with the output at vcm and
-       at vcm + 0.2 V per side. The CMFB switches' time constants were measured once at slow, but
-       their resistance sweep over 0.29-0.79 V is not built. Status: partly open
-       (``cmfb_switch_sweep``).
+       at vcm + 0.2 V per side; ``cmfb_switch`` sweeps the CMFB switches over 0.29-0.79 V at every
+       corner (project row ``cmfb_switch_tau``, row 22). Status: covered.
    * - 2
      - In hold, Y and cmc connect only to capacitors and off switches, so the loop-gain benches
        would find a railed operating point and print a large, wrong margin.
@@ -48,9 +47,9 @@ on ``signoff/pending``.
      - Gate-source, gate-drain and drain-source voltages of every device stay within
        vdd + 0.05 V; wells and junctions stay within the kit's ratings.
      - ``stress`` bench at every corner with the input at vdd/2 +- 0.3 V, beyond the top of the
-       range + 50 mV and the bottom - 50 mV; project row ``stress_headroom`` holds its headroom at
-       or above 0 (13.3 mV at slow). Skew between phi and phib is not covered. Status: partly open
-       (``bootsw_phase_skew``).
+       range + 50 mV and the bottom - 50 mV, S3 under the array kick, and the measured phase skew
+       (row 17); project row ``stress_headroom`` holds its headroom at or above 0 (5.3 mV at
+       slow). Status: covered.
    * - 4
      - A start-up time measured from a fixed point or a first crossing counts the ramp itself with
        the 100 us ramp, and goes negative when the bias follows the supply.
@@ -123,7 +122,7 @@ on ``signoff/pending``.
      - minor
      - The gaps are sized at ff, 1.32 V, -40 C.
      - ``phase`` bench at the three corners, and once at ff 1.32 V -40 C and ss 1.08 V 125 C
-       (shortest gap 0.37 ns, latest p2 rise 2.48 ns). Status: covered.
+       (shortest gap 0.38 ns, latest p2 rise 2.48 ns). Status: covered.
    * - R1
      - A converter must disconnect its arrays in track, so the track load falls to about
        0.25 pF and the CM loop may ring there while cm_pm in hold passes. Arrays that come back
@@ -141,8 +140,9 @@ on ``signoff/pending``.
      - serious
      - The output is valid from the 30th enabled clock after the later of bias start and en
        rising.
-     - ``function`` drops en for three clocks, empties the CMFB caps meanwhile, and takes samples
-       from the 30th enabled clock after en returns (project row ``cm_restart``). Status: covered.
+     - ``function`` drops en for seven clocks, empties the CMFB caps early in the stop, leaves the
+       rest state to hold the outputs for 0.6 us, and takes samples from the 30th enabled clock
+       after en returns (project row ``cm_restart``). Status: covered.
    * - R3
      - A slow settling tail (0.5 mV at 45 ns, 100 ns time constant) is mostly taken for droop by
        a line fitted over 120-200 ns, so the bench reads 0.15 mV.
@@ -186,10 +186,13 @@ on ``signoff/pending``.
        CMFB caps also tie the outputs to cmc, which hides this, and they need nets that the drawn
        core will not expose.
      - serious
-     - Keep S2, S4 and the CMFB track switches closed while en is low (a change to the en rule of
-       the plan), test en from power-up with en low and every cap at 0 V, and check over-stress
-       on S3 and S4 in the running circuit.
-     - Not built. Status: open (``en_low_state``).
+     - With en low the circuit rests in track: S2, S4, the input switches and the CMFB track
+       switches closed, S3 open (the en rule of the README). The input switches share p1 with S4,
+       so they stay closed too.
+     - ``restart`` runs the whole circuit from power-up with en low and every cap at 0 V, holds en
+       low for 2.4 us and prints the outputs' spread at rest and the headroom of S3 and S4 when en
+       returns (project row ``restart_headroom`` at fast, 36.9 mV); ``function`` restarts after
+       the rest state has held the outputs (R2). Status: covered.
    * - C4
      - Each side sinks 170 uA against 160 uA of supply, so the CMFB holds cmc a few mV from
        vcmref and the output CM sits off vcm at every corner.
@@ -202,9 +205,8 @@ on ``signoff/pending``.
        precharge and the opposite full-scale kick was never exercised.
      - minor
      - Connect the arrays once p2 is up.
-     - ``benches/bench.spice`` connects them 3 ns after clk fall. S3's larger step in the
-       over-stress check is not added yet. Status: covered for the kick, open for S3's stress
-       (``bootsw_phase_skew``).
+     - ``benches/bench.spice`` connects them 3 ns after clk fall; ``stress`` has S3 under an array
+       precharged to the opposite side (``stress_headroom``). Status: covered.
    * - C6
      - At 5.2 s per clock the runs come to about 1800 clocks, over the 4 s per clock budget.
      - serious
@@ -212,3 +214,41 @@ on ``signoff/pending``.
        extracted netlists exist.
      - The settle bench's holds end 1.15 us after the clock fall. CI on a clean clone took
        22 minutes on 8 cores. Status: open (``cpu_per_clock``).
+   * - 17
+     - The stress bench drove phi and phib without skew. In the running circuit each complement
+       led its phase by 25-29 ps at fast and by up to 70 ps at slow, and 50 ps of skew reads
+       -35 to -78 mV of headroom.
+     - serious
+     - A cross-coupled inv_2 pair on each phase aligns the complements (at most 29 ps apart); the
+       switch's keeper is 0.3 um / 0.3 um and its precharge device 1.5 um.
+     - ``restart`` prints the skew of each phase pair at the core's pins; ``stress`` drives the
+       skew measured at its supply, 20 ps earlier and 20 ps later (``stress_headroom``, 5.3 mV
+       at slow). Status: covered.
+   * - 22
+     - The CMFB transmission gates had no resistance sweep over 0.29-0.79 V, only two time
+       constants at slow.
+     - serious
+     - None needed: the worst switch pair with its refresh cap reads 4.42 ns at slow against
+       4.5 ns. Wider cmc-side gates cost CM error at fast.
+     - ``cmfb_switch`` at every corner (``cmfb_switch_tau``), and once at ss 125 C, ff 1.08 V
+       125 C, ss with bcs, ff with wcs and tt with wcs and bcs (at most 3.75 ns). Status:
+       covered, with 2 % of margin at slow.
+   * - 23
+     - After power-up with en low no hold phase has charged S4's boost cap, so S4 is off at
+       slow, and the outputs drift apart (396 mV in 2.4 us on a mismatch sample).
+     - serious
+     - A 4 um / 8 um transmission gate across the outputs on p1 holds them in the rest state.
+     - ``restart`` at slow with two mismatch samples reads 1.0 mV of spread at rest, outside CI.
+       Status: covered.
+   * - 24
+     - At turn-off the boost cap's bottom plate is grounded about 0.3 ns before the switch gate
+       falls, so xinput kicks about 50 mV into the source behind 100 ohm.
+     - minor
+     - xinput is 1 um, which halves the kick. The gate cannot fall first at the top of the range,
+       because its discharge path is driven from vdd and conducts only once the bottom plate is
+       below about vdd - Vt.
+     - ``stress`` and ``restart`` print the kick at the input pin (42.8 mV at vinp, fast). Status:
+       open (``bootsw_turnoff_order``).
+
+Rows 17 and 22 to 24 come from the review of the first circuit, whose findings are numbered on
+from the plan's.

@@ -3,8 +3,9 @@
 BOOSH samples a 0.8 Vpp differential input at 10 MS/s and holds it for a SAR converter's 1 pF
 arrays. It runs from one supply of 1.08-1.32 V and draws 0.64 mW at 1.2 V. Every figure here comes
 from ngspice on the schematic (the core is not drawn yet). The block figures below are from
-`signoff sim signoff/boosh.toml BENCH --corner CORNER` at commit 0894801, and the rows of the
-specification, in the README, from the CI run of commit 1dd2337.
+`signoff sim signoff/boosh.toml BENCH --corner CORNER` at commit 0894801 (the ron, stress,
+cmfb_switch and phase rows from the commit that added the rest state with en low), and the rows of
+the specification, in the README, from the CI run of commit 1dd2337.
 
 ![Held samples against the input at typical](function_typ.png)
 
@@ -19,8 +20,10 @@ The track phase p1 follows clk high. The input switches (bootstrapped NMOS) char
 sample is taken when p1e falls, 0.3-0.5 ns after clk falls, and p1 falls 0.5-0.8 ns later, so the
 input switch's charge never reaches Y. In hold, S3 (also bootstrapped) joins X to the OTA output
 and the output settles to the sampled input within a few time constants of a 90 MHz loop. The
-converter reads the output 45-50 ns into hold. When en is low every phase is low and every switch
-is open. The phase generator clears at once on en low and restarts with a whole track phase.
+converter reads the output 45-50 ns into hold. When en is low the circuit rests in track: S3 is
+open and every other switch of the core is closed, so S4 holds the outputs together and the CMFB
+keeps their common mode. The phase generator drops hold at once on en low, and after en returns
+the first hold is whole.
 
 Valid samples start at the 30th enabled clock after the later of bias start and en rising. The
 CMFB needs at most 15 clocks from empty caps (function bench, every corner).
@@ -34,29 +37,31 @@ CMFB needs at most 15 clocks from empty caps (function bench, every corner).
 | ota | folded cascode, PMOS pair of 120 um / 0.5 um, 200 uA tail, NMOS folding; every cascode has its own booster |
 | cmfb | switched-capacitor CMFB, 253 fF sense and 121 fF refresh caps, transmission gates |
 | bias | beta multiplier biasing a Vgs / rhigh reference of 10 uA units; vbp, vcp, vcn, vbn, vcmi (4 pF), vcmref (2 pF) |
-| phasegen | sg13g2 standard cells: two flip-flops for en, NAND/NOR non-overlap with delay cells, buf_4 and inv_4 drivers |
+| phasegen | sg13g2 standard cells: two flip-flops for en, NAND/NOR non-overlap with delay cells, buf_4 and inv_4 drivers, a cross-coupled inv_2 pair on each phase |
 
 ## Block figures
 
 | bench | figure | slow | typ | fast |
 |---|---|---|---|---|
-| ron | input switch Ron over 0.29-0.79 V (ohm) | 97.3 | 67.4 | 64.4 |
-| ron | quadratic part of Ron (%) | 0.93 | 0.36 | 0.10 |
-| stress | headroom to vdd + 0.05 V (mV) | 13.3 | 23.6 | 30.1 |
+| ron | input switch Ron over 0.29-0.79 V (ohm) | 97.7 | 68.0 | 64.6 |
+| ron | quadratic part of Ron (%) | 0.90 | 0.34 | 0.09 |
+| stress | headroom to vdd + 0.05 V with the measured phase skew +-20 ps (mV) | 5.3 | 18.3 | 13.2 |
+| stress | kick into the input behind 100 ohm at turn-off (mV) | 20.2 | 32.0 | 37.0 |
+| cmfb_switch | worst CMFB switch pair with its refresh cap (ns) | 4.42 | 0.27 | 0.09 |
 | ota | open-loop gain (dB) | 86.8 | 84.5 | 76.3 |
 | ota | gain at +-0.2 V per side (dB) | 85.8 | 84.1 | 76.2 |
 | ota | loop crossover at beta 0.65 (MHz) | 105 | 92 | 76 |
 | ota | gm of an input device (mS) | 1.75 | 1.55 | 1.32 |
 | ota | supply current (uA) | 382 | 400 | 413 |
 | cmfb | clock at which the CM is within 20 mV, from empty caps | 8 | 4 | 7 |
-| phase | p1e fall after clk fall (ns) | 0.49 | 0.32 | 0.24 |
-| phase | p1e fall to p1 fall (ns) | 0.77 | 0.56 | 0.48 |
+| phase | p1e fall after clk fall (ns) | 0.56 | 0.36 | 0.27 |
+| phase | p1e fall to p1 fall (ns) | 0.78 | 0.56 | 0.48 |
 | phase | p1 fall to p2 rise (ns) | 1.01 | 0.70 | 0.57 |
-| phase | p2 rise after clk fall (ns) | 2.27 | 1.58 | 1.29 |
+| phase | p2 rise after clk fall (ns) | 2.35 | 1.63 | 1.32 |
 | phase | p2 fall to p1e rise (ns) | 1.01 | 0.70 | 0.57 |
-| phase | supply current (uA) | 8.1 | 9.1 | 11.2 |
+| phase | supply current (uA) | 9.4 | 10.8 | 13.4 |
 
-The non-overlap gaps were also run once outside CI: the shortest, 0.37 ns from p1e to p1, is at
+The non-overlap gaps were also run once outside CI: the shortest, 0.38 ns from p1e to p1, is at
 ff, 1.32 V, -40 C, and the latest p2 rise, 2.48 ns, at ss, 1.08 V, 125 C.
 
 ## Known limits of this release
@@ -65,7 +70,8 @@ ff, 1.32 V, -40 C, and the latest p2 rise, 2.48 ns, at ss, 1.08 V, 125 C.
   6 mV.
 - The noise estimate reads 220 uVrms against the 150 uVrms stretch target. The gain-boosted OTA in
   hold gives most of it.
-- The bootstrapped switch keeps 13 mV of headroom at slow with phi and phib aligned. A skew of
-  50 ps between them over-stresses it, and the skew of the phase generator's complements in the
-  whole circuit is not measured yet.
+- The bootstrapped switch kicks 20-37 mV into the input behind 100 ohm when it opens at the top
+  of the range, because its gate can only be discharged once the boost cap's bottom plate is on
+  its way to vss.
+- The worst CMFB switch pair reads 4.42 ns at slow against a tenth of the phase, 4.5 ns.
 - Strain figures cover the six uniform cases only. The gradient cases need the drawn core.

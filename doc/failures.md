@@ -23,6 +23,51 @@ it is 0.5 um.
 **A 4 um S3 over-stressed.** Its gate-drain voltage reached 1.48 V at fast, because X lagged the
 boosted gate on a full-scale step. Fix: S3 (and S4) use the input switch's full size.
 
+**Over-stressed by the skew of the phase complements.** The stress bench drove phi and phib
+without skew. In the whole circuit (restart bench, fast) each complement led its phase by 25-29 ps
+at turn-on and 8-12 ps at turn-off, and by up to 70 ps at slow (below, under the phase generator).
+With phib 46-49 ps early the headroom read -54 mV at typ: the gate's precharge through xcascode
+coupled control above top, mostly through the channel of the long keeper, and control then stood
+more than vdd + 50 mV above the bottom plate. With phib late, xprime lifts the bottom plate while
+phib still holds the gate down, and top stands more than vdd + 50 mV above the gate. Attempts,
+with phib 46-49 ps early and 4 ps early: a keeper of 1 um / 0.3 um read -15.7 mV at typ; xraise at
+2 um read -1.3 mV at typ; a keeper of 0.3 um / 0.3 um with xraise at 2 um read 18.4 mV at typ but
+-5.3 mV at ff, 1.32 V, -40 C; with xraise at 1 um the 4 ps case read -7.2 mV at slow. Fix: the keeper is 0.3 um / 0.3 um and xraise
+1.5 um, and the phase generator aligns its complements. The stress bench now drives each phase
+pair with the skew that the restart bench measures at that supply, 20 ps earlier and 20 ps later,
+and reads 18.3 mV at typ, 5.3 mV at slow and 13.2 mV at fast (3.7 mV at ff, 1.32 V, -40 C, run
+once outside CI).
+
+**S3 left out of the stress bench.** S3 sees a larger step than the input switch, because the
+converter's arrays are precharged to the opposite full scale and connect 3 ns into hold. The stress
+bench now has S3 on both sides of a sample, with X tracked by an input switch, the output driven
+from vcm to the sample through 1 kohm, and the array connected through its own switch.
+
+**Stress bench started through the transient fallback.** At slow the operating point of the stress
+deck converged only by ngspice's transient fallback. Fix: the supply, the inputs and the phases
+ramp from zero, so the start is trivial.
+
+**Kick into the input at turn-off.** The bottom plate is grounded about 0.3 ns before the gate
+falls, while xinput still joins it to the input, so xinput draws a kick from the source: 50.8 mV at
+the input behind 100 ohm at typ (stress bench, top of the range plus 50 mV). The gate cannot be
+discharged first at the top of the range. Its discharge path (xcascode, xoff) is driven from vdd,
+so it only conducts once the bottom plate has fallen below about vdd - Vt, and every other
+device that could pull the gate down needs a boosted gate of its own. Attempts: a discharge
+device from the gate to the bottom plate, driven by a node that a small MIM cap lifts with phib,
+cut the kick to 17 mV at typ with a 1 um lift and a 1 um xground, but left -8 mV of headroom at
+slow; a 0.5 um xground left the switch on into hold at the top of the range; a stronger discharge
+path with a 1 um lift discharged the gate in about 0.4 ns but left the kick at 49.6 mV. Fix, partial:
+xinput is 1 um instead of 2 um, which halves the current that it draws while the bottom plate
+falls (32.0 mV at typ, 20.2 mV at slow, 37.0 mV at fast in the stress bench). At vinp in the whole
+circuit (restart bench) the kick reads 42.8 mV at fast, against 65.3 mV with the 2 um device.
+The turn-off order itself stays open.
+
+**S4 off after power-up with en low.** No hold phase has charged S4's boost cap then, so its gate
+sits at vdd - Vt from the precharge and S4 is off at slow. With two mismatch samples at slow the
+outputs drifted 396 mV and 41 mV apart in 2.4 us of rest (restart bench), and S3 would close
+across them when en returns. Fix: a 4 um / 8 um transmission gate across the outputs on p1 in
+th_core, which held them within 1.0 mV in the same run.
+
 ## OTA
 
 **Plain folded cascode short of the gain budget.** The kit's unit devices at the bias block's
@@ -45,6 +90,14 @@ their time constant at slow (3.2 ns in hold and 1.9 ns in track, against 4.5 ns,
 heavily, and a sense-to-refresh ratio of 4 multiplied the error. Fix: larger caps and a ratio of 2,
 which gives 15.2 mV at clock 30 in the cmfb bench.
 
+**No resistance sweep of the transmission gates.** The cmfb_switch bench now sweeps both plates of
+each refresh cap over 0.29-0.79 V with the switches of one phase on. At slow the worst pair (a
+6 um / 12 um gate on the output side and a 4 um / 8 um gate on the cmc side) reads 27.4 kohm at
+0.54 V and 4.42 ns with its refresh cap, against 4.5 ns. Widening the cmc-side gates to 6 um /
+12 um gave 3.20 ns but moved the output CM at clock 30 in the cmfb bench at fast from -5.8 mV to
+-9.4 mV (5 um / 10 um: -7.6 mV), where the function bench already reads -16.4 mV against the 20 mV
+window. The sizes stay, and the margin at slow is 2 %.
+
 ## Bias
 
 **Beta multiplier current spread.** A plain beta multiplier with rppd or rhigh moved its current
@@ -66,6 +119,22 @@ p1e to p1 was 0.20 ns. Fix: sg13g2_dlygate4sd3_1 in all three delay paths (0.37 
 **The phase bench found no starting point at slow.** With the flip-flops in the circuit, ngspice
 stopped with 'timestep too small' while solving the initial state. Fix: the bench ramps vdd from 0
 over 5 ns, so the start is trivial and the flip-flops come up in reset.
+
+**Complements ahead of their phases.** Each complement is one inverter after its source and each
+phase two (buf_4), so in the whole circuit the complements led by 25-29 ps at turn-on and 8-12 ps at
+turn-off at fast, and by up to 70 ps at turn-on at slow (restart bench, two mismatch samples).
+Attempts in a driver bench with the core's switch loads: inv_2 complement drivers turned the lead
+into a lag of 16-68 ps; a buf_1 before each complement driver, a lag of 33-108 ps; a cross-coupled
+inv_1 pair on each phase left a lead of up to 40 ps at slow. Fix: a cross-coupled inv_2 pair on
+each phase. The restart bench then reads at most a 29 ps lead at turn-on and a 14 ps lag at
+turn-off (slow), and 9 ps and 7 ps at fast and at ff, 1.32 V, -40 C.
+
+**Every switch open with en low.** The outputs floated, so an S3 charge mismatch of 0.6 mV on Y
+would rail them within about 20 ns, and S4 would then close across about 1.1 V when en returned. Fix: with en low the circuit
+rests in track, with S2, S4, the input switches and the CMFB track switches closed and S3 open. A
+NOR of clk and the hold flop's inverted output requests track, so track holds until the hold
+flop is set, and the first hold after en returns is still whole. The p1e fall at slow moved from
+0.49 ns to 0.56 ns.
 
 ## Hold loop
 
