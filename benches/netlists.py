@@ -50,8 +50,19 @@ def subcircuits(*texts):
 
 
 def split_instance(line):
-    """Nodes, model and parameters of an X line."""
-    words = re.sub(r"\s*=\s*", "=", line).split()
+    """Nodes, model and parameters of an X line; a braced expression counts as one word."""
+    line = re.sub(r"\s*=\s*", "=", line)
+    words, depth, current = [], 0, ""
+    for character in line:
+        depth += {"{": 1, "}": -1}.get(character, 0)
+        if character.isspace() and depth == 0:
+            if current:
+                words.append(current)
+            current = ""
+        else:
+            current += character
+    if current:
+        words.append(current)
     positional = [word for word in words[1:] if "=" not in word]
     parameters = dict(word.split("=", 1) for word in words[1:] if "=" in word)
     return positional[:-1], positional[-1], parameters

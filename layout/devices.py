@@ -49,12 +49,16 @@ def read_fingers(path):
             if not name:
                 raise LayoutError(f"a {cell.name} instance at {element.inst().trans} names no device")
             transform = iterator.trans() * element.specific_trans()
-            gates = db.Region(cell.begin_shapes_rec(poly)) & db.Region(cell.begin_shapes_rec(activ))
+            polys = db.Region(cell.begin_shapes_rec(poly)).transformed(transform)
+            gates = polys & db.Region(cell.begin_shapes_rec(activ)).transformed(transform)
             if gates.is_empty():
                 raise LayoutError(f"{name}: no gate over diffusion")
-            for gate in gates.transformed(transform).each():
+            for gate in gates.each():
                 box = gate.bbox()
-                along = "x" if box.height() > box.width() else "y"
+                # The gate poly runs on past the diffusion across the channel, which tells the
+                # direction even for a square gate.
+                finger = polys.interacting(db.Region(gate)).bbox()
+                along = "x" if finger.height() > finger.width() else "y"
                 length, width = (box.width(), box.height()) if along == "x" else (box.height(), box.width())
                 centre = box.center()
                 fingers.append(Finger(str(name), kind, length * dbu, width * dbu, centre.x * dbu,

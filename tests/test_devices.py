@@ -88,3 +88,16 @@ def test_missing_or_garbled_layout_fails(tmp_path):
     (tmp_path / "garbled.gds").write_bytes(b"\x00\x01garbage")
     with pytest.raises(LayoutError):
         read_fingers(str(tmp_path / "garbled.gds"))
+
+
+def test_a_square_gate_takes_its_direction_from_the_poly(tmp_path):
+    layout = db.Layout()
+    layout.dbu = DBU
+    top = layout.create_cell("core")
+    square = unit_cell(layout, "pmos", 1, length=0.3, width=0.3, pitch=0.68)
+    for device, trans in (("xkeep", db.Trans()), ("xturned", db.Trans(db.Trans.R90, 5000, 0))):
+        top.insert(db.CellInstArray(square.cell_index(), trans)).set_property(1, device)
+    layout.write(str(tmp_path / "square.gds"))
+    found = by_device(read_fingers(str(tmp_path / "square.gds"))[0])
+    assert found["xkeep"][0].along == "x"
+    assert found["xturned"][0].along == "y"

@@ -71,3 +71,14 @@ def test_a_device_the_schematic_lacks_fails():
 def test_a_missing_cell_fails():
     with pytest.raises(NetlistError):
         extracted_devices(EXTRACTED, "other")
+
+
+def test_a_braced_expression_with_spaces_is_one_parameter():
+    cells = subcircuits(".subckt sw a b g vss wsw=14u\n"
+                        "xswitch b g a vss sg13_lv_nmos w={wsw} l=0.13u ng={fsw} ad={nd*wf*0.3u}"
+                        " pd={nd*2*(wf + 0.3u)}\n.ends\n"
+                        ".subckt core a b g vss\nxs a b g vss sw\n.ends\n")
+    from netlists import flatten
+    devices = flatten(cells, "core")
+    assert [d.path for d in devices] == ["xs.xswitch"]
+    assert devices[0].parameters["pd"] == "{nd*2*(wf + 0.3u)}"
