@@ -160,6 +160,12 @@ class Drawing:
         half = (width or WIDTH[level]) / 2
         self.metal(cell, level, x - half, y1, x + half, y2)
 
+    def column(self, cell, x, heights):
+        """A Metal4 line at x joining the Metal3 tracks at `heights`, with a via on each."""
+        self.vwire(cell, 4, x, min(heights) - 0.19, max(heights) + 0.19)
+        for height in heights:
+            self.via(cell, x, height, 3, 4, pads=[4])
+
     def label(self, cell, level, text, x, y):
         cell.shapes(self.layer(METAL[level], TEXT)).insert(pya.Text(text, um(x), um(y)))
 
@@ -171,10 +177,13 @@ class Drawing:
 
 
 class Unit:
-    """One PCell of a row: a schematic device's share, with its drain, gate and source nets."""
+    """One PCell of a row: a schematic device's share, with its drain, gate and source nets.
 
-    def __init__(self, device, drain, gate, source, ng=2):
+    finger and l override the row's own in a MixedRow."""
+
+    def __init__(self, device, drain, gate, source, ng=2, finger=None, l=None):
         self.device, self.drain, self.gate, self.source, self.ng = device, drain, gate, source, ng
+        self.finger, self.l = finger, l
 
 
 class Row:
@@ -279,3 +288,104 @@ class Row:
         self.drawing.via(self.cell, x + 0.5, self.bottom + 0.5, 1, 2, pads=[2])
         self.drawing.vwire(self.cell, 2, x + 0.5, self.tracks[self.body] - 0.15, self.bottom + 0.5)
         self.drawing.via(self.cell, x + 0.5, self.tracks[self.body], 2, 3, pads=[])
+
+
+class MixedRow:
+    """Units of their own finger width, length and gate net side by side on one baseline, every channel
+    along x.
+
+    Each unit's gate is contacted on a bar below its diffusion, and the bar runs out to the unit's left,
+    where a Metal2 strap takes it to its net's track, so units stand `space` apart. A None in `units` is
+    a dummy the size of its nearest unit, with every terminal on `dummy`. Tracks are Metal3 lines along
+    the row: nets listed in `above` and `below` in that order outward, then drains above and every other
+    net below, unless `tracks` gives the heights. A body tie stands at each end named in `ties`, and a
+    PMOS row sits in one NWell.
+    """
+
+    def __init__(self, drawing, cell, kind, x, y, units, body, dummy=None, finger=2.0, l=0.13, space=0.8,
+                 above=(), below=(), tracks=None, track_pitch=0.6, ties=(True, True)):
+        self.drawing, self.cell, self.kind, self.body = drawing, cell, kind, body
+        self.dummy = body if dummy is None else dummy
+        self.units = list(units)
+        reals = [unit for unit in self.units if unit]
+        if not reals:
+            raise ValueError("a row needs at least one unit")
+
+        # sizes, a dummy taking its nearest unit's
+        sizes = []
+        for index, unit in enumerate(self.units):
+            if unit is None:
+                nearest = min((abs(k - index), k) for k, other in enumerate(self.units) if other)[1]
+                unit, ng = self.units[nearest], 1
+            else:
+                ng = unit.ng
+            sizes.append((unit.finger or finger, unit.l or l, ng))
+
+        self.mos = []
+        margin = 2.5
+        position = x + (margin if ties[0] else 0.8)
+        for unit, (width, length, ng) in zip(self.units, sizes):
+            device = unit.device if unit else "dummy"
+            mos = drawing.mos(cell, kind, width * ng, length, ng, position, y, device)
+            self.mos.append(mos)
+            position = mos.right + space
+        self.left, self.right = x, position - space + (margin if ties[1] else 0.8)
+        self.bottom, self.top = y, y + max(size[0] for size in sizes)
+
+        # tracks
+        nets = set(above) | set(below) | {self.body}
+        for unit in reals:
+            nets |= {unit.drain, unit.gate, unit.source}
+        if len(reals) < len(self.units):
+            nets.add(self.dummy)
+        if tracks is None:
+            upper, lower = list(above), list(below)
+            for unit in reals:
+                if unit.drain not in upper + lower:
+                    upper.append(unit.drain)
+            for net in [n for unit in reals for n in (unit.source, unit.gate)] + [self.dummy, self.body]:
+                if net in nets and net not in upper + lower:
+                    lower.append(net)
+            tracks = {net: self.top + 0.9 + k * track_pitch for k, net in enumerate(upper)}
+            tracks.update({net: y - 0.9 - k * track_pitch for k, net in enumerate(lower)})
+        missing = nets - set(tracks)
+        if missing:
+            raise ValueError(f"no track for {sorted(missing)}")
+        self.tracks = {net: tracks[net] for net in nets}
+        for height in self.tracks.values():
+            drawing.hwire(cell, 3, self.left, self.right, height, 0.3)
+
+        # strips and gates
+        for unit, mos in zip(self.units, self.mos):
+            middle = y + mos.finger / 2
+            for k in range(mos.ng + 1):
+                net = self.dummy if unit is None else (unit.source if k % 2 == 0 else unit.drain)
+                self.strap(mos.strip_centre(k), middle, net)
+            bar = drawing.gate_bar(cell, mos, "bottom")
+            if unit is None:
+                strip = mos.strips[0]
+                drawing.metal(cell, 1, strip[0], y - 0.46, bar.right * DBU, y - 0.18)
+                drawing.metal(cell, 1, strip[0], y - 0.46, strip[1], y + 0.2)
+            else:
+                exit = mos.left - 0.4
+                drawing.metal(cell, 1, exit - 0.15, y - 0.46, bar.left * DBU, y - 0.18)
+                drawing.via(cell, exit, y - 0.32, 1, 2, pads=[])
+                self.strap(exit, y - 0.32, unit.gate, from_level=2)
+
+        # body ties and well
+        for side, wanted in zip((self.left + 0.5, self.right - 1.5), ties):
+            if wanted:
+                drawing.tap(cell, "p" if kind == "n" else "n", side, y)
+                drawing.via(cell, side + 0.5, y + 0.5, 1, 2, pads=[2])
+                self.strap(side + 0.5, y + 0.5, self.body, from_level=2)
+        if kind == "p":
+            drawing.rect(cell, NWELL, self.left + 0.2, y - 0.31, self.right - 0.2,
+                         y + max(self.top - y, 1.0) + 0.31)
+
+    def strap(self, x, y, net, from_level=1):
+        """A via from the strip (or Metal2) at (x, y) and a Metal2 strap to the net's track."""
+        if from_level == 1:
+            self.drawing.via(self.cell, x, y, 1, 2, pads=[1])
+        track = self.tracks[net]
+        self.drawing.vwire(self.cell, 2, x, min(track, y) - 0.15, max(track, y) + 0.15)
+        self.drawing.via(self.cell, x, track, 2, 3, pads=[])
