@@ -169,6 +169,13 @@ class Drawing:
     def label(self, cell, level, text, x, y):
         cell.shapes(self.layer(METAL[level], TEXT)).insert(pya.Text(text, um(x), um(y)))
 
+    def to_origin(self, cell, ports):
+        """Moves the cell's contents so its box starts at (0, 0); returns `ports` moved alike."""
+        frame = cell.bbox()
+        cell.transform(pya.Trans(-frame.left, -frame.bottom))
+        dx, dy = frame.left * DBU, frame.bottom * DBU
+        return {net: (round(x - dx, 3), round(y - dy, 3), level) for net, (x, y, level) in ports.items()}
+
     def place(self, parent, child, x, y):
         parent.insert(pya.CellInstArray(child.cell_index(), pya.Trans(um(x), um(y))))
 

@@ -279,7 +279,7 @@ def draw(drawing):
     ports.update({net: (right, s2.tracks[net], 3) for net in ("vcmi", "p1e")})
     for net, (x, y, level) in ports.items():
         drawing.label(cell, level, net, x + (0.2 if x == left else -0.2), y)
-    return cell, ports
+    return cell, drawing.to_origin(cell, ports)
 
 
 if __name__ == "__main__":

@@ -163,3 +163,19 @@ a stack of two devices of twice the width (the unit's W/L at four times the area
 6.18 mV. Stacking the PMOS sources the same way gave 6.46 mV, so they were put back. A 60 um2 input
 pair gave 6.00 mV, and four-device stacks for the vbn sinks gave 6.80 mV, so the vbn sinks are not
 what is left. The row stays open at about 2 mV of output sigma.
+
+## Layout
+
+**X in two halves on the first sampling layout.** Each unit of the hold-cap array drops its bottom
+plate to the nearest X track, so the lower row reached only the input switches and the upper row
+only S3, and LVS found two nets for each X. Fix: the X tracks above and below the array are joined
+by a Metal4 line for each side on the array's left, away from the Y tracks.
+
+**TopMetal1 space between the rows of hold caps (TM1.b).** The kit's cmim draws its TopMetal1 0.13 um
+inside a 12.86 um MIM (0.55 um inside a 20 um one), so a top-plate tab in a 3 um channel came 1.41 um
+from the facing unit's top plate. Fix: the channel between the rows is 3.6 um.
+
+**Square keeper gate read along y.** xkeep (0.3 um / 0.3 um) has a square gate, and layout/devices.py
+takes the channel direction from the gate's aspect, so the five keepers read as along y although
+they are drawn along x like every other finger. This is still open: the reader should take the
+direction from the finger's poly, which runs past the diffusion across the channel.
