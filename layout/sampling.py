@@ -6,7 +6,7 @@ import sys
 import pya
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from draw import Drawing, MixedRow, Unit  # noqa: E402
+from draw import Drawing, MixedRow, Unit, um  # noqa: E402
 
 # boost tile: the 20 um boost cap's bottom plate, with the switch's small devices under it
 TILE = 21.2
@@ -204,9 +204,10 @@ def hold_caps(drawing, cell, x, y, tracks_below, tracks_above, y_tracks):
             else:
                 tab = centre - TAB_OFFSET
                 drawing.metal(cell, 6, tab - 0.82, bottom + PLATE - 1.7, tab + 0.82, middle + 0.82)
+            track = y_tracks[y_net[letter]]
             drawing.via(cell, tab, middle, 4, 6, pads=[4, 5])
-            drawing.column(cell, tab, [y_tracks[y_net[letter]]])
-            drawing.vwire(cell, 4, tab, min(middle, y_tracks[y_net[letter]]), max(middle, y_tracks[y_net[letter]]))
+            drawing.column(cell, tab, [track])
+            drawing.vwire(cell, 4, tab, min(middle, track), max(middle, track))
     return middle
 
 
@@ -221,14 +222,14 @@ def draw(drawing):
     caps_top = caps_y + 2 * PLATE + CHANNEL
     mirror = caps_top + 0.75 + BAND_ABOVE[-1] + 0.15
     drawing.place(cell, low, 0, 0)
-    cell.insert(pya.CellInstArray(high.cell_index(), pya.Trans(pya.Trans.M0, 0, round(mirror * 1000))))
+    cell.insert(pya.CellInstArray(high.cell_index(), pya.Trans(pya.Trans.M0, 0, um(mirror))))
 
     def flip(height):
         return mirror - height
 
+    # X tracks across the array, joined on its left
     below = {"xp": low_row.tracks["xp"], "xn": low_row.tracks["xn"]}
     above = {"xp": flip(high_row.tracks["xp"]), "xn": flip(high_row.tracks["xn"])}
-    # X tracks across the array, joined on its left
     last = 3 * CAP_PITCH + PLATE / 2 + 0.3
     for net, x in (("xp", -0.8), ("xn", -1.5)):
         for tracks in (below, above):
