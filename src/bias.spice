@@ -19,32 +19,45 @@ xref_follow vbp ref_drive ref_node vss sg13_lv_nmos w=10u l=0.5u ng=2 as=3p ad=1
 xref_r ref_node vss vss rhigh w=1u l=14.8u $ 10 uA at typ
 xref_comp ref_drive vss cap_cmim w=8u l=8u $ dominant pole of the xref_n/xref_follow loop
 
-* vbp: PMOS unit diode, 10 uA
-xvbp vbp vbp vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u $ unit
+* vbp: PMOS unit, 32u/1u at 10 uA, cascoded so it sees the Vds of the ota's sources
+xvbp vbp_low vbp vdd vdd sg13_lv_pmos w=32u l=1u ng=4 as=7.2p ad=4.8p ps=49.8u pd=33.2u $ unit
+xvbp_cas vbp vcp vbp_low vbp_low sg13_lv_pmos w=32u l=1u ng=4 as=7.2p ad=4.8p ps=49.8u pd=33.2u $ copy of the ota's refp cascode
 
-* vbn: NMOS unit diode, 10 uA
-xvbn_p vbn vbp vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u $ unit
-xvbn vbn vbn vss vss sg13_lv_nmos w=2u l=0.5u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u $ unit
+* vcn and vcp: cascode levels
+* The diodes are short and dense, the replica cascodes long and wide. The difference in
+* threshold (reverse short-channel effect) and the density ratio set refn and vdd - refp in
+* the ota near 0.17 V at 125 C and 1.08 V, and within a few tens of mV of that elsewhere.
+xvcn_p vcn vbp vdd vdd sg13_lv_pmos w=32u l=1u ng=4 as=7.2p ad=4.8p ps=49.8u pd=33.2u $ unit
+xvcn vcn vcn vss vss sg13_lv_nmos w=2.1u l=0.5u ng=1 as=0.63p ad=0.63p ps=4.8u pd=4.8u
+* vcp's sink copies the vcn diode, so vcp cannot hold the vbp cascode off at start-up
+xvcp_n vcp vcn vss vss sg13_lv_nmos w=2.1u l=0.5u ng=1 as=0.63p ad=0.63p ps=4.8u pd=4.8u
+xvcp vcp vcp vdd vdd sg13_lv_pmos w=1.9u l=0.25u ng=1 as=0.57p ad=0.57p ps=4.4u pd=4.4u
 
-* vcn: wide-swing NMOS cascode gate
-xvcn_p vcn vbp vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u $ unit
-xvcn vcn vcn vss vss sg13_lv_nmos w=0.3u l=0.8u ng=1 as=0.09p ad=0.09p ps=1.2u pd=1.2u $ W/L = 0.38 leaves Vdsat + 70 mV on the vbn unit under the cascode
+* vbn and vcmref: NMOS units fed like the ota's fold nodes
+* Three quarters of the feed sees the tail's Vds through a copy of the input pair on vcmi, a
+* quarter the sources' Vds through a copy of the refp cascode, as 12 tail units and 4 source
+* units feed each fold node. The wide cascode holds the unit at refn, and at ff, 125 C, where
+* vbn is below refn, it drops to a few mV.
+xvbn_p vbn_top vbp vdd vdd sg13_lv_pmos w=24u l=1u ng=3 as=4.8p ad=4.8p ps=33.2u pd=33.2u
+xvbn_pcas vbn vcmi vbn_top vbn_top sg13_lv_pmos w=6u l=0.5u ng=1 as=1.8p ad=1.8p ps=12.6u pd=12.6u
+xvbn_ps vbn_stop vbp vdd vdd sg13_lv_pmos w=8u l=1u ng=1 as=2.4p ad=2.4p ps=16.6u pd=16.6u
+xvbn_pscas vbn vcp vbn_stop vbn_stop sg13_lv_pmos w=8u l=1u ng=1 as=2.4p ad=2.4p ps=16.6u pd=16.6u
+xvbn_cas vbn vcn vbn_low vss sg13_lv_nmos w=96u l=0.75u ng=12 as=16.8p ad=14.4p ps=116.2u pd=99.6u
+xvbn vbn_low vbn vss vss sg13_lv_nmos w=16u l=1.5u ng=2 as=4.8p ad=2.4p ps=33.2u pd=16.6u $ unit of the vbn sinks
 
-* vcp: wide-swing PMOS cascode gate
-xvcp_n vcp vbn vss vss sg13_lv_nmos w=2u l=0.5u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u $ unit
-xvcp vcp vcp vdd vdd sg13_lv_pmos w=0.55u l=0.5u ng=1 as=0.165p ad=0.165p ps=1.7u pd=1.7u $ W/L = 1.1 leaves Vdsat + 90 mV on the vbp unit over the cascode
-
-* vcmref: copy of the vbn unit, decoupled
-xcmref_p vcmref vbp vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u $ unit
-xcmref vcmref vcmref vss vss sg13_lv_nmos w=2u l=0.5u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u $ unit
+xcmref_p cmref_top vbp vdd vdd sg13_lv_pmos w=24u l=1u ng=3 as=4.8p ad=4.8p ps=33.2u pd=33.2u
+xcmref_pcas vcmref vcmi cmref_top cmref_top sg13_lv_pmos w=6u l=0.5u ng=1 as=1.8p ad=1.8p ps=12.6u pd=12.6u
+xcmref_ps cmref_stop vbp vdd vdd sg13_lv_pmos w=8u l=1u ng=1 as=2.4p ad=2.4p ps=16.6u pd=16.6u
+xcmref_pscas vcmref vcp cmref_stop cmref_stop sg13_lv_pmos w=8u l=1u ng=1 as=2.4p ad=2.4p ps=16.6u pd=16.6u
+xcmref_cas vcmref vcn cmref_low vss sg13_lv_nmos w=96u l=0.75u ng=12 as=16.8p ad=14.4p ps=116.2u pd=99.6u
+xcmref cmref_low vcmref vss vss sg13_lv_nmos w=16u l=1u ng=2 as=4.8p ad=2.4p ps=33.2u pd=16.6u $ unit of the cmc sinks
 xcmref_c vcmref vss cap_cmim w=36u l=36u $ 2 pF against the refresh caps' kick
 
-* vcmi: 5 uA into rppd, level-shifted up by a diode and back down by a matched follower
-xcmi_p cmi_top vbp vdd vdd sg13_lv_pmos w=2u l=0.5u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u $ half unit, 5 uA
-xcmi_shift cmi_top cmi_top cmi_res vss sg13_lv_nmos w=4u l=0.5u ng=2 as=1.2p ad=0.6p ps=9.2u pd=4.6u $ half the follower at half its current
-xcmi_r cmi_res vss vss rppd w=0.5u l=106u $ 56 kohm, 0.3 V at 5 uA, tracks the unit current
-xcmi_follow vdd cmi_top vcmi vss sg13_lv_nmos w=8u l=0.5u ng=4 as=1.8p ad=1.2p ps=13.8u pd=9.2u $ 1/gm about 4 kohm at 10 uA
-xcmi_n vcmi vbn vss vss sg13_lv_nmos w=2u l=0.5u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u $ unit sink
+* vcmi: follower from vcn at about the fold level, 0.13-0.18 V
+* Low enough that the tail keeps its Vds at ss, -40 C, and made of MOS only, so it does not
+* move with the resistor corners.
+xcmi_follow vdd vcn vcmi vss sg13_lv_nmos w=16u l=0.5u ng=2 as=4.8p ad=2.4p ps=33.2u pd=16.6u
+xcmi_n vcmi vbn vss vss sg13_lv_nmos w=16u l=1.5u ng=2 as=4.8p ad=2.4p ps=33.2u pd=16.6u $ unit
 xcmi_c vcmi vss cap_cmim w=50u l=50u $ 4 pF holds vcmi while the S2 switches share charge with Y
 
 * start-up
