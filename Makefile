@@ -9,7 +9,7 @@ PYTHON := $(VENV)/bin/python
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 export MPLBACKEND := Agg
 
-.PHONY: all sim test pytest signoff clean
+.PHONY: all sim test pytest signoff offset-breakdown clean
 
 all: sim
 
@@ -35,6 +35,11 @@ signoff: $(VENV)/bin/activate
 	@tail -n 1 build/signoff.log | grep -Eq '^SIGNOFF (PASS|OPEN)'
 
 test: pytest signoff
+
+# output offset split by device group, 10 samples at typical (about 150 CPU minutes)
+offset-breakdown: $(VENV)/bin/activate
+	signoff sim $(CONFIG) offset_breakdown --corner typ --samples 10 -j 2 --out build/offset_breakdown
+	$(PYTHON) benches/breakdown_table.py build/offset_breakdown
 
 clean:
 	rm -rf build

@@ -1,30 +1,14 @@
-* ota open-loop gain, loop crossover and margins with its hold load
+* ota open-loop gain, loop crossover, margins and saturation at full scale with its hold load
 .include src/ota.spice
+.include src/bias.spice
 
 .param cload=1.6p
 
-* supplies
+* supplies; the ota has its own, so its current can be read
 vdd vdd 0 {vdd}
 vddota vddota 0 {vdd}
 vcm vcm 0 {vdd/2}
-vcmi vcmi 0 0.3
-
-* bias references: unit diodes fed by ideal 10 uA
-ibn vdd vbn 10u
-xbn vbn vbn 0 0 sg13_lv_nmos w=2u l=0.5u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u
-ibp vbp 0 10u
-xbp vbp vbp vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u
-icmref vdd vcmref 10u
-xcmref vcmref vcmref 0 0 sg13_lv_nmos w=2u l=0.5u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u
-
-* Cascode gates: the unit cascode diode sits on 0.2 V (0.23 V for PMOS), which
-* puts about Vdsat + 70 mV across the unit source under it at slow.
-vwsn wsn 0 0.2
-icn vdd vcn 10u
-xcn vcn vcn wsn 0 sg13_lv_nmos w=2u l=0.25u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u
-vwsp vdd wsp 0.23
-icp vcp 0 10u
-xcp vcp vcp wsp vdd sg13_lv_pmos w=4u l=0.25u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u
+xbias vdd 0 vbp vcp vcn vbn vcmi vcmref vdd bias
 
 * device under test
 xota inp inn outp outn cmc vbp vcp vcn vbn vddota 0 ota
@@ -59,11 +43,14 @@ let idd = -i(vddota)
 let gm = @n.xota.xinp.nsg13_lv_pmos[gm]
 let cgg_ff = @n.xota.xinp.nsg13_lv_pmos[cgg] * 1e15
 let vocm = (v(outp) + v(outn)) / 2
-print cgg_ff vocm v(cmc) v(vcmref) v(xota.foldp) v(xota.refn) v(xota.sourcep) v(xota.refp) v(xota.tail) v(xota.gatenp) v(xota.gatepp)
+print cgg_ff vocm v(cmc) v(vcmref) v(vcmi) v(xota.foldp) v(xota.refn) v(xota.sourcep) v(xota.refp) v(xota.tail) v(xota.gatenp) v(xota.gatepp)
 let idd_ua = idd * 1e6
 let gm_ms = gm * 1e3
+* the ota's own share of the output CM error: the SC loop holds cmc - vcmref across the sense caps
+let cmc_err_mv = (v(cmc) - v(vcmref)) * 1e3
 echo "idd_ua = $&idd_ua"
 echo "gm_ms = $&gm_ms"
+echo "cmc_err_mv = $&cmc_err_mv"
 
 * differential loop
 ac dec 40 10 10g
@@ -107,14 +94,94 @@ if fccm > 0
   echo "cm_pm_deg = $&cm_pm"
 end
 
-* gain at vcm +- 0.2 V per side
+* gain at vcm +- 0.2 V per side, the worse of the two polarities
 alter @vaccm[acmag] = 0
 alter @vacp[acmag] = 0.5
 alter @vacn[acmag] = 0.5
-alter vodset dc = 0.4
-ac dec 10 10 10k
-let gain = db(v(outp) - v(outn))
-meas ac gain_swing_db find gain at=100
-echo "gain_swing_db = $&gain_swing_db"
+set swing_worst = 1000
+foreach level 0.4 -0.4
+  alter vodset dc = $level
+  ac dec 10 10 10k
+  let gain = db(v(outp) - v(outn))
+  let swing_now = 1000
+  meas ac swing_now find gain at=100
+  if swing_now < $swing_worst
+    set swing_worst = "$&swing_now"
+  end
+end
+if $swing_worst < 1000
+  echo "gain_swing_db = $swing_worst"
+end
+
+* saturation at the full-scale hold levels, outputs at vcm +- 0.2 V per side
+* Each margin is Vds - vdss (PSP), in magnitude for PMOS. A probe that fails leaves its
+* margin at 1e9, and an operating point off its levels also voids the figure.
+set sat_failed = 0
+set sat_worst = 1e6
+set sat_device = none
+foreach level 0.4 -0.4
+  alter vodset dc = $level
+  op
+  let vod_err = abs(v(outp) - v(outn) - $level)
+  let cm_err = abs((v(outp) + v(outn)) / 2 - v(vcm))
+  if vod_err > 1e-3
+    set sat_failed = 1
+  end
+  if cm_err > 1e-3
+    set sat_failed = 1
+  end
+  foreach device xtail xinp xinn xsourcep xsourcen xcaspp xcaspn xrefp_source xrefp_cas
+    let margin = 1e9
+    let margin = abs(@n.xota.{$device}.nsg13_lv_pmos[vds]) - abs(@n.xota.{$device}.nsg13_lv_pmos[vdss])
+    if margin > 1e8
+      set sat_failed = 1
+    end
+    let margin_mv = margin * 1000
+    if margin_mv < $sat_worst
+      set sat_worst = "$&margin_mv"
+      set sat_device = "$device"
+    end
+  end
+  foreach device xsinkp xsinkn xcmcp xcmcn xcasnp xcasnn xrefn_sink xrefn_cas
+    let margin = 1e9
+    let margin = abs(@n.xota.{$device}.nsg13_lv_nmos[vds]) - abs(@n.xota.{$device}.nsg13_lv_nmos[vdss])
+    if margin > 1e8
+      set sat_failed = 1
+    end
+    let margin_mv = margin * 1000
+    if margin_mv < $sat_worst
+      set sat_worst = "$&margin_mv"
+      set sat_device = "$device"
+    end
+  end
+  foreach device xboostnp.xtail xboostnp.xsense xboostnp.xref xboostnp.xload_mirror xboostnp.xload_out xboostnn.xtail xboostnn.xsense xboostnn.xref xboostnn.xload_mirror xboostnn.xload_out xboostpp.xdiode_sense xboostpp.xdiode_ref xboostpp.xsource_out xboostpp.xsource_mirror xboostpn.xdiode_sense xboostpn.xdiode_ref xboostpn.xsource_out xboostpn.xsource_mirror
+    let margin = 1e9
+    let margin = abs(@n.xota.{$device}.nsg13_lv_pmos[vds]) - abs(@n.xota.{$device}.nsg13_lv_pmos[vdss])
+    if margin > 1e8
+      set sat_failed = 1
+    end
+    let margin_mv = margin * 1000
+    if margin_mv < $sat_worst
+      set sat_worst = "$&margin_mv"
+      set sat_device = "$device"
+    end
+  end
+  foreach device xboostnp.xsink_out xboostnp.xsink_mirror xboostnp.xcas_out xboostnp.xcas_mirror xboostnn.xsink_out xboostnn.xsink_mirror xboostnn.xcas_out xboostnn.xcas_mirror xboostpp.xtail xboostpp.xsense xboostpp.xref xboostpp.xload_mirror xboostpp.xload_out xboostpn.xtail xboostpn.xsense xboostpn.xref xboostpn.xload_mirror xboostpn.xload_out
+    let margin = 1e9
+    let margin = abs(@n.xota.{$device}.nsg13_lv_nmos[vds]) - abs(@n.xota.{$device}.nsg13_lv_nmos[vdss])
+    if margin > 1e8
+      set sat_failed = 1
+    end
+    let margin_mv = margin * 1000
+    if margin_mv < $sat_worst
+      set sat_worst = "$&margin_mv"
+      set sat_device = "$device"
+    end
+  end
+end
+echo "smallest margin at $sat_device"
+if $sat_failed = 0
+  echo "sat_margin_mv = $sat_worst"
+end
 .endc
 .end
