@@ -5,7 +5,8 @@ The plan was reviewed before any design work by reviewers who saw only the speci
 plan. Each finding below is a failing case that they worked through by hand. A second reading of
 the plan gave cases R1 to R5. The changes that the first cut made to the plan were then reviewed
 once more by a reviewer who saw only the specification, the plan and the list of changes, which
-gave cases C1 to C6. The table gives the fix and the test or run that now covers each one. A finding is open where its covering part is not built yet, and such findings also stand
+gave cases C1 to C6, and a review of the first circuit gave finding 14 and the ones after it.
+The table gives the fix and the test or run that now covers each one. A finding is open where its covering part is not built yet, and such findings also stand
 on ``signoff/pending``.
 
 .. list-table::
@@ -124,6 +125,22 @@ on ``signoff/pending``.
      - The gaps are sized at ff, 1.32 V, -40 C.
      - ``phase`` bench at the three corners, and once at ff 1.32 V -40 C and ss 1.08 V 125 C
        (shortest gap 0.37 ns, latest p2 rise 2.48 ns). Status: covered.
+   * - 14
+     - The OTA runs out of swing at 1.08 V. With the outputs at vcm +- 0.2 V an OTA device was
+       80 mV out of saturation at ff, 1.08 V, 125 C, 62 mV at ss, 1.08 V, 125 C and 35 mV at
+       ss, -40 C with bcs passives; the slow corner alone never showed it.
+     - serious
+     - Units near weak inversion, single-device sinks, 40 uA cascode branches and cascode levels
+       from the threshold difference of short and long devices, near 0.17-0.20 V at every
+       corner; vcmi from a MOS follower. PSP's vdss stays above about 4.5 kT/q, so at 1.08 V and
+       125 C four stacked devices and the swing leave no room for 25 mV on each.
+     - ``ota`` bench prints ``sat_margin_mv`` over every OTA device at full scale in both
+       polarities. Rows ``ota_saturation`` (29.6, 29.1 and 26.4 mV at typ, slow and fast),
+       ``ota_saturation_fast_low`` (-8.2 mV) and ``ota_saturation_slow_hot`` (1.1 mV), all
+       schematic. The passives crossings, from a configuration of their own: 36.0 mV at ss,
+       1.08 V, -40 C with bcs, 17.0 mV at ff, 1.32 V, 125 C with wcs. Status: partly open
+       (``boosh:spec:ota_saturation_fast_low``, ``boosh:spec:ota_saturation_slow_hot``,
+       ``ota_passives_crossings``).
    * - R1
      - A converter must disconnect its arrays in track, so the track load falls to about
        0.25 pF and the CM loop may ring there while cm_pm in hold passes. Arrays that come back
@@ -166,19 +183,26 @@ on ``signoff/pending``.
      - The output offset reads 6.0 mV against 6 mV, and a 3 sigma figure from 30 samples carries
        about 13 % of sampling error, so any change that moves the draws can move it past the limit.
      - serious
-     - Rank the contributors one device at a time and give the dominant ones more area or less
-       gm. The sinks were stacked to four times their area (12.6 to 6.2 mV), and further tries are
-       in doc/failures.md.
-     - ``offset`` row, 6.02 mV at typ. Status: open (``boosh:spec:offset``).
+     - Rank the contributors by device group (mm_ok = 0 on every other group) and give the
+       dominant ones more area or less gm. The sinks are now single devices of 288 um2 (vbn) and
+       64 um2 (cmc) per side for 160 uA, the boosters' fold units have 24 um2, and
+       the PMOS sources carry 40 uA in 128 um2. Earlier tries are in doc/failures.md.
+     - ``offset`` row, 3.74 mV at typ (30 samples, output sigma 1.16 mV, schematic);
+       ``make offset-breakdown`` splits it by group (doc/datasheet.md). Status: covered.
    * - C2
      - The four cascode boosters and the bias loop have no stability bench. A full-scale step can
        lift a folding node by about 0.7 V and saturate its booster, whose recovery is not in the
        settling budget.
      - serious
      - A Tian probe at each booster output with the main loop closed in hold, at every corner, and
-       the same for the bias loop; the settling row at slow covers the step (0.0008 mV).
-     - ``settle`` at every corner covers the step. The booster and bias loop benches are not
-       built. Status: open (``booster_stability``).
+       the same for the bias loop; the settling row at slow covers the step (0.0008 mV). Each
+       booster has 150 fF at its output, which puts its crossover near 45 MHz, below its own
+       internal poles.
+     - ``boostpm`` (a command bench that probes its own copy of the ota in its hold network)
+       prints the worst of the four boosters: 58.4, 57.5 and 55.9 deg at slow, typ and fast,
+       row ``booster_pm`` (at least 45 deg), schematic. ``settle`` at every corner covers the
+       step. The bias loop bench is not built. Status: open for the bias loop
+       (``booster_stability``).
    * - C3
      - With en low every switch is open, so an S3 charge mismatch of 0.6 mV on Y rails the outputs
        within about 20 ns. When en returns, S4 closes across about 1.1 V and its boosted gate can

@@ -88,6 +88,7 @@ open items, `signoff/pending`, which CI prints.
 |---|---|
 | `make sim` | the whole circuit at typical (the function bench), and `build/function.png` of the held samples against the input |
 | `make test` | the project's tests (pytest), then `signoff run signoff/boosh.toml`; fails on SIGNOFF FAIL or ERROR |
+| `make offset-breakdown` | the output offset split by device group, 10 samples at typical, as a table (about 150 CPU minutes) |
 | `.ci/run` | installs what the project uses (apt packages, a Python venv with numpy, scipy, matplotlib and pytest) and runs `make test` |
 
 ## Files
@@ -95,7 +96,7 @@ open items, `signoff/pending`, which CI prints.
 | folder | contents |
 |---|---|
 | src/ | one block a file: bootsw, sampler, ota, cmfb, bias, phasegen, and the levels th_core and boosh |
-| benches/ | ngspice decks, their bench surroundings and the measurement scripts (fft.py, settle.py, startup.py, function.py, noise.py, strain.py) |
+| benches/ | ngspice decks, their bench surroundings and the measurement scripts (fft.py, settle.py, startup.py, function.py, noise.py, strain.py, boostpm.py, breakdown.py, breakdown_table.py) |
 | tests/ | pytest tests of the measurement code; tests/cases/ holds their input decks |
 | signoff/ | boosh.limits.toml (the specification's limits, locked), boosh.toml (benches, cells, own rows), pending |
 | doc/ | datasheet, design review table (design_review.rst), design failures (failures.md), plots |

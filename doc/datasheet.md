@@ -3,8 +3,9 @@
 BOOSH samples a 0.8 Vpp differential input at 10 MS/s and holds it for a SAR converter's 1 pF
 arrays. It runs from one supply of 1.08-1.32 V and draws 0.64 mW at 1.2 V. Every figure here comes
 from ngspice on the schematic (the core is not drawn yet). The block figures below are from
-`signoff sim signoff/boosh.toml BENCH --corner CORNER` at commit 0894801, and the rows of the
-specification, in the README, from the CI run of commit 1dd2337.
+`signoff sim signoff/boosh.toml BENCH --corner CORNER` at commit 0894801 (the ota and boostpm
+rows at commit 222a35e), and the rows of the specification, in the README, from the CI run of
+commit 1dd2337.
 
 ![Held samples against the input at typical](function_typ.png)
 
@@ -31,9 +32,9 @@ CMFB needs at most 15 clocks from empty caps (function bench, every corner).
 |---|---|
 | bootsw | bootstrapped NMOS switch, 14 um in 2 um fingers, 20 um x 20 um MIM boost cap; the input switches, S3 and S4 |
 | sampler | Ch of 4 x 250 fF MIM units, top plate on Y; S2, 6 um NMOS |
-| ota | folded cascode, PMOS pair of 120 um / 0.5 um, 200 uA tail, NMOS folding; every cascode has its own booster |
+| ota | folded cascode, PMOS pair of 120 um / 0.5 um, 240 uA tail, 40 uA cascode branches, NMOS folding of 12 vbn and 4 cmc units per side; folded boosters on the NMOS cascodes, mirror boosters on the PMOS cascodes |
 | cmfb | switched-capacitor CMFB, 253 fF sense and 121 fF refresh caps, transmission gates |
-| bias | beta multiplier biasing a Vgs / rhigh reference of 10 uA units; vbp, vcp, vcn, vbn, vcmi (4 pF), vcmref (2 pF) |
+| bias | beta multiplier biasing a Vgs / rhigh reference of 10 uA units; vbp, vcp, vcn, vbn and vcmref from units at the ota's drain voltages, vcmi (4 pF) from a follower on vcn |
 | phasegen | sg13g2 standard cells: two flip-flops for en, NAND/NOR non-overlap with delay cells, buf_4 and inv_4 drivers |
 
 ## Block figures
@@ -43,11 +44,15 @@ CMFB needs at most 15 clocks from empty caps (function bench, every corner).
 | ron | input switch Ron over 0.29-0.79 V (ohm) | 97.3 | 67.4 | 64.4 |
 | ron | quadratic part of Ron (%) | 0.93 | 0.36 | 0.10 |
 | stress | headroom to vdd + 0.05 V (mV) | 13.3 | 23.6 | 30.1 |
-| ota | open-loop gain (dB) | 86.8 | 84.5 | 76.3 |
-| ota | gain at +-0.2 V per side (dB) | 85.8 | 84.1 | 76.2 |
-| ota | loop crossover at beta 0.65 (MHz) | 105 | 92 | 76 |
-| ota | gm of an input device (mS) | 1.75 | 1.55 | 1.32 |
-| ota | supply current (uA) | 382 | 400 | 413 |
+| ota | open-loop gain (dB) | 88.6 | 87.8 | 85.3 |
+| ota | gain at +-0.2 V per side, worse polarity (dB) | 88.7 | 87.9 | 85.3 |
+| ota | loop crossover at beta 0.65 (MHz) | 102 | 91 | 74 |
+| ota | phase margin at beta 0.65 (deg) | 73.2 | 72.8 | 72.1 |
+| ota | gm of an input device (mS) | 2.03 | 1.82 | 1.50 |
+| ota | supply current (uA) | 423 | 454 | 453 |
+| ota | smallest saturation margin at full scale (mV) | 29.1 | 29.6 | 26.4 |
+| ota | cmc - vcmref, the ota's share of the output CM error (mV) | 12.5 | 13.8 | 1.8 |
+| boostpm | phase margin of the worst booster (deg) | 58.4 | 57.5 | 55.9 |
 | cmfb | clock at which the CM is within 20 mV, from empty caps | 8 | 4 | 7 |
 | phase | p1e fall after clk fall (ns) | 0.49 | 0.32 | 0.24 |
 | phase | p1e fall to p1 fall (ns) | 0.77 | 0.56 | 0.48 |
@@ -61,8 +66,13 @@ ff, 1.32 V, -40 C, and the latest p2 rise, 2.48 ns, at ss, 1.08 V, 125 C.
 
 ## Known limits of this release
 
-- The output offset before trim reads 6.02 mV (|mean| + 3 sigma, 30 samples, typical) against
-  6 mV.
+- At 1.08 V and 125 C the OTA cannot keep 25 mV of saturation margin on every device at full
+  scale. The smallest margin is -8.2 mV at ff and 1.1 mV at ss (ota bench, schematic), with the
+  gain at full scale still 81 dB. PSP's vdss stays above about 4.5 kT/q, which leaves about 80 mV
+  of the supply for the four margins of an output stack.
+- At the passives crossings the bias reference's unit current moves from 10 uA to 5.5 uA (ff,
+  1.32 V, 125 C, wcs) and 15.8 uA (ss, 1.08 V, -40 C, bcs), so the OTA's gm falls to 1.0 mS in
+  the first and its current rises to 703 uA in the second (scratch configuration, schematic).
 - The noise estimate reads 220 uVrms against the 150 uVrms stretch target. The gain-boosted OTA in
   hold gives most of it.
 - The bootstrapped switch keeps 13 mV of headroom at slow with phi and phib aligned. A skew of

@@ -35,6 +35,68 @@ above vcmref at typical, and the switched-capacitor loop turns that directly int
 error. The NMOS units lose more current to their low drain voltage than the PMOS units do. Fix: one
 more vbn unit and 10 units on cmc, which leaves cmc within -3.3 to +4.4 mV of vcmref at every corner.
 
+**Output cascodes out of saturation at full scale at 1.08 V.** With outputs at vcm +- 0.2 V the
+first circuit's PMOS cascode was 96 mV and its NMOS cascode 74 mV short of PSP's vdss at ff,
+1.08 V, 125 C, and 64-71 mV at ss, 1.08 V, 125 C (ota bench with the bias block, schematic). The
+sinks were stacks whose lower device took 50 mV, the units ran at 2.5 (NMOS) and 1.25 (PMOS) uA
+per square, and the booster replicas put the fold nodes at 0.25 V and the PMOS sources 0.27 V
+below vdd at 125 C, because refn rose by 0.67 mV/K. Fix: single-device sinks, units near weak
+inversion (PMOS 32u/1u, NMOS 16u/1.5u and 16u/1u at 10 uA), 40 uA instead of 60 uA in the
+cascode branches with a 240 uA tail, and cascode levels from the threshold difference of short
+and long devices, which stay near 0.17-0.20 V over temperature.
+
+**25 mV of margin on every device is out of reach at 1.08 V and 125 C.** PSP's vdss does not fall
+below about 4.5 kT/q, 0.145-0.16 V at 125 C, even in deep weak inversion. Four stacked devices
+and 0.4 V of swing per side leave about 80 mV of 1.08 V for four margins, and the replica devices
+and the boosters' systematic offset take part of that. The best split found keeps 26 mV at fast
+(1.32 V, 125 C) and -9 mV at ff, 1.08 V, 125 C (the NMOS cascode on the low side), where the
+gain at full scale is still 81 dB. The rows ota_saturation_fast_low and ota_saturation_slow_hot
+stay open.
+
+**Wide single PMOS fingers.** A 24 um feed device carried 1.9 times the current of the 32 um unit
+that it mirrored. The kit's PMOS model loses current per um in single fingers wider than about
+16 um (0.33 uA/um at 32 um against 1.44 uA/um at 8 um, same bias, typical). Fix: no finger wider
+than 8 um. NMOS current per um also rises by 50 % from 1 um to 20 um fingers, so every device of
+a mirror family has the same finger width.
+
+**Mirror boosters for the NMOS cascodes were unstable.** A current-mirror booster with 4u/3u and
+4u/4u mirrors, chosen for low offset, had poles near 35-55 MHz and a loop phase margin of 15 deg
+(booster loop-gain bench, typical). Fix: the NMOS boosters stay folded cascodes and get 150 fF at
+their output, for 45 MHz and 57 deg.
+
+**NMOS booster output below its floor at ff, 125 C.** With a wide L = 0.25 um NMOS cascode, the
+cascode gate sat near 0.3 V at ff, 125 C, below the 0.38 V that the folded booster's own output
+stack needs. Fix: L = 0.18 um for the NMOS cascode, whose higher threshold (reverse short-channel
+effect) lifts its gate without raising its vdss.
+
+**PMOS booster output above its ceiling at ff, 125 C.** The PMOS cascode gate must reach
+vdd - 0.37 V there, above what a folded cascode booster can give. Fix: a mirror booster with an
+NMOS pair. Its short mirrors gave a systematic offset of up to 27 mV at fast, which moves the PMOS
+sources off refp. NMOS loads of 4u/4u bring it to 7-16 mV at 57 deg. Longer PMOS mirrors (64u/2u)
+removed the offset but left 8 deg of phase margin.
+
+**Cascoded references at ff, 125 C.** The NMOS units' Vgs at ff, 125 C is about 0.17-0.20 V, below
+refn plus a cascode's vdss, so a wide-swing diode cannot hold the reference unit at refn there.
+The sinks then carried 4-11 % more than the reference and the output CM moved by -11 to -17 mV.
+Fix: a wide reference cascode, which drops to a few mV where it cannot saturate, and PMOS feeds
+split three to one between the tail's and the sources' drain voltages, as the fold nodes are fed.
+Plain diodes instead left the sinks 15 % weak at slow.
+
+**Sink and supply currents did not balance.** Each side sank 17 units against 16 supplied, the
+17th unit making up for the NMOS units' loss at low drain voltage. That loss and the PMOS tail's
+gain at its higher drain voltage vary with the corner, so cmc settled -9 to +10 mV off vcmref.
+Fix: 16 units on each side with references at the sinks' and sources' drain voltages, and vcmref's
+feed at 80 % of a unit, which cancels the -7 mV that the cmfb switches leave at every corner
+(function bench, schematic).
+
+**vcmi moved with the resistor corners.** 5 uA into rppd gave vcmi from 0.22 V (ff, wcs) to
+0.37 V (ss, bcs), and at ss, 1.08 V, -40 C with bcs passives the tail was 7 mV out of saturation.
+Fix: vcmi is a follower from vcn, 0.13-0.18 V from MOS only.
+
+**More sink area on cmc.** Giving every sink unit 24 um2 would have put 3.2 pF on cmc against the
+0.5 pF that the cmfb sense caps were sized for. Fix: 4 units on cmc, 64 um2 per side, and 12
+large units on vbn.
+
 ## CMFB
 
 **Mid-rail switches in the dead band at slow.** At ss, 1.08 V, -40 C a 1 um NMOS switch at 0.54 V
