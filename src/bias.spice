@@ -45,12 +45,13 @@ xvbn_pscas vbn vcp vbn_stop vbn_stop sg13_lv_pmos w=8u l=1u ng=1 as=2.4p ad=2.4p
 xvbn_cas vbn vcn vbn_low vss sg13_lv_nmos w=96u l=0.75u ng=12 as=16.8p ad=14.4p ps=116.2u pd=99.6u
 xvbn vbn_low vbn vss vss sg13_lv_nmos w=16u l=1.5u ng=2 as=4.8p ad=2.4p ps=33.2u pd=16.6u $ unit of the vbn sinks
 
-* vcmref's feed is 80 % of a unit, which puts cmc about 7 mV above vcmref at balance. That
-* cancels the charge that the cmfb switches leave on cmc, so the output CM lands on vcm.
-xcmref_p cmref_top vbp vdd vdd sg13_lv_pmos w=19.2u l=1u ng=3 as=3.84p ad=3.84p ps=26.8u pd=26.8u
-xcmref_pcas vcmref vcmi cmref_top cmref_top sg13_lv_pmos w=4.8u l=0.5u ng=1 as=1.44p ad=1.44p ps=10.2u pd=10.2u
-xcmref_ps cmref_stop vbp vdd vdd sg13_lv_pmos w=6.4u l=1u ng=1 as=1.92p ad=1.92p ps=13.4u pd=13.4u
-xcmref_pscas vcmref vcp cmref_stop cmref_stop sg13_lv_pmos w=6.4u l=1u ng=1 as=1.92p ad=1.92p ps=13.4u pd=13.4u
+* vcmref's feed is 85 % of a unit, which puts cmc about 5 mV above vcmref at balance. That
+* offsets the charge that the cmfb switches leave on cmc, about -7 mV at the output, and keeps
+* room below +20 mV for the CM's rise at full scale at slow (+13 mV, function bench).
+xcmref_p cmref_top vbp vdd vdd sg13_lv_pmos w=20.4u l=1u ng=3 as=4.08p ad=4.08p ps=27.8u pd=27.8u
+xcmref_pcas vcmref vcmi cmref_top cmref_top sg13_lv_pmos w=5.1u l=0.5u ng=1 as=1.53p ad=1.53p ps=10.8u pd=10.8u
+xcmref_ps cmref_stop vbp vdd vdd sg13_lv_pmos w=6.8u l=1u ng=1 as=2.04p ad=2.04p ps=14.2u pd=14.2u
+xcmref_pscas vcmref vcp cmref_stop cmref_stop sg13_lv_pmos w=6.8u l=1u ng=1 as=2.04p ad=2.04p ps=14.2u pd=14.2u
 xcmref_cas vcmref vcn cmref_low vss sg13_lv_nmos w=96u l=0.75u ng=12 as=16.8p ad=14.4p ps=116.2u pd=99.6u
 xcmref cmref_low vcmref vss vss sg13_lv_nmos w=16u l=1u ng=2 as=4.8p ad=2.4p ps=33.2u pd=16.6u $ unit of the cmc sinks
 xcmref_c vcmref vss cap_cmim w=36u l=36u $ 2 pF against the refresh caps' kick
