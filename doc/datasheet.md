@@ -64,6 +64,37 @@ CMFB needs at most 15 clocks from empty caps (function bench, every corner).
 The non-overlap gaps were also run once outside CI: the shortest, 0.37 ns from p1e to p1, is at
 ff, 1.32 V, -40 C, and the latest p2 rise, 2.48 ns, at ss, 1.08 V, 125 C.
 
+## Offset breakdown
+
+The output offset before trim reads 3.74 mV (|mean| + 3 sigma, 30 samples, typical, offset row,
+schematic, commit 222a35e), with an output sigma of 1.16 mV. To see where it comes from, the offset
+deck is rerun on each mismatch sample with the kit's mm_ok set to 0 on every device outside one
+group, so that only that group keeps its draw. The groups are independent, so their variances
+add.
+
+| group | output sigma (mV) | share of variance |
+|---|---|---|
+| input pair | 0.808 | 50 % |
+| vbn sinks | 0.553 | 23 % |
+| cmc sinks | 0.424 | 14 % |
+| cascode boosters | 0.370 | 10 % |
+| PMOS sources | 0.182 | 3 % |
+| all other devices | 0.033 | 0 % |
+| root sum of squares | 1.144 | |
+
+The table comes from `make offset-breakdown`, which runs `signoff sim signoff/boosh.toml
+offset_breakdown --corner typ --samples 10 -j 2 --out build/offset_breakdown` and then
+`benches/breakdown_table.py` (10 samples, typical, schematic, commit 222a35e). Ten samples leave
+about 22 % of sampling error on each sigma. A linear estimate from each device's sensitivity on
+the nominal circuit gives the pair 35 % of the variance, the vbn sinks 26 %, the boosters 20 % and
+the cmc sinks 17 %.
+
+The sinks and boosters reach the input through a ratio of NMOS and PMOS gm, which strain moves,
+while the pair's own mismatch does not. On the two strain_mismatch samples (-0.52 and +1.12 mV of
+offset) the width method reads 0.030 and 0.033 mV, and a mobility emulation (every device's FACTUO
+scaled by 1 + its Table I entry after parsing, six uniform cases) reads 0.037 and 0.087 mV, both
+against 0.2 mV (schematic, typical).
+
 ## Known limits of this release
 
 - At 1.08 V and 125 C the OTA cannot keep 25 mV of saturation margin on every device at full

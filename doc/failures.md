@@ -156,3 +156,14 @@ a stack of two devices of twice the width (the unit's W/L at four times the area
 6.18 mV. Stacking the PMOS sources the same way gave 6.46 mV, so they were put back. A 60 um2 input
 pair gave 6.00 mV, and four-device stacks for the vbn sinks gave 6.80 mV, so the vbn sinks are not
 what is left. The row stays open at about 2 mV of output sigma.
+
+**Boosters and sinks set 80 % of the offset variance.** A breakdown of the first circuit by
+device group (mm_ok = 0 on every other group) gave 1.04 mV of output sigma from the boosters and
+1.38 mV from the sinks, against 0.58 mV from the input pair. The boosters' fold units were
+2u/0.5u, and a booster's offset moves its fold node against the node's conductance, about
+0.18 mS at typical, which the sinks near their knee set. Fix: the output branch above, whose sink
+and source units have 4 to 16 times the area of the old ones (more than their higher gm per
+unit of current in weak inversion costs), fold units of 24 um2 in the boosters, and 40 uA
+instead of 60 uA in the PMOS sources. The row reads 3.74 mV (30 samples, typical, schematic), and
+a new breakdown gives the pair 50 % of the variance (doc/datasheet.md). Larger cmc sinks were
+left out to keep the cmfb's load, and longer booster mirrors to keep the boosters' phase margin.
