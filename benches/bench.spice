@@ -19,9 +19,12 @@ vwconnect wconnect vss pulse(0 1 {period/2 + 3n} 0.1n 0.1n {period/2 - 5.2n} {pe
 vwprecharge wprecharge vss pulse(0 1 {1n} 0.1n 0.1n {period/2 - 3n} {period})
 .ends
 
-* boosh in its surroundings: 100 ohm front end, vcm through 1 kohm with 5 pF, clock through
-* 50 ohm (high = track, held low while stretch is 1), the converter on each output
-.subckt testbed vdd vddc vss sp sn en stretch voutp voutn vcm period=100n
+* The surroundings of boosh: 100 ohm front end, vcm through 1 kohm with 5 pF, clock through
+* 50 ohm (high = track, held low while stretch is 1), bias and phase generator, the converter on
+* each output. The deck places th_core itself on the core nets, as boosh does, so that every
+* node of the core it names starts at its own top level.
+.subckt testbed vdd vddc vss sp sn en stretch vinp vinn voutp voutn vcm vcmi vcmref vbp vcp vcn vbn
++ p1e p1 p2 p1eb p1b p2b period=100n
 vwclock wclock vss pulse(0 1 0 100p 100p {period/2 - 100p} {period})
 bclock clks vss v = v(vdd) * v(wclock) * (1 - v(stretch))
 rclock clks clk 50
@@ -30,7 +33,7 @@ rsourcen sn vinn 100
 bvcm vcms vss v = v(vdd) / 2
 rvcm vcms vcm 1k
 xvcm vcm vss cap_cmim w=57.7u l=57.7u
-xdut vdd vss vinp vinn voutp voutn vcm clk en boosh
+xperiphery vdd vss clk en p1e p1 p2 p1eb p1b p2b vbp vcp vcn vbn vcmi vcmref boosh_periphery
 xtiming connect connectb precharge prechargeb stretch vddc vss converter_timing period={period}
 bpresetp presetp vss v = v(vcm) - 0.2
 bpresetn presetn vss v = v(vcm) + 0.2

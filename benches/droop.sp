@@ -14,12 +14,16 @@ bsourcep sp 0 v = v(vdd)/2 + 0.2
 bsourcen sn 0 v = v(vdd)/2 - 0.2
 vstretch stretch 0 pwl(0 0 4.06u 0 4.0601u 1 5.29u 1 5.2901u 0)
 
-xbed vdd vddc vss sp sn en stretch voutp voutn vcm testbed period={period}
+xbed vdd vddc vss sp sn en stretch vinp vinn voutp voutn vcm vcmi vcmref vbp vcp vcn vbn
++ p1e p1 p2 p1eb p1b p2b testbed period={period}
+xcore vinp vinn voutp voutn voutp voutn vcm vcmi vcmref vbp vcp vcn vbn p1e p1 p2 p1eb p1b p2b
++ vdd vss th_core
 
 .save v(xbed.clk) v(voutp) v(voutn)
 .control
 set num_threads=1
-tran 0.2n 5.2u
+* every node starts at 0 V under the supply ramp, so latches and caps start defined
+tran 0.2n 5.2u uic
 * the drift is read as a difference of the held value from its start, since a measure keeps
 * about six digits of its value
 let held = v(voutp) - v(voutn)

@@ -19,25 +19,29 @@ bsourcep sp 0 v = v(vdd)/2 + 0.2 * sin(2 * pi * {fin} * (time - 3.95u) + pi/2)
 bsourcen sn 0 v = v(vdd)/2 - 0.2 * sin(2 * pi * {fin} * (time - 3.95u) + pi/2)
 
 vstretch stretch 0 0
-xbed vdd vddc vss sp sn en stretch voutp voutn vcm testbed period={period}
+xbed vdd vddc vss sp sn en stretch vinp vinn voutp voutn vcm vcmi vcmref vbp vcp vcn vbn
++ p1e p1 p2 p1eb p1b p2b testbed period={period}
+xcore vinp vinn voutp voutn voutp voutn vcm vcmi vcmref vbp vcp vcn vbn p1e p1 p2 p1eb p1b p2b
++ vdd vss th_core
 
 * While en is low, bench switches empty every CMFB cap, as a long stop would through leakage.
 vempty empty 0 pwl(0 0 4.9u 0 4.91u 1 5.1u 1 5.11u 0)
 .model emptyswitch sw(vt=0.5 vh=0.1 ron=100 roff=1e15)
-semptyp voutp xbed.xdut.xcore.cmc empty 0 emptyswitch
-semptyn voutn xbed.xdut.xcore.cmc empty 0 emptyswitch
-semptyrp xbed.xdut.xcore.xcmfb.refresh_outp xbed.xdut.xcore.xcmfb.refresh_cmcp empty 0 emptyswitch
-semptyrn xbed.xdut.xcore.xcmfb.refresh_outn xbed.xdut.xcore.xcmfb.refresh_cmcn empty 0 emptyswitch
+semptyp voutp xcore.cmc empty 0 emptyswitch
+semptyn voutn xcore.cmc empty 0 emptyswitch
+semptyrp xcore.xcmfb.refresh_outp xcore.xcmfb.refresh_cmcp empty 0 emptyswitch
+semptyrn xcore.xcmfb.refresh_outn xcore.xcmfb.refresh_cmcn empty 0 emptyswitch
 
-.save v(xbed.clk) v(en) v(xbed.xdut.p1e) v(sp) v(sn) v(voutp) v(voutn) v(vcm)
+.save v(xbed.clk) v(en) v(p1e) v(sp) v(sn) v(voutp) v(voutn) v(vcm)
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran 0.2n 8.91u
+* every node starts at 0 V under the supply ramp, so latches and caps start defined
+tran 0.2n 8.91u uic
 let clk = v(xbed.clk)
 let en = v(en)
-let p1e = v(xbed.xdut.p1e)
+let p1e = v(p1e)
 let inp = v(sp)
 let inn = v(sn)
 let outp = v(voutp)

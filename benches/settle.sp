@@ -17,14 +17,18 @@ bsourcep sp 0 v = v(vdd)/2 + 0.2 * v(step)
 bsourcen sn 0 v = v(vdd)/2 - 0.2 * v(step)
 vstretch stretch 0 pwl(0 0 4.06u 0 4.0601u 1 5.19u 1 5.1901u 0 5.66u 0 5.6601u 1 6.79u 1 6.7901u 0)
 
-xbed vdd vddc vss sp sn en stretch voutp voutn vcm testbed period={period}
+xbed vdd vddc vss sp sn en stretch vinp vinn voutp voutn vcm vcmi vcmref vbp vcp vcn vbn
++ p1e p1 p2 p1eb p1b p2b testbed period={period}
+xcore vinp vinn voutp voutn voutp voutn vcm vcmi vcmref vbp vcp vcn vbn p1e p1 p2 p1eb p1b p2b
++ vdd vss th_core
 
 .save v(xbed.clk) v(voutp) v(voutn)
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran 0.2n 6.8u
+* every node starts at 0 V under the supply ramp, so latches and caps start defined
+tran 0.2n 6.8u uic
 let clk = v(xbed.clk)
 let outp = v(voutp)
 let outn = v(voutn)

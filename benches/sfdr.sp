@@ -15,7 +15,10 @@ vstretch stretch 0 0
 bsourcep sp 0 v = v(vdd)/2 + 0.2 * sin(2 * pi * {fin} * time + 0.3)
 bsourcen sn 0 v = v(vdd)/2 - 0.2 * sin(2 * pi * {fin} * time + 0.3)
 
-xbed vdd vddc vss sp sn en stretch voutp voutn vcm testbed period={period}
+xbed vdd vddc vss sp sn en stretch vinp vinn voutp voutn vcm vcmi vcmref vbp vcp vcn vbn
++ p1e p1 p2 p1eb p1b p2b testbed period={period}
+xcore vinp vinn voutp voutn voutp voutn vcm vcmi vcmref vbp vcp vcn vbn p1e p1 p2 p1eb p1b p2b
++ vdd vss th_core
 
 * 40 clocks to start, then clocks 41 to 104 are read 45 ns into hold
 .save v(xbed.clk) v(voutp) v(voutn)
@@ -23,7 +26,8 @@ xbed vdd vddc vss sp sn en stretch voutp voutn vcm testbed period={period}
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran 0.2n 10.4u
+* every node starts at 0 V under the supply ramp, so latches and caps start defined
+tran 0.2n 10.4u uic
 let clk = v(xbed.clk)
 let outp = v(voutp)
 let outn = v(voutn)

@@ -1,11 +1,12 @@
 * boosh: track-and-hold top level
 
-.subckt boosh vdd vss vinp vinn voutp voutn vcm clk en
+* Bias, phase generator and their routes to the edge of the core. The benches place this
+* beside their own th_core instance, so they can name the core's nodes from their top level.
+.subckt boosh_periphery vdd vss clk en p1e p1 p2 p1eb p1b p2b vbp vcp vcn vbn vcmi vcmref
 xbias vdd vss vbp vcp vcn vbn vcmi vcmref vdd bias
 xphase clk en p1e p1 p2 p1eb p1b p2b vdd vss phasegen
-xcore vinp vinn voutp voutn voutp voutn vcm vcmi vcmref vbp vcp vcn vbn p1e p1 p2 p1eb p1b p2b vdd vss th_core
 
-* wire estimates, phase and bias routes from the edge of the core
+* wire estimates
 cwp1e p1e vss 20f
 cwp1 p1 vss 20f
 cwp2 p2 vss 20f
@@ -18,4 +19,9 @@ cwvcn vcn vss 10f
 cwvbn vbn vss 10f
 cwvcmi vcmi vss 10f
 cwvcmref vcmref vss 10f
+.ends
+
+.subckt boosh vdd vss vinp vinn voutp voutn vcm clk en
+xperiphery vdd vss clk en p1e p1 p2 p1eb p1b p2b vbp vcp vcn vbn vcmi vcmref boosh_periphery
+xcore vinp vinn voutp voutn voutp voutn vcm vcmi vcmref vbp vcp vcn vbn p1e p1 p2 p1eb p1b p2b vdd vss th_core
 .ends
