@@ -8,6 +8,9 @@ import numpy as np
 
 from records import WaveError, crossings, read_wrdata, supply_voltage
 
+# The smallest bias line carries about 1 uA, and a bias held off leaks about 10 nA in all.
+STARTED = 0.1e-6
+
 
 def read_startup(path):
     """Time, supply, bias currents (one row each) and the start-up branch from startup.txt."""
@@ -17,17 +20,26 @@ def read_startup(path):
     return data[:, 0], data[:, 1], data[:, 2:-1].T, data[:, -1]
 
 
+def started(currents, least=STARTED):
+    """Whether every bias current ends at `least` amperes or more."""
+    return bool(np.all(np.abs(np.atleast_2d(currents)[:, -1]) >= least))
+
+
 def startup_time(time, supply, currents, vdd, band=0.05):
     """Seconds from the supply passing 90% of vdd to the last exit of any current from its band.
 
     Each current's final value is its last sample, so the record must end with a tenth in
     which no current leaves its band. A current that is already inside its band when the
-    supply passes 90% counts as zero, so the result is never negative.
+    supply passes 90% counts as zero, so the result is never negative. A bias that has not
+    started by the end of the record reads the whole record after the 90% point, which is
+    then a lower bound.
     """
     passes = crossings(time, supply, 0.9 * vdd, "rise")
     if passes.size == 0:
         raise WaveError("the supply never passes 90% of vdd")
     start = passes[0]
+    if not started(currents):
+        return time[-1] - start
     latest = start
     for current in np.atleast_2d(currents):
         final = current[-1]
@@ -51,8 +63,12 @@ def main():
         time, supply, currents, start_branch = read_startup(
             os.path.join(arguments.folder, "startup.txt"))
         seconds = startup_time(time, supply, currents, vdd)
-        bias = np.sum(np.abs(currents[:, -1]))
         print(f"t_us = {seconds * 1e6:.4f}")
+        if not started(currents):
+            print("startup.py: the bias has not started by the end of the record, so t_us is a "
+                  "lower bound", file=sys.stderr)
+            return
+        bias = np.sum(np.abs(currents[:, -1]))
         print(f"start_branch_pct = {100 * abs(start_branch[-1]) / bias:.4f}")
     except WaveError as error:
         print(f"startup.py: {error}", file=sys.stderr)

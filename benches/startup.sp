@@ -10,6 +10,14 @@ vstartsense vdd vdds 0
 
 xbias vdd_bias 0 vbp vcp vcn vbn vcmi vcmref vdds bias
 
+* Bench switches hold the multiplier in its zero-current state (PMOS gates at the supply, NMOS
+* gates at ground) until vdd passes 90%, so the ramp itself cannot start it and only the
+* start-up branch can. Without that branch the bias stays off from there.
+vhold hold 0 pwl(0 1 {0.9*tramp} 1 {0.9*tramp + 1n} 0)
+sholdp xbias.beta_gate_p vdd hold 0 holdswitch
+sholdn xbias.beta_gate_n 0 hold 0 holdswitch
+.model holdswitch sw(vt=0.5 vh=0.1 ron=100 roff=1e15)
+
 * vbn: NMOS unit and the tail and folding gates
 vload_vbn vdd load_vbn 0
 xload_vbn load_vbn vbn 0 0 sg13_lv_nmos w=2u l=0.5u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u

@@ -65,3 +65,16 @@ def test_garbled_file_fails(tmp_path):
         read_startup(str(path))
     with pytest.raises(WaveError):
         read_startup(str(tmp_path / "absent.txt"))
+
+
+def test_bias_that_stays_off_reads_the_rest_of_the_record():
+    # held at about 10 nA and still creeping up, as a bias without its start-up branch
+    off = 1e-9 * np.exp(TIME / 5e-6)
+    assert startup_time(TIME, supply(), [settling(1e-6), off], VDD) == pytest.approx(10e-6 - 90e-9, abs=2e-9)
+    assert startup_time(TIME, supply(), [off, settling(1e-6)], VDD) == pytest.approx(10e-6 - 90e-9, abs=2e-9)
+
+
+def test_small_line_that_started_is_measured():
+    # the smallest line, about 1 uA, must not be taken for a bias that stayed off
+    currents = [settling(2.09e-6, final=0.9e-6), settling(1.09e-6)]
+    assert startup_time(TIME, supply(), currents, VDD) == pytest.approx(2.0e-6, abs=2e-9)
