@@ -4,6 +4,9 @@
 vsupply vdd 0 dc {vdd} pwl(0 0 5n {vdd})
 vss vss 0 0
 xbias vdd vss vbp vcp vcn vbn vcmi vcmref vdd bias
+* An operating point can land on the bias's zero-current state, which the start-up branch
+* leaves only in a transient, so Newton starts from the multiplier's running levels.
+.nodeset v(xbias.beta_gate_n)=0.25 v(xbias.beta_gate_p)={vdd-0.3}
 
 * Phases start in hold while mode is 1 and in track while it is 0, so the operating
 * point is the state under test. In both, a read 45 ns into a period sees that state.

@@ -35,12 +35,13 @@ on ``signoff/pending``.
      - Bench-only, noiseless paths set those nodes to their levels from a hold-phase transient.
        They are 10 Mohm with a servo of gain 10 on the output error, because input-pair gate
        leakage moves Y by about 50 mV across 1 Gohm and the open-loop gain rails the outputs for a
-       microvolt of error. The boost caps' top plates get such paths too. The bench prints no
-       figure if its operating point is more than 20 mV from that transient or an OTA device
-       leaves saturation (Vds below PSP's vdss).
-     - ``pm`` and ``cmpm`` print ``op_err_mv`` and ``sat_margin_mv``;
-       ``tests/test_loop_benches.py`` runs a copy of ``pm.sp`` without the paths and checks that it
-       prints no margin. Status: covered.
+       microvolt of error. The boost caps' top plates get such paths too. In every transient the
+       paths carry no current, so the state under test is the core's own. The bench prints no
+       figure if its operating point is more than 20 mV from that transient. The OTA's
+       saturation check is in the ``ota`` bench (finding 15).
+     - ``pm``, ``cmpm``, ``noise`` and ``biasloop`` print ``op_err_mv`` (at most 6.0 mV over the
+       corners); ``tests/test_loop_benches.py`` runs a copy of ``pm.sp`` without the paths and
+       checks that it prints no margin. Status: covered.
    * - 3
      - A rule of no terminal pair above vdd + 0.1 V fails every bootstrapped switch, whose gate
        sits about 2.1 V above the substrate.
@@ -177,8 +178,9 @@ on ``signoff/pending``.
      - serious
      - A Tian probe at each booster output with the main loop closed in hold, at every corner, and
        the same for the bias loop; the settling row at slow covers the step (0.0008 mV).
-     - ``settle`` at every corner covers the step. The booster and bias loop benches are not
-       built. Status: open (``booster_stability``).
+     - ``settle`` at every corner covers the step. The bias loops have their bench (see "Bias
+       loops" below). The booster benches are not built. Status: partly open
+       (``booster_stability``).
    * - C3
      - With en low every switch is open, so an S3 charge mismatch of 0.6 mV on Y rails the outputs
        within about 20 ns. When en returns, S4 closes across about 1.1 V and its boosted gate can
@@ -212,3 +214,63 @@ on ``signoff/pending``.
        extracted netlists exist.
      - The settle bench's holds end 1.15 us after the clock fall. CI on a clean clone took
        22 minutes on 8 cores. Status: open (``cpu_per_clock``).
+   * - 15
+     - The loop benches simulated a copy of th_core's hold network (holdloop.spice), and their
+       saturation gate read OTA devices by name, which an extracted netlist renumbers.
+     - serious
+     - th_core brings the OTA outputs out as otap and otan. ``pm``, ``cmpm``, ``noise`` and
+       ``biasloop`` place th_core at their top level and break the loop with the Tian probe
+       between otap, otan and voutp, voutn. Their DC paths reach xcore.yp, xcore.yn, xcore.cmc and
+       the boost caps' top plates. The saturation gate is left to the ``ota`` bench.
+     - ``pm`` 78.4 to 79.2 deg and ``cm_pm`` 72.5 to 74.5 deg over the corners,
+       ``pm_fast_low`` 78.0 deg and ``pm_slow_hot`` 80.0 deg (schematic). Status: covered.
+   * - 16
+     - function, settle and stress reached their operating point only through ngspice's
+       transient fallback, so the phase generator's flip-flops and the CMFB caps started
+       undefined.
+     - serious
+     - The whole-circuit decks (function, settle, sfdr, droop, power) start their transient from
+       0 V on every node (uic) under the supply ramp. The offset deck and the loop benches start
+       from 0 V under a 5 ns ramp and preset the CMFB caps, Y and the outputs to their designed
+       levels.
+     - No log of these benches shows the fallback any more. ``function`` reads 0.395 mV at typ
+       and 0.686 mV at slow, ``settle`` 0.00031 mV at typ, as before. The ``stress`` bench is
+       covered with the switches. Status: covered.
+   * - 18
+     - signoff renames xcore.x1.n to xcore.x1_n only where the deck instantiates the drawn cell.
+       Through xbed.xdut.xcore the name is left as written, and ngspice makes a new node.
+     - serious
+     - boosh is th_core beside ``boosh_periphery`` (bias, phase generator and their wire
+       estimates). The bench surroundings hold the periphery, and each deck places th_core
+       itself as xcore, so every inner name starts at the deck's top level. Inner names are
+       written out in full, never built from loop variables.
+     - ``tests/test_inner_nodes.py`` checks every inner node and device that a deck names
+       (element lines, .save, v(), i(), .ic, alter and @ probes) against the schematic, against
+       th_core's schematic flattened as an extraction names it, and, with
+       ``INNER_NODES_NETLIST``, against the extracted netlist. Status: covered until the core is
+       drawn, then to be run on its netlist.
+   * - 21
+     - ``at`` sets vdd, temp and parameters, not the passive models, so ss with bcs and ff with
+       wcs passives cannot be rows of the locked configuration.
+     - serious
+     - ``signoff/crossings.toml``, a models configuration with its own corners (ss 1.08 V -40 C
+       with bcs, ff 1.32 V 125 C with wcs) and the ``pm`` and ``settle`` rows.
+     - ``signoff run signoff/crossings.toml``: see the datasheet. Status: covered.
+   * - Bias loops
+     - No bench covered the bias block's reference loop (xref_n, xref_follow, xref_comp) or the
+       beta multiplier.
+     - serious
+     - ``benches/biasloop.py`` puts a Tian probe at each loop in its own copy of the bias and runs
+       it with th_core in hold as the load. The multiplier's loop is positive feedback, so its
+       figure is how far its largest loop gain stays below 0 dB.
+     - Rows ``bias_pm`` (91.0, 90.8 and 92.4 deg at typ, slow and fast) and
+       ``bias_beta_margin`` (7.6, 7.3 and 7.8 dB), schematic. Status: covered.
+   * - Start-up
+     - The bias started without its kick device, because the ramp itself started it, so the
+       planted start-up fault had no target.
+     - serious
+     - The startup bench holds the multiplier in its zero-current state until vdd passes 90 %.
+       A bias that has not started reads the rest of the record as its start-up time.
+     - Row ``startup`` 0.11 to 1.23 us and row ``start_branch`` 0.15 to 0.17 % over the corners
+       and both ramps; the fault ``startup_branch`` reads 10.0 and 20.0 us at slow;
+       ``tests/test_startup.py``. Status: covered.

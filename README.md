@@ -95,7 +95,7 @@ open items, `signoff/pending`, which CI prints.
 | folder | contents |
 |---|---|
 | src/ | one block a file: bootsw, sampler, ota, cmfb, bias, phasegen, and the levels th_core and boosh |
-| benches/ | ngspice decks, their bench surroundings and the measurement scripts (fft.py, settle.py, startup.py, function.py, noise.py, strain.py) |
+| benches/ | ngspice decks, their bench surroundings and the measurement scripts (fft.py, settle.py, startup.py, function.py, noise.py, strain.py, biasloop.py) |
 | tests/ | pytest tests of the measurement code; tests/cases/ holds their input decks |
-| signoff/ | boosh.limits.toml (the specification's limits, locked), boosh.toml (benches, cells, own rows), pending |
+| signoff/ | boosh.limits.toml (the specification's limits, locked), boosh.toml (benches, cells, own rows), crossings.toml (passive corners against transistor corners), pending |
 | doc/ | datasheet, design review table (design_review.rst), design failures (failures.md), plots |

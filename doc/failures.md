@@ -55,6 +55,13 @@ across an rhigh resistor, whose coefficients cancel those of Vgs.
 **Supply current at fast over budget.** The first cut drew 82 uA at fast. Fix: the multiplier
 branches went from 2.3 to 1.3 uA, 76 uA in all.
 
+**The start-up bench could not see a missing start-up branch.** Every node started at 0 V under
+the supply ramp, so the multiplier's PMOS gates lagged the supply and the ramp itself started the
+bias, with or without the kick device. Fix: the bench holds the PMOS gates at the supply and the
+NMOS gates at ground until vdd passes 90 %, the state that the bias can rest in. Without the
+branch the bias then stays below 12 nA for the rest of the record at slow with both ramps, while
+at typical and fast leakage still starts it in 0.1 to 4.2 us (startup bench, schematic).
+
 **Start-up branch too strong.** A 0.15 um / 20 um pull-up drew 0.29 uA after start. Fix: 60 um
 long, about 0.1 uA.
 
@@ -84,6 +91,25 @@ from the hold-phase transient, as Y and cmc do.
 so a microvolt of error on Y or cmc railed the outputs (673 mV from the transient). Fix: each path
 carries a unity servo on the output error, so the DC loop is closed at the transient's state, and
 the paths are 10 Mohm because about 50 pA of gate leakage would move Y by 50 mV across 1 Gohm.
+
+**Loop benches started from ngspice's transient fallback at fast.** The first transient of pm,
+cmpm and the bias loop bench began from an operating point that ngspice found only through its
+transient fallback, so the CMFB caps started undefined. Fix: every transient starts from 0 V
+(uic) under a 5 ns supply ramp, and bench switches set the CMFB caps, Y and the outputs to their
+designed levels from 300 to 390 ns, as the offset bench does.
+
+**DC paths pulled the transient of the next case.** The DC paths stayed connected during each
+case's transient, still aimed at the levels of the previous case (or the deck's defaults), and the
+servo current into Y moved the held differential output by about 17 mV at ff 1.08 V 125 C.
+Fix: while vpaths is 0 the far end of each path follows its node, so the paths carry current only
+in the operating point.
+
+**No operating point at full scale at ff, 1.08 V, 125 C.** With +0.2 V per side the DC-path
+operating point failed gmin and source stepping, and the transient fallback landed on a dead bias
+(741 mV from the transient), so pm printed no figure there, nor at ff 1.32 V 125 C with wcs
+passives. Started from the transient's levels of the bias alone, Newton converged within 2 mV.
+Fix: a .nodeset puts the multiplier's gates near their running levels, and pm then reads
+78.0 deg at ff 1.08 V 125 C and 79.5 deg at ff 1.32 V 125 C with wcs passives.
 
 ## Offset
 
