@@ -255,7 +255,8 @@ on ``signoff/pending``.
      - serious
      - ``signoff/crossings.toml``, a models configuration with its own corners (ss 1.08 V -40 C
        with bcs, ff 1.32 V 125 C with wcs) and the ``pm`` and ``settle`` rows.
-     - ``signoff run signoff/crossings.toml``: see the datasheet. Status: covered.
+     - ``signoff run signoff/crossings.toml`` passes on the schematic: ``pm`` 78.2 deg (ss, bcs)
+       and 79.5 deg (ff, wcs), ``settle`` 0.00008 mV and 0.036 mV. Status: covered.
    * - Bias loops
      - No bench covered the bias block's reference loop (xref_n, xref_follow, xref_comp) or the
        beta multiplier.
