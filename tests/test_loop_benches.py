@@ -20,7 +20,7 @@ def test_pm_without_dc_paths_prints_no_margin(tmp_path):
     assert len(lines) - len(kept) == 8
     bench.write_text("\n".join(kept) + "\n")
 
-    subprocess.run(["signoff", "sim", "signoff/boosh.toml", "pm", "--corner", "typ"],
+    subprocess.run(["signoff", "sim", "signoff/boosh.toml", "pm", "--corner", "typ", "-j", "1"],
                    cwd=tmp_path, capture_output=True, text=True, timeout=900)
     log = (tmp_path / "build/signoff/boosh.sim.pm/spec/pm/typ/run.log").read_text()
     assert re.search(r"^op_err_mv\s*=", log, re.MULTILINE), "the check itself did not run"
