@@ -123,10 +123,15 @@ def parse(lines, cells=None):
 
 def named_nodes(lines):
     """Nodes and devices that the top level and the control section name, as (kind, name)."""
-    found, control, depth = [], False, 0
+    found, control, depth, loops = [], False, 0, []
     for line in lines:
         words = line.split()
         first = words[0].lower()
+        if control and first in ("foreach", "while", "repeat", "if", "dowhile"):
+            loops.append((words[1].lower(), [word.lower() for word in words[2:]]) if first == "foreach" else None)
+        elif control and first == "end" and loops:
+            loops.pop()
+        start = len(found)
         depth += (first == ".subckt") - (first == ".ends")
         if depth or first == ".ends":
             continue
@@ -150,7 +155,22 @@ def named_nodes(lines):
         if not control and not first.startswith("."):
             nodes, _ = element(words)
             found += [("node", node.lower()) for node in nodes]
+        found[start:] = expanded(found[start:], [loop for loop in loops if loop])
     return [(kind, name) for kind, name in found if "." in name and not name[0].isdigit()]
+
+
+def expanded(names, loops):
+    """Each name once for every value of each foreach variable it holds ({$side} or $side)."""
+    for variable, values in loops:
+        result = []
+        for kind, name in names:
+            pattern = rf"\{{\${variable}\}}|\${variable}\b"
+            if re.search(pattern, name):
+                result += [(kind, re.sub(pattern, value, name)) for value in values]
+            else:
+                result.append((kind, name))
+        names = result
+    return names
 
 
 def renamed(name, flat_instances):
@@ -374,11 +394,12 @@ def test_device_probes_fail_on_a_drawn_cell(tmp_path):
     assert missing_names(deck, cells, flat) == ["r.xdut.xleft.r1"]
 
 
-def test_loop_variables_in_names_fail(tmp_path):
+def test_foreach_values_are_each_checked_and_an_unbound_variable_fails(tmp_path):
     cells = lines_of(tmp_path, "core.spice", CORE)
     deck = lines_of(tmp_path, "deck.sp", "title\nxdut a b core\n.control\n"
-                    "foreach side xleft xright\n  print v(xdut.{$side}.mid)\nend\n.endc\n", deck=True)
-    assert missing_names(deck, cells) == ["xdut.{$side}.mid"]
+                    "foreach side xleft xright xmissing\n  print v(xdut.{$side}.mid)\nend\n"
+                    "print v(xdut.{$other}.mid)\n.endc\n", deck=True)
+    assert missing_names(deck, cells) == ["xdut.xmissing.mid", "xdut.{$other}.mid"]
 
 
 def test_missing_or_garbled_netlist_fails(tmp_path):
