@@ -134,6 +134,16 @@ class Drawing:
                 self.rect(cell, CONT, x0 + i * 0.34, y0 + j * 0.34, x0 + i * 0.34 + 0.16, y0 + j * 0.34 + 0.16)
         self.metal(cell, 1, x0 - 0.05, y0 - 0.05, x0 + (columns - 1) * 0.34 + 0.21, y0 + (rows - 1) * 0.34 + 0.21)
 
+    def tie_line(self, cell, x1, x2, y, vias=(), kind="p"):
+        """A substrate (p) or well (n) tie 0.6 um high from x1 to x2, centred under a track of its net at
+        height y, with cuts up to Metal3 at each x in `vias`, where a strap of that net already ends on
+        the track. A well tie needs the row's NWell drawn over it.
+
+        Long rows need it for LU.a and LU.b, since their end ties are more than 20 um from the middle."""
+        self.tap(cell, kind, x1, y - 0.3, x2 - x1, 0.6)
+        for x in vias:
+            self.via(cell, x, y, 1, 3, pads=[1])
+
     def cap(self, cell, w, l, x, y, device):
         """A cap_cmim with its MIM's lower left corner at (x, y): bottom plate Metal5, top plate TopMetal1."""
         index = self.pcell("cmim", w=f"{w:g}u", l=f"{l:g}u")
@@ -160,9 +170,9 @@ class Drawing:
         half = (width or WIDTH[level]) / 2
         self.metal(cell, level, x - half, y1, x + half, y2)
 
-    def column(self, cell, x, heights):
+    def column(self, cell, x, heights, width=None):
         """A Metal4 line at x joining the Metal3 tracks at `heights`, with a via on each."""
-        self.vwire(cell, 4, x, min(heights) - 0.19, max(heights) + 0.19)
+        self.vwire(cell, 4, x, min(heights) - 0.19, max(heights) + 0.19, width)
         for height in heights:
             self.via(cell, x, height, 3, 4, pads=[4])
 
@@ -193,7 +203,38 @@ class Unit:
         self.finger, self.l = finger, l
 
 
-class Row:
+class Straps:
+    """Straps from a row's strips to its tracks, with a record of the Metal2 they take.
+
+    `wires` holds (x, low, high, net, half width) for every Metal2 strap and pad, so that a row can be
+    placed clear of the straps of a row that shares its channel."""
+
+    def straps(self, net):
+        """x of every strip strapped to `net`."""
+        found = []
+        for unit, mos in zip(self.units, self.mos):
+            for k in range(mos.ng + 1):
+                if (self.dummy if unit is None else (unit.source if k % 2 == 0 else unit.drain)) == net:
+                    found.append(mos.strip_centre(k))
+        return found
+
+    def strap(self, x, y, net, from_level=1):
+        """A via from the strip (or Metal2) at (x, y) and a Metal2 strap to the net's track."""
+        if from_level == 1:
+            self.drawing.via(self.cell, x, y, 1, 2, pads=[1])
+        track = self.tracks[net]
+        low, high = min(track, y) - 0.15, max(track, y) + 0.15
+        self.drawing.vwire(self.cell, 2, x, low, high)
+        self.drawing.via(self.cell, x, track, 2, 3, pads=[])
+        self.wires.append((x, low, high, net, WIDTH[2] / 2))
+
+    def pad(self, x, y, net):
+        """A Metal2 pad of a via from Metal1 at (x, y)."""
+        self.drawing.via(self.cell, x, y, 1, 2, pads=[2])
+        self.wires.append((x, y - PAD[2] / 2, y + PAD[2] / 2, net, PAD[2] / 2))
+
+
+class Row(Straps):
     """Units side by side along x, every channel along x, on a common finger width and length.
 
     Strip k of a unit is its source for even k and its drain for odd k, so a unit with an even number
@@ -208,6 +249,7 @@ class Row:
                  track_pitch=0.6):
         self.drawing, self.cell, self.kind, self.finger, self.l = drawing, cell, kind, finger, l
         self.dummy, self.body = dummy, body
+        self.wires = []
         self.units = [None] * dummies + list(units) + [None] * dummies
         gates = []
         for unit in units:
@@ -266,21 +308,13 @@ class Row:
         for net, side in zip(gates, ("bottom", "top")):
             low, high = (y - 0.46, y - 0.18) if side == "bottom" else (y + finger + 0.18, y + finger + 0.46)
             drawing.metal(cell, 1, exit - 0.15, low, reals[-1].right, high)
-            drawing.via(cell, exit, (low + high) / 2, 1, 2, pads=[2])
+            self.pad(exit, (low + high) / 2, net)
             self.strap(exit, (low + high) / 2, net, from_level=2)
         for side in (self.left + 0.5, self.right - 1.5):
             self.tie(side)
         if kind == "p":
             # one well under the whole row, so the wells of the units and ties leave no notch
             drawing.rect(cell, NWELL, self.left + 0.2, y - 0.31, self.right - 0.2, y + finger + 0.31)
-
-    def strap(self, x, y, net, from_level=1):
-        """A via from the strip (or Metal2) at (x, y) and a Metal2 strap to the net's track."""
-        if from_level == 1:
-            self.drawing.via(self.cell, x, y, 1, 2, pads=[1])
-        track = self.tracks[net]
-        self.drawing.vwire(self.cell, 2, x, min(track, y) - 0.15, max(track, y) + 0.15)
-        self.drawing.via(self.cell, x, track, 2, 3, pads=[])
 
     def tie_dummy(self, mos):
         """A dummy's gate on its own bar, joined to its source strip in Metal1."""
@@ -292,12 +326,11 @@ class Row:
     def tie(self, x):
         """A body tie 1 um wide beside the row, strapped to the body net's track."""
         self.drawing.tap(self.cell, "p" if self.kind == "n" else "n", x, self.bottom)
-        self.drawing.via(self.cell, x + 0.5, self.bottom + 0.5, 1, 2, pads=[2])
-        self.drawing.vwire(self.cell, 2, x + 0.5, self.tracks[self.body] - 0.15, self.bottom + 0.5)
-        self.drawing.via(self.cell, x + 0.5, self.tracks[self.body], 2, 3, pads=[])
+        self.pad(x + 0.5, self.bottom + 0.5, self.body)
+        self.strap(x + 0.5, self.bottom + 0.5, self.body, from_level=2)
 
 
-class MixedRow:
+class MixedRow(Straps):
     """Units of their own finger width, length and gate net side by side on one baseline, every channel
     along x.
 
@@ -313,6 +346,7 @@ class MixedRow:
                  above=(), below=(), tracks=None, track_pitch=0.6, ties=(True, True)):
         self.drawing, self.cell, self.kind, self.body = drawing, cell, kind, body
         self.dummy = body if dummy is None else dummy
+        self.wires = []
         self.units = list(units)
         reals = [unit for unit in self.units if unit]
         if not reals:
@@ -383,16 +417,8 @@ class MixedRow:
         for side, wanted in zip((self.left + 0.5, self.right - 1.5), ties):
             if wanted:
                 drawing.tap(cell, "p" if kind == "n" else "n", side, y)
-                drawing.via(cell, side + 0.5, y + 0.5, 1, 2, pads=[2])
+                self.pad(side + 0.5, y + 0.5, self.body)
                 self.strap(side + 0.5, y + 0.5, self.body, from_level=2)
         if kind == "p":
             drawing.rect(cell, NWELL, self.left + 0.2, y - 0.31, self.right - 0.2,
                          y + max(self.top - y, 1.0) + 0.31)
-
-    def strap(self, x, y, net, from_level=1):
-        """A via from the strip (or Metal2) at (x, y) and a Metal2 strap to the net's track."""
-        if from_level == 1:
-            self.drawing.via(self.cell, x, y, 1, 2, pads=[1])
-        track = self.tracks[net]
-        self.drawing.vwire(self.cell, 2, x, min(track, y) - 0.15, max(track, y) + 0.15)
-        self.drawing.via(self.cell, x, track, 2, 3, pads=[])
