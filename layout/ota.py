@@ -3,8 +3,6 @@
 import os
 import sys
 
-import pya
-
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from draw import NWELL, Drawing, MixedRow, Row, Unit  # noqa: E402
 
@@ -25,12 +23,12 @@ PBOOST_NMOS_Y = 15.8
 JOINS = (16.5, 17.5, 18.5)
 
 # in a booster cell: the comp cap's bottom plate corner, the top-plate tab, the bottom-plate via, the
-# column from the sense track
-CAP_X, TAB_X, PLATE_VIA_X, SENSE_X = 2.5, 8.1, 3.3, 14.0
+# columns from the sense and ref tracks
+CAP_X, TAB_X, PLATE_VIA_X, SENSE_X, REF_X = 2.5, 8.1, 3.3, 14.0, 21.5
 PLATE = 11.2
 BOOSTER_GAP = 2.0
 
-# Metal4 columns of the ports on the right, and the supplies' width
+# bias lines in the order they run up the right side, and the supplies' width
 BIAS = ("vbp", "vcp", "vcn", "vbn")
 SUPPLY_WIDTH = 1.5
 
@@ -173,6 +171,11 @@ def placed_clear(drawing, cell, build, x, fixed):
     return build(cell, x + shift)
 
 
+def abbabaab(a, b):
+    """Eight units with equal first and second moments of position for a and b."""
+    return [a, b, b, a, b, a, a, b]
+
+
 def well_tie(drawing, cell, row, net):
     """A well tie along a PMOS row under its body track, with the row's NWell drawn out over it."""
     height = row.tracks[net]
@@ -211,13 +214,15 @@ def draw(drawing):
         y = quad[-1].top + 4.2
     drawing.rect(cell, NWELL, quad[0].left + 0.2, quad[0].bottom - 0.31, quad[0].right - 0.2, quad[1].top + 0.31)
 
-    # folding sinks and cmc units, each pair ABBA, the two groups swapped between the rows
+    # Folding sinks and cmc units: ABBA over BAAB for each pair, the groups swapped between the rows.
+    # The rows' vss tracks are fed from the right end, so their drop along a row is close to a
+    # parabola, whose even part ABBA leaves and the second row's BAAB takes back.
     sink = [unit("xsinkp", "foldp", "vbn", "vss", ng=6, l=1.5), unit("xsinkn", "foldn", "vbn", "vss", ng=6, l=1.5)]
     cmc = [unit("xcmcp", "foldp", "cmc", "vss", ng=2), unit("xcmcn", "foldn", "cmc", "vss", ng=2)]
-    groups = ([sink[0], sink[1], sink[1], sink[0]], [cmc[0], cmc[1], cmc[1], cmc[0]])
     sinks = []
     y = quad[1].top + 4.8
-    for first, second in (groups, groups[::-1]):
+    for first, second in (([sink[0], sink[1], sink[1], sink[0]], [cmc[0], cmc[1], cmc[1], cmc[0]]),
+                          ([cmc[1], cmc[0], cmc[0], cmc[1]], [sink[1], sink[0], sink[0], sink[1]])):
         units = [None] + first + second + [None]
         tracks = {"foldp": y + 8.9, "foldn": y + 9.5, "cmc": y - 0.9, "vbn": y - 1.5, "vss": y - 2.1}
         row = MixedRow(drawing, cell, "n", middle - mixed_width(units, 1.0) / 2, y, units, body="vss", finger=8.0,
@@ -226,11 +231,12 @@ def draw(drawing):
         sinks.append(row)
         y = row.top + 4.2
 
-    # NMOS cascodes, ABBAABBA, on fold tracks of their own above the sinks' ones
+    # NMOS cascodes, ABBABAAB (equal first and second moments), on fold tracks of their own above the
+    # sinks' ones
     top = sinks[1].top
     casnp = unit("xcasnp", "outp", "gatenp", "foldp", ng=4)
     casnn = unit("xcasnn", "outn", "gatenn", "foldn", ng=4)
-    units = [None] + [casnp, casnn, casnn, casnp] * 2 + [None]
+    units = [None] + abbabaab(casnp, casnn) + [None]
     y = top + 4.2
     casn_tracks = {"foldp": top + 2.1, "foldn": top + 2.7, "vss": top + 3.3,
                    "outp": y + 4.9, "gatenp": y + 5.5, "gatenn": y + 6.1, "outn": y + 6.7}
@@ -266,25 +272,24 @@ def draw(drawing):
     y = nboost_y + NBOOST_PMOS["vbp"] + 2.1
     casp_tracks = {"outp": y - 0.9, "outn": y - 1.5,
                    "gatepp": y + 8.9, "gatepn": y + 9.5, "sourcep": y + 10.1, "sourcen": y + 10.7}
-    sides = (("xcaspp", "outp", "gatepp", "sourcep"), ("xcaspn", "outn", "gatepn", "sourcen"))
-    order = ((sides[0], True), (sides[1], True), (sides[1], False), (sides[0], False))
-    island_width = mixed_width([None, Unit("", "", "", "", ng=16), None], 0.25, ties=(True, False))
+    caspp = unit("xcaspp", "outp", "gatepp", "sourcep", ng=16)
+    caspn = unit("xcaspn", "outn", "gatepn", "sourcen", ng=16)
+    island_width = mixed_width([None, caspp, None], 0.25, ties=(True, False))
     x = middle - (4 * island_width + 3 * 1.4) / 2
     islands = []
-    for (device, drain, gate, source), left in order:
-        islands.append(MixedRow(drawing, cell, "p", x, y, [None, unit(device, drain, gate, source, ng=16), None],
-                                body=source, finger=8.0, l=0.25, tracks=casp_tracks, ties=(left, not left)))
+    for side, left in ((caspp, True), (caspn, True), (caspn, False), (caspp, False)):
+        islands.append(MixedRow(drawing, cell, "p", x, y, [None, side, None], body=side.source, finger=8.0,
+                                l=0.25, tracks=casp_tracks, ties=(left, not left)))
         x = islands[-1].right + 1.4
     for height in casp_tracks.values():
         track(height, islands[0].left, islands[-1].right)
 
-    # PMOS sources, ABBAABBA, and the replica source at the end
+    # PMOS sources, ABBABAAB, and the replica source at the end
     y = islands[0].top + 4.8
     sources_tracks = {"sourcep": y - 1.5, "sourcen": y - 0.9, "vdd": y + 8.9, "vbp": y + 9.5, "refp": y + 10.1}
     sourcep = unit("xsourcep", "sourcep", "vbp", "vdd", ng=4)
     sourcen = unit("xsourcen", "sourcen", "vbp", "vdd", ng=4)
-    units = [None] + [sourcep, sourcen, sourcen, sourcep] * 2 + [unit("xrefp_source", "refp", "vbp", "vdd", ng=4),
-                                                                 None]
+    units = [None] + abbabaab(sourcep, sourcen) + [unit("xrefp_source", "refp", "vbp", "vdd", ng=4), None]
     sources = MixedRow(drawing, cell, "p", 0.0, y, units, body="vdd", finger=8.0, l=1.0, tracks=sources_tracks)
     well_tie(drawing, cell, sources, "vdd")
 
@@ -321,8 +326,7 @@ def draw(drawing):
     track(casn_tracks["gatenp"], np_x + TAB_X - 0.3, casn.left)
     drawing.column(cell, np_x + TAB_X, [casn_tracks["gatenp"], nboost_y + NBOOST_NMOS["out"]])
     drawing.column(cell, nn_x + TAB_X, [casn_tracks["gatenn"], nboost_y + NBOOST_NMOS["out"]])
-    refn_x = nn_x + 21.3
-    drawing.column(cell, refn_x, [refn_tracks["refn"], nboost_y + NBOOST_PMOS["ref"]])
+    drawing.column(cell, nn_x + REF_X, [refn_tracks["refn"], nboost_y + NBOOST_PMOS["ref"]])
     for net, height in (("vss", NBOOST_NMOS["vss"]), ("vbn", NBOOST_NMOS["vbn"]), ("vcn", NBOOST_NMOS["vcn"]),
                         ("ref", NBOOST_PMOS["ref"]), ("vdd", NBOOST_PMOS["vdd"]), ("vbp", NBOOST_PMOS["vbp"])):
         track(nboost_y + height, np_x + nboost_width, nn_x)
@@ -337,7 +341,7 @@ def draw(drawing):
         drawing.column(cell, x + SENSE_X, [casp_tracks[f"source{side}"], sources_tracks[f"source{side}"],
                                            pboost_y + PBOOST_NMOS["sense"]])
         drawing.column(cell, x + TAB_X, [casp_tracks[f"gatep{side}"], pboost_y + PBOOST_PMOS["out"]])
-    drawing.column(cell, pn_x + 22.0, [sources_tracks["refp"], pboost_y + PBOOST_NMOS["ref"]])
+    drawing.column(cell, pn_x + REF_X, [sources_tracks["refp"], pboost_y + PBOOST_NMOS["ref"]])
     for net, height in (("vdd", PBOOST_PMOS["vdd"]), ("ref", PBOOST_NMOS["ref"]), ("vss", PBOOST_NMOS["vss"]),
                         ("vbn", PBOOST_NMOS["vbn"])):
         track(pboost_y + height, pp_x + pboost_width, pn_x)

@@ -241,3 +241,24 @@ from the facing unit's top plate. Fix: the channel between the rows is 3.6 um.
 takes the channel direction from the gate's aspect, so the five keepers read as along y although
 they are drawn along x like every other finger. This is still open: the reader should take the
 direction from the finger's poly, which runs past the diffusion across the channel.
+
+**Straps clashing on a shared channel track (OTA).** In the first OTA layout, the NMOS and PMOS rows
+of each booster strapped onto the same tracks in the channel between them, and so did the sinks and
+the NMOS cascodes, and the PMOS cascodes and sources. A strap coming down and one coming up then
+ended on one track a few tenths of a micron apart, and DRC found 17 M2.b, 3 V2.a and 10 V2.b errors.
+Fix: each row straps onto tracks of its own, and the pairs are joined in Metal4. The replica
+cascode shares xboostnn's vss, vbn and vcn tracks, so it is placed by a search for the smallest
+shift along x that keeps its straps clear of the booster's.
+
+**Long OTA rows too far from their ties (LU.a, LU.b).** The tail rows (75 um) and the PMOS sources
+(69 um) had well ties at their ends only, so the middle of each row was more than 20 um from a tie.
+Fix: a line of well ties under each row's vdd track, inside the row's NWell drawn out over it. The
+sink rows and the boosters' NMOS rows have the same line of substrate ties under their vss tracks,
+which brings the largest LU.b distance to 9.9 um. Each via on such a line needs a Metal1 pad (V1.c1),
+because the line's Metal1 ends short of its last contact.
+
+**PMOS cascode outputs open in LVS.** Each cascode well is a row of its own, and each row drew its
+tracks over its own well only. The output columns rise between the two middle wells, so they met
+no track and the cascode drains reached no port. Fix: the cascode row's tracks are drawn across all
+four wells. The refp track of the PMOS sources and that of the replica's well ended 1.4 um apart in
+the same way, and are joined.
