@@ -9,7 +9,11 @@ PYTHON := $(VENV)/bin/python
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 export MPLBACKEND := Agg
 
-.PHONY: all sim test pytest signoff offset-breakdown clean
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r
+LAYOUT := $(wildcard layout/*.py)
+
+.PHONY: all sim test pytest layout extract signoff strain-mobility strain-all strain-case offset-breakdown clean
 
 all: sim
 
@@ -23,18 +27,54 @@ sim: $(VENV)/bin/activate
 	$(PYTHON) benches/function.py --plot build/function.png \
 	    build/signoff/boosh.sim.function/spec/function/typ
 
-pytest: $(VENV)/bin/activate
+# the drawn core, and its extraction with the fingers of each device merged
+layout: build/layout/th_core.gds
+
+build/layout/th_core.gds: $(LAYOUT)
+	$(KLAYOUT) layout/th_core.py
+
+extract: build/extracted/th_core.merged.spice
+
+build/extracted/th_core.merged.spice: build/layout/th_core.gds $(wildcard src/*.spice) $(VENV)/bin/activate
+	signoff extract signoff/th_core.toml th_core -D merged=
+	$(PYTHON) layout/merge.py build/extracted/th_core.spice $@
+
+pytest: $(VENV)/bin/activate extract
 	$(PYTHON) -m pytest -q tests
 
-# every row of the sign-off; OPEN and PASS end in success
-signoff: $(VENV)/bin/activate
+# every configuration in signoff/; OPEN and PASS end in success
+signoff: $(VENV)/bin/activate extract
 	mkdir -p build
-	set -o pipefail; signoff run $(CONFIG) 2>&1 | tee build/signoff.log
-	@echo "open items (signoff/pending):"
-	@cat signoff/pending
-	@tail -n 1 build/signoff.log | grep -Eq '^SIGNOFF (PASS|OPEN)'
+	@status=0; for config in $(CONFIGS); do \
+	    name=$$(basename $$config .toml); \
+	    signoff run $$config 2>&1 | tee build/signoff.$$name.log; \
+	    tail -n 1 build/signoff.$$name.log | grep -Eq '^SIGNOFF (PASS|OPEN)' || status=1; \
+	done; \
+	echo "open items (signoff/pending):"; cat signoff/pending; exit $$status
 
-test: pytest signoff
+# the tests beside the sign-off, since a few of them simulate for minutes on one core
+test: $(VENV)/bin/activate extract
+	$(MAKE) -j2 pytest signoff
+
+# strain with every device's PSP mobility factor altered in place of its width, and with the
+# far-edge gradients simulated, on the nominal circuit and the two mismatch samples
+strain-mobility: $(VENV)/bin/activate extract
+	BOOSH_STRAIN_METHOD=mobility signoff sim $(CONFIG) strain --corner typ --samples 0 -j 1 --out build/strain_mobility
+	BOOSH_STRAIN_METHOD=mobility signoff sim $(CONFIG) strain --corner typ --samples 2 -j 2 --out build/strain_mobility_samples
+
+strain-all: $(VENV)/bin/activate extract
+	BOOSH_STRAIN_ALL=1 signoff sim $(CONFIG) strain --corner typ --samples 0 -j 1 --out build/strain_all
+	BOOSH_STRAIN_ALL=1 signoff sim $(CONFIG) strain --corner typ --samples 2 -j 2 --out build/strain_all_samples
+
+# One uniform case on the nominal circuit, which fails above the specification's 0.2 mV; the
+# finger_along_y fault runs it on a core with one input-pair finger drawn along y.
+STRAIN_CASE := uniaxial_x_tensile
+strain-case: $(VENV)/bin/activate extract
+	BOOSH_STRAIN_CASES=$(STRAIN_CASE) signoff sim $(CONFIG) strain --corner typ --samples 0 -j 1 --out build/strain_case
+	@awk '/^shift_mv = / { shift = $$3 } \
+	    END { if (shift == "") { print "strain-case: no shift printed"; exit 1 } \
+	          if (shift > 0.2) { print "strain shift above 0.2 mV: " shift " mV"; exit 1 } \
+	          print "strain shift " shift " mV" }' build/strain_case/spec/strain/typ/command.log
 
 # output offset split by device group, 10 samples at typical (about 150 CPU minutes)
 offset-breakdown: $(VENV)/bin/activate

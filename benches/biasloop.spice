@@ -3,7 +3,7 @@
 .include benches/loopbench.spice
 .param period=100n
 
-xcore vinp vinn voutp voutn otap otan vcm vcmi vcmref vbp vcp vcn vbn p1e p1 p2 p1eb p1b p2b
+xcore vinp vinn voutp voutn otap otan vcm vcmi vcmref vbp vcp vcn vbn p1e p1 p2 p1b p2b
 + vdd vss th_core
 
 * Tian probes at the two breaks that biasloop.py makes in the bias

@@ -133,13 +133,18 @@ def worst(margins):
     return name, margins[name]
 
 
-def simulate(folder, header, netlist, booster):
-    os.makedirs(folder, exist_ok=True)
+def build_deck(header, netlist, root, booster=BOOSTERS[0]):
+    """The deck of one booster's loop, less its title line."""
     probed, load = insert_probe(netlist, booster)
     body = BODY.replace("{drive}", load + "_drive").replace("{load}", load)
+    return f"{header}\n{probed}\n{body}"
+
+
+def simulate(folder, header, netlist, booster):
+    os.makedirs(folder, exist_ok=True)
     deck = os.path.join(folder, "boostpm.sp")
     with open(deck, "w") as handle:
-        handle.write(f"booster loop gain, {booster}\n{header}\n{probed}\n{body}")
+        handle.write(f"booster loop gain, {booster}\n" + build_deck(header, netlist, os.getcwd(), booster))
     run = subprocess.run(["ngspice", "-b", deck], cwd=folder, capture_output=True, text=True)
     log = run.stdout + run.stderr
     with open(os.path.join(folder, "run.log"), "w") as handle:

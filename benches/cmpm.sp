@@ -4,7 +4,7 @@ cmpm: common-mode loop gain in hold with the arrays and in track without them
 .param period=100n
 
 * the core under test, its OTA outputs apart from voutp and voutn for the probes
-xcore vinp vinn voutp voutn otap otan vcm vcmi vcmref vbp vcp vcn vbn p1e p1 p2 p1eb p1b p2b
+xcore vinp vinn voutp voutn otap otan vcm vcmi vcmref vbp vcp vcn vbn p1e p1 p2 p1b p2b
 + vdd vss th_core
 
 .control

@@ -16,7 +16,7 @@ vstretch stretch 0 pwl(0 0 4.06u 0 4.0601u 1 5.29u 1 5.2901u 0)
 
 xbed vdd vddc vss sp sn en stretch vinp vinn voutp voutn vcm vcmi vcmref vbp vcp vcn vbn
 + p1e p1 p2 p1eb p1b p2b testbed period={period}
-xcore vinp vinn voutp voutn voutp voutn vcm vcmi vcmref vbp vcp vcn vbn p1e p1 p2 p1eb p1b p2b
+xcore vinp vinn voutp voutn voutp voutn vcm vcmi vcmref vbp vcp vcn vbn p1e p1 p2 p1b p2b
 + vdd vss th_core
 
 .save v(xbed.clk) v(voutp) v(voutn)

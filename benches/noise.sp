@@ -5,7 +5,7 @@ noise: charge frozen on Y in track, put on Ch in hold, and the closed loop in ho
 .param period=100n
 
 * the core under test, its OTA outputs apart from voutp and voutn for the probes
-xcore vinp vinn voutp voutn otap otan vcm vcmi vcmref vbp vcp vcn vbn p1e p1 p2 p1eb p1b p2b
+xcore vinp vinn voutp voutn otap otan vcm vcmi vcmref vbp vcp vcn vbn p1e p1 p2 p1b p2b
 + vdd vss th_core
 
 * probe current into Y for its capacitance, and the charge on each Y plate over Ch

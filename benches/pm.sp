@@ -4,7 +4,7 @@ pm: differential loop gain in hold, Tian probe at the OTA outputs, at mid-scale 
 .param period=100n
 
 * the core under test, its OTA outputs apart from voutp and voutn for the probes
-xcore vinp vinn voutp voutn otap otan vcm vcmi vcmref vbp vcp vcn vbn p1e p1 p2 p1eb p1b p2b
+xcore vinp vinn voutp voutn otap otan vcm vcmi vcmref vbp vcp vcn vbn p1e p1 p2 p1b p2b
 + vdd vss th_core
 
 .control

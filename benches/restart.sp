@@ -8,7 +8,7 @@ restart: power-up with en low, the rest state, and S3 and S4 when en returns
 * boosh at the top level, so the probes inside th_core stay valid once it is drawn
 xbias vdd vss vbp vcp vcn vbn vcmi vcmref vdd bias
 xphase clk en p1e p1 p2 p1eb p1b p2b vdd vss phasegen
-xcore vinp vinn voutp voutn voutp voutn vcm vcmi vcmref vbp vcp vcn vbn p1e p1 p2 p1eb p1b p2b vdd vss th_core
+xcore vinp vinn voutp voutn voutp voutn vcm vcmi vcmref vbp vcp vcn vbn p1e p1 p2 p1b p2b vdd vss th_core
 cwp1e p1e vss 20f
 cwp1 p1 vss 20f
 cwp2 p2 vss 20f

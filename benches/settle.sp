@@ -19,7 +19,7 @@ vstretch stretch 0 pwl(0 0 4.06u 0 4.0601u 1 5.19u 1 5.1901u 0 5.66u 0 5.6601u 1
 
 xbed vdd vddc vss sp sn en stretch vinp vinn voutp voutn vcm vcmi vcmref vbp vcp vcn vbn
 + p1e p1 p2 p1eb p1b p2b testbed period={period}
-xcore vinp vinn voutp voutn voutp voutn vcm vcmi vcmref vbp vcp vcn vbn p1e p1 p2 p1eb p1b p2b
+xcore vinp vinn voutp voutn voutp voutn vcm vcmi vcmref vbp vcp vcn vbn p1e p1 p2 p1b p2b
 + vdd vss th_core
 
 .save v(xbed.clk) v(voutp) v(voutn)

@@ -17,7 +17,7 @@ bsourcen sn 0 v = v(vdd)/2 - 0.2 * sin(2 * pi * {fin} * time + 0.3)
 
 xbed vdd vddc vss sp sn en stretch vinp vinn voutp voutn vcm vcmi vcmref vbp vcp vcn vbn
 + p1e p1 p2 p1eb p1b p2b testbed period={period}
-xcore vinp vinn voutp voutn voutp voutn vcm vcmi vcmref vbp vcp vcn vbn p1e p1 p2 p1eb p1b p2b
+xcore vinp vinn voutp voutn voutp voutn vcm vcmi vcmref vbp vcp vcn vbn p1e p1 p2 p1b p2b
 + vdd vss th_core
 
 * 40 clocks to start, then clocks 41 to 104 are read 45 ns into hold

@@ -16,11 +16,12 @@ import os
 import re
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "layout"))
 
 from devices import LayoutError, read_fingers  # noqa: E402
-from netlists import NetlistError, logical_lines, split_instance, subcircuits  # noqa: E402
+from netlists import MOS, NetlistError, flatten, logical_lines, split_instance, subcircuits  # noqa: E402
 from placement import extracted_devices, place  # noqa: E402
 
 # Table I, saturation-current change in % at 0.06 % strain: (compressive, tensile)
@@ -194,6 +195,47 @@ def is_extracted(cells, cell="th_core"):
     return not any(line.startswith("x") and split_instance(line)[1] in cells for line in lines)
 
 
+def deck_devices(netlist, body):
+    """{instance path: kind} of every sg13_lv device that the deck places from the netlist's cells."""
+    cells = subcircuits(netlist, body)
+    top, depth = [], 0
+    for line in logical_lines(body):
+        if line.startswith(".subckt"):
+            depth += 1
+        elif line.startswith(".ends"):
+            depth -= 1
+        elif depth == 0 and line.startswith("x"):
+            top.append(line)
+    cells["__deck__"] = ([], top)
+    return {device.path: device.kind for device in flatten(cells, "__deck__")}
+
+
+def mobility_factors(devices, load, sense, centre, drawn=None, instances=()):
+    """{path: mobility factor} for one case. A device of a drawn instance listed in `drawn`
+    ({name: (strained width, drawn width)}) takes its fingers' width-weighted change; every other
+    device the change at the core's centre with its channel along x."""
+    factors = {}
+    for path, kind in devices.items():
+        parent, _, name = path.rpartition(".")
+        if parent in instances and drawn and name in drawn:
+            strained, width = drawn[name]
+            factors[path] = strained / width
+        else:
+            factors[path] = width_factor(kind, load, sense, centre)
+    return factors
+
+
+def with_alters(body, factors, kinds):
+    """The deck body with every device's PSP mobility factor altered ahead of its first analysis."""
+    alters = [f"alter @n.{path}.nsg13_lv_{kinds[path]}mos[factuo] = {factor:.6f}"
+              for path, factor in sorted(factors.items())]
+    lines = body.splitlines()
+    for index, line in enumerate(lines):
+        if re.match(r"^\s*tran\b", line, re.IGNORECASE):
+            return "\n".join(lines[:index] + alters + lines[index:]) + "\n"
+    raise StrainError("the deck has no tran line to alter ahead of")
+
+
 def simulate(folder, title, header, netlist, body):
     os.makedirs(folder, exist_ok=True)
     deck = os.path.join(folder, "offset.sp")
@@ -222,6 +264,13 @@ def main():
     parser.add_argument("--layout", default="build/layout/th_core.gds")
     parser.add_argument("--all", action="store_true", default=bool(os.environ.get("BOOSH_STRAIN_ALL")),
                         help="simulate the far-edge gradients too, rather than computing them")
+    parser.add_argument("--method", choices=("width", "mobility"),
+                        default=os.environ.get("BOOSH_STRAIN_METHOD", "width"),
+                        help="scale each width (the specification's method) or alter each PSP mobility factor")
+    parser.add_argument("--cases", default=os.environ.get("BOOSH_STRAIN_CASES", ""),
+                        help="only these cases, by name, separated by commas")
+    parser.add_argument("--jobs", type=int, default=int(os.environ.get("BOOSH_STRAIN_JOBS", "4")),
+                        help="ngspice runs at once, one thread each")
     arguments = parser.parse_args()
     root = os.getcwd()
     try:
@@ -245,30 +294,65 @@ def main():
             print("th_core is not drawn in this netlist: uniform cases only")
             cases = [(load, sense, None) for load, sense in CASES]
 
-        unstrained = simulate(os.path.join(folder, "unstrained"), "offset, unstrained", header, netlist, body)
-        strained = {}
+        if arguments.cases:
+            chosen = arguments.cases.split(",")
+            known = {name_of(*case) for case in cases}
+            if not set(chosen) <= known:
+                raise StrainError(f"unknown cases: {', '.join(sorted(set(chosen) - known))}")
+            cases = [case for case in cases if name_of(*case) in chosen]
+            arguments.all = True
+            print(f"only the cases {', '.join(chosen)}")
+        mobility = arguments.method == "mobility"
+        if mobility:
+            devices = deck_devices(netlist, body)
+            instances = drawn_instances(body) if drawn else []
+        runs = {"unstrained": (netlist, body)}
         for load, sense, profile in cases:
-            name = name_of(load, sense, profile)
             if profile in TWIN and not arguments.all:
-                uniform, near = strained[name_of(load, sense, None)], strained[name_of(load, sense, TWIN[profile])]
-                strained[name] = uniform + unstrained - near
-                print(f"case {name}: offset {strained[name]:+.5f} mV, shift {strained[name] - unstrained:+.5f} mV"
-                      f" (computed: uniform less {TWIN[profile]})")
                 continue
+            centre, widths, drawn_pairs = 0.06, None, None
             if drawn:
                 widths = drawn_widths(placed, load, sense, profile, box)
                 centre = local_strain(profile, (box[0] + box[2]) / 2, (box[1] + box[3]) / 2, box)
-                scaled = scale_netlist(netlist, load, sense, centre, widths, "th_core")
+                drawn_pairs = {name: (widths[name], sum(finger.width for finger in placed[name])) for name in widths}
+            if mobility:
+                factors = mobility_factors(devices, load, sense, centre, drawn_pairs, instances)
+                runs[name_of(load, sense, profile)] = (netlist, with_alters(body, factors, devices))
+            elif drawn:
+                runs[name_of(load, sense, profile)] = (scale_netlist(netlist, load, sense, centre, widths, "th_core"), body)
             else:
-                scaled = scale_netlist(netlist, load, sense)
-            strained[name] = simulate(os.path.join(folder, name), f"offset, {name}", header, scaled, body)
-            print(f"case {name}: offset {strained[name]:+.5f} mV, shift {strained[name] - unstrained:+.5f} mV")
+                runs[name_of(load, sense, profile)] = (scale_netlist(netlist, load, sense), body)
+        with ThreadPoolExecutor(max_workers=arguments.jobs) as pool:
+            futures = {name: pool.submit(simulate, os.path.join(folder, name), f"offset, {name}", header, text, deck)
+                       for name, (text, deck) in runs.items()}
+            offsets = {name: future.result() for name, future in futures.items()}
+
+        unstrained = offsets.pop("unstrained")
+        strained, differences = {}, []
+        for load, sense, profile in cases:
+            name = name_of(load, sense, profile)
+            note = ""
+            twins = name_of(load, sense, None), name_of(load, sense, TWIN.get(profile))
+            if profile in TWIN and all(twin in strained for twin in twins):
+                uniform, near = (strained[twin] for twin in twins)
+                computed = uniform + unstrained - near
+                if name in offsets:
+                    differences.append(offsets[name] - computed)
+                    note = f" (computed from uniform less {TWIN[profile]}: {computed - unstrained:+.5f} mV)"
+                else:
+                    offsets[name] = computed
+                    note = f" (computed: uniform less {TWIN[profile]})"
+            strained[name] = offsets[name]
+            print(f"case {name}: offset {strained[name]:+.5f} mV, shift {strained[name] - unstrained:+.5f} mV{note}")
+        if differences:
+            print(f"far_edge_error_mv = {max(abs(difference) for difference in differences):.5f}")
         shift, case = worst_shift(unstrained, strained)
         print(f"unstrained offset {unstrained:+.5f} mV, worst case {case}")
+        prefix = "mobility_" if mobility else ""
         if drawn:
-            print(f"shift_mv = {shift:.5f}")
+            print(f"{prefix}shift_mv = {shift:.5f}")
         else:
-            print(f"uniform_shift_mv = {shift:.5f}")
+            print(f"{prefix}uniform_shift_mv = {shift:.5f}")
     except (StrainError, NetlistError, LayoutError, OSError) as error:
         print(f"strain.py: {error}", file=sys.stderr)
         sys.exit(1)

@@ -279,8 +279,6 @@ on ``signoff/pending``.
      - ``stress`` and ``restart`` print the kick at the input pin (42.8 mV at vinp, fast). Status:
        open (``bootsw_turnoff_order``).
 
-Rows 17 and 22 to 24 come from the review of the first circuit, whose findings are numbered on
-from the plan's.
    * - 15
      - The loop benches simulated a copy of th_core's hold network (holdloop.spice), and their
        saturation gate read OTA devices by name, which an extracted netlist renumbers.
@@ -342,3 +340,85 @@ from the plan's.
      - Row ``startup`` 0.11 to 1.23 us and row ``start_branch`` 0.15 to 0.17 % over the corners
        and both ramps; the fault ``startup_branch`` reads 10.0 and 20.0 us at slow;
        ``tests/test_startup.py``. Status: covered.
+   * - D1
+     - With en held low for a millisecond or more at 125 C, the boost caps of the input switches
+       leak, the switches open and X floats, and the CMFB's control node, which has no DC path in
+       the rest state, drifts. The outputs could then over-stress a device when en returns.
+     - serious
+     - The outputs stay joined through S4's static transmission gate, which needs no boost.
+       The leaked state itself has no bench yet.
+     - ``restart`` covers a rest of 3 us only (``restart_headroom``, ``cm_restart``). A restart
+       from the leaked state (Cb empty, cmc at each rail) is not built. Status: open
+       (``rest_leakage``).
+   * - D2
+     - If en acted only on clk edges and forced p1 after the non-overlap gate, en falling in hold
+       would lose the gap after p2, and a stopped clk would leave the core in hold.
+     - serious
+     - None needed: en clears both flip-flops of phasegen at once, so p2 falls at once and
+       track follows through the non-overlap feedback; only the release waits for clk.
+     - ``restart`` (en returns at fast); ``phase`` bench gaps. A transistor bench that drops en
+       inside hold with clk stopped is not built. Status: partly covered.
+   * - D3
+     - S4 as a transmission gate alone has its resistance peak at mid-rail at slow, where the
+       reset ends.
+     - serious
+     - None needed: S4 stays a bootstrapped switch; the 4 um / 8 um gate beside it only holds
+       the outputs together before the first hold phase has charged S4's boost cap (row 23).
+     - ``ron`` (S4 has the input switch's own size) and ``function`` at every corner. Status:
+       covered.
+   * - D4
+     - If the CMFB sense caps, S3, S4 or the load sat on otap, otan, the loop benches would
+       measure another loop.
+     - serious
+     - Only the OTA's output devices sit on otap and otan; S3, S4, the CMFB and the load are on
+       voutp and voutn.
+     - LVS of the drawn core against src/th_core.spice, where otap and otan are ports of their
+       own (``signoff run signoff/th_core.toml``). Status: covered.
+   * - D5
+     - With units near weak inversion the sinks' gm nears twice the input pair's, so their
+       mismatch, which strain moves, would dominate the offset.
+     - serious
+     - The input pair is 120 um / 0.5 um at 40 uA, the sinks 1.5 um long; ``make
+       offset-breakdown`` splits the offset by device group.
+     - ``offset`` (30 samples), ``strain_mismatch`` on the drawn core, and the breakdown table in
+       the datasheet. Status: covered.
+   * - D6
+     - A booster whose unity-gain frequency falls below the closed loop's bandwidth leaves a slow
+       doublet in the settling.
+     - serious
+     - Each booster has its own compensation cap and a loop-gain bench in place.
+     - Row ``booster_pm`` at every corner; ``settle`` reads its error 45 ns into hold. Status:
+       covered.
+   * - D7
+     - vcmref fed at 85 % of a unit shifts the output CM by about nUt ln(1/0.85).
+     - serious
+     - The shift is inside the rows' window and is measured, not assumed.
+     - Rows ``cm_error`` and ``cm_error_fast_low`` (within 10 mV). Status: covered where those
+       rows are met (``cm_error`` on ``signoff/pending``).
+   * - D8
+     - The cross-coupled inverters on each phase make nets with two drivers, which a
+       structural logic view and the digital flow see as combinational loops.
+     - serious
+     - The logic view will model each aligned pair as one buffered phase.
+     - ``logic_bench`` and the flow rows, not built yet. Status: open.
+   * - D9
+     - At the top of the input range the boost cap's bottom plate is grounded while the switch
+       gate is still high, so the input is kicked.
+     - serious
+     - As row 24.
+     - Status: open (``bootsw_turnoff_order``).
+   * - Drawn core
+     - The core had wire estimates only, and strain was applied at the core's centre.
+     - serious
+     - layout/th_core.py draws the core from the three blocks' scripts; every bench that places
+       th_core runs the extracted netlist with its fingers merged; strain.py reads each finger's
+       place and direction from the GDS.
+     - ``signoff run signoff/th_core.toml`` (DRC, LVS, ``ron_input_core``, ``latchup_distance``,
+       ``wide_metal_space``, ``core_area``); rows ``strain`` and ``strain_mismatch`` on the
+       drawn core. Status: covered.
+
+Rows 17 and 22 to 24 come from the review of the first circuit, whose findings are numbered on
+from the plan's. Rows D1 to D9 come from a review of the changes made to the plan in the corners
+step (the en-low rest state, S4's transmission gate, the OTA's output ports, its units near weak
+inversion and its boosters, the vcmref feed, the phase alignment and the switch's turn-off), by a
+reviewer who saw only the specification, the plan and the list of changes.

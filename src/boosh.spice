@@ -23,5 +23,5 @@ cwvcmref vcmref vss 10f
 
 .subckt boosh vdd vss vinp vinn voutp voutn vcm clk en
 xperiphery vdd vss clk en p1e p1 p2 p1eb p1b p2b vbp vcp vcn vbn vcmi vcmref boosh_periphery
-xcore vinp vinn voutp voutn voutp voutn vcm vcmi vcmref vbp vcp vcn vbn p1e p1 p2 p1eb p1b p2b vdd vss th_core
+xcore vinp vinn voutp voutn voutp voutn vcm vcmi vcmref vbp vcp vcn vbn p1e p1 p2 p1b p2b vdd vss th_core
 .ends

@@ -45,11 +45,4 @@ xoff tail phib bottom vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.6p ad=0.6p ps=4.6u
 * 1.5u: a slower precharge keeps control within vdd + 50 mV of the bottom plate when phib is
 * early, and a faster one lets the bottom plate rise ahead of the gate when phib is late
 xraise vdd phib tail top sg13_lv_pmos w=1.5u l=0.13u ng=1 as=0.45p ad=0.45p ps=3.6u pd=3.6u
-
-* wire estimates
-cw_gate gate vss 5f
-cw_top top vss 10f
-cw_bottom bottom vss 10f
-cw_control control vss 2f
-cw_tail tail vss 2f
 .ends bootsw

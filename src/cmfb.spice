@@ -33,10 +33,4 @@ xhold_outp vcm refresh_outp p2 p2b vdd vss cmfb_gate wn=6u wp=12u
 xhold_outn vcm refresh_outn p2 p2b vdd vss cmfb_gate wn=6u wp=12u
 xhold_cmcp vcmref refresh_cmcp p2 p2b vdd vss cmfb_gate wn=4u wp=8u
 xhold_cmcn vcmref refresh_cmcn p2 p2b vdd vss cmfb_gate wn=4u wp=8u
-
-cw_refresh_outp refresh_outp vss 3f $ wire estimate
-cw_refresh_outn refresh_outn vss 3f $ wire estimate
-cw_refresh_cmcp refresh_cmcp vss 3f $ wire estimate
-cw_refresh_cmcn refresh_cmcn vss 3f $ wire estimate
-cw_cmc cmc vss 8f $ wire estimate
 .ends cmfb

@@ -23,7 +23,6 @@ xload_out out mirror vdd vdd sg13_lv_pmos w=2u l=1u ng=1 as=0.6p ad=0.6p ps=4.6u
 
 * 150 fF puts the booster's unity gain near 45 MHz, below its internal poles
 xcomp out vss cap_cmim w=10u l=10u
-cw_out out vss 3f $ wire estimate
 .ends ota_nboost
 
 * booster for a PMOS cascode: NMOS pair with mirrored outputs
@@ -41,7 +40,6 @@ xsource_mirror mirror dsense vdd vdd sg13_lv_pmos w=16u l=0.5u ng=2 as=4.8p ad=2
 xload_mirror mirror mirror vss vss sg13_lv_nmos w=4u l=4u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u
 xload_out out mirror vss vss sg13_lv_nmos w=4u l=4u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u
 xcomp out vss cap_cmim w=10u l=10u
-cw_out out vss 3f $ wire estimate
 .ends ota_pboost
 
 .subckt ota inp inn outp outn cmc vbp vcp vcn vbn vdd vss
@@ -88,15 +86,4 @@ xboostnp foldp refn gatenp vbp vcn vbn vdd vss ota_nboost
 xboostnn foldn refn gatenn vbp vcn vbn vdd vss ota_nboost
 xboostpp sourcep refp gatepp vbp vcp vbn vdd vss ota_pboost
 xboostpn sourcen refp gatepn vbp vcp vbn vdd vss ota_pboost
-
-cw_outp outp vss 20f $ wire estimate
-cw_outn outn vss 20f $ wire estimate
-cw_foldp foldp vss 8f $ wire estimate
-cw_foldn foldn vss 8f $ wire estimate
-cw_sourcep sourcep vss 5f $ wire estimate
-cw_sourcen sourcen vss 5f $ wire estimate
-cw_tail tail vss 10f $ wire estimate
-cw_inp inp vss 5f $ wire estimate
-cw_inn inn vss 5f $ wire estimate
-cw_cmc cmc vss 5f $ wire estimate
 .ends ota

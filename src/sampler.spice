@@ -12,9 +12,4 @@ xunit4 y x cap_cmim w=12.86u l=12.86u
 * S2
 * 6u: 430 ohm at ss, -40 C with vcmi at 0.3 V; the shared inner diffusion is on y
 xs2 y p1e vcmi vss sg13_lv_nmos w=6u l=0.13u ng=2 as=1.8p ad=0.9p ps=13.2u pd=6.6u
-
-* wire estimates
-* x includes the bottom-plate parasitic, which the kit leaves to extraction.
-cw_x x vss 12f
-cw_y y vss 4f
 .ends sampler

@@ -1,6 +1,6 @@
 * th_core: the sampling core, the part to be drawn
 
-.subckt th_core vinp vinn voutp voutn otap otan vcm vcmi vcmref vbp vcp vcn vbn p1e p1 p2 p1eb p1b p2b vdd vss
+.subckt th_core vinp vinn voutp voutn otap otan vcm vcmi vcmref vbp vcp vcn vbn p1e p1 p2 p1b p2b vdd vss
 
 * input switches on p1
 xinp vinp xp p1 p1b vdd vss bootsw
@@ -26,13 +26,4 @@ xs4 voutp voutn p1 p1b vdd vss bootsw
 * sits near vdd - Vt and S4 is off at slow. This gate then holds the outputs together.
 xs4n voutp p1 voutn vss sg13_lv_nmos w=4u l=0.13u ng=2 ad=0.6p pd=4.6u as=1.2p ps=9.2u
 xs4p voutp p1b voutn vdd sg13_lv_pmos w=8u l=0.13u ng=4 ad=1.2p pd=9.2u as=1.8p ps=13.8u
-
-* wire estimates
-cwxp xp vss 15f
-cwxn xn vss 15f
-cwyp yp vss 8f
-cwyn yn vss 8f
-cwop voutp vss 25f
-cwon voutn vss 25f
-cwcmc cmc vss 5f
 .ends

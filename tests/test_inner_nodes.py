@@ -2,8 +2,8 @@
 
 ngspice makes a new, unconnected node for a hierarchical name that does not exist, so a probe
 or a bench path into the core can silently measure nothing. By default the netlist is the
-schematic hierarchy. Once th_core is drawn, point INNER_NODES_NETLIST at its extracted netlist
-(several files joined by the path separator): each subcircuit defined there replaces its
+schematic hierarchy with th_core as `make extract` writes it from the drawn core, or the netlists
+named by INNER_NODES_NETLIST (joined by the path separator): each subcircuit defined there replaces its
 schematic, and a name that starts at a top-level instance of such a cell is renamed as signoff
 renames it (xcore.x1.n becomes xcore.x1_n), while any other path is left as written.
 """
@@ -16,6 +16,7 @@ import tomllib
 import pytest
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+EXTRACTED = "build/extracted/th_core.merged.spice"
 KIT = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2")
 KIT_FILES = [
     "libs.tech/ngspice/models/sg13g2_moslv_mod.lib",
@@ -240,9 +241,7 @@ def library_lines(library):
 
 
 def drawn_cells():
-    given = os.environ.get("INNER_NODES_NETLIST")
-    if not given:
-        return {}
+    given = os.environ.get("INNER_NODES_NETLIST", os.path.join(ROOT, EXTRACTED))
     lines = []
     for path in given.split(os.pathsep):
         lines += logical_lines(os.path.abspath(path))

@@ -19,8 +19,13 @@ def test_pm_without_dc_paths_prints_no_margin(tmp_path):
     kept = [line for line in lines if not re.match(r"^rdc\w+ ", line)]
     assert len(lines) - len(kept) == 8
     bench.write_text("\n".join(kept) + "\n")
+    # the mid-scale case alone, on the schematic core, since the check is the bench's own
+    deck = tmp_path / "benches" / "pm.sp"
+    text = deck.read_text()
+    assert "set cases = 2" in text
+    deck.write_text(text.replace("set cases = 2", "set cases = 1"))
 
-    subprocess.run(["signoff", "sim", "signoff/boosh.toml", "pm", "--corner", "typ", "-j", "1"],
+    subprocess.run(["signoff", "sim", "signoff/boosh.toml", "pm", "--corner", "typ", "-j", "1", "--schematic"],
                    cwd=tmp_path, capture_output=True, text=True, timeout=900)
     log = (tmp_path / "build/signoff/boosh.sim.pm/spec/pm/typ/run.log").read_text()
     assert re.search(r"^op_err_mv\s*=", log, re.MULTILINE), "the check itself did not run"

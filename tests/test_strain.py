@@ -2,7 +2,8 @@ import pytest
 
 from devices import Finger
 from netlists import subcircuits
-from strain import (StrainError, drawn_instances, drawn_widths, flatten_paths, is_extracted, local_strain,
+from strain import (StrainError, deck_devices, drawn_instances, drawn_widths, flatten_paths, is_extracted,
+                    local_strain, mobility_factors, with_alters,
                     read_offset, scale_netlist, width_factor, worst_shift)
 
 
@@ -112,3 +113,49 @@ def test_a_flat_core_counts_as_extracted_and_a_hierarchical_one_does_not():
     assert is_extracted(flat)
     assert not is_extracted(hierarchical)
     assert not is_extracted(subcircuits(".subckt ota a\n.ends\n"))
+
+
+DECK_CELLS = """
+.subckt pair a b vdd vss
+xn a b vss vss sg13_lv_nmos w=2u l=0.5u
+xp a b vdd vdd sg13_lv_pmos w=4u l=0.5u
+.ends
+.subckt core a b vdd vss
+x12 a b vss vss sg13_lv_nmos w=8u l=1u ng=2
+.ends
+"""
+
+DECK_BODY = """
+.subckt bed a vdd vss
+xinner a a vdd vss pair
+.ends
+xbed a vdd vss bed
+xcore a b vdd vss core
+.control
+tran 1n 10n
+.endc
+"""
+
+
+def test_every_device_of_the_deck_is_found_with_its_path():
+    assert deck_devices(DECK_CELLS, DECK_BODY) == {"xbed.xinner.xn": "n", "xbed.xinner.xp": "p", "xcore.x12": "n"}
+
+
+def test_mobility_factors_of_drawn_and_other_devices():
+    devices = {"xcore.x12": "n", "xbed.xinner.xp": "p"}
+    factors = mobility_factors(devices, "uniaxial_x", "tensile", 0.03, {"x12": (8.4, 8.0)}, ["xcore"])
+    assert factors["xcore.x12"] == pytest.approx(1.05)
+    # PMOS along x under tensile uniaxial x, half the table's strain: -8.8 % / 2
+    assert factors["xbed.xinner.xp"] == pytest.approx(1 - 0.044)
+
+
+def test_alters_go_ahead_of_the_analysis():
+    body = with_alters(DECK_BODY, {"xcore.x12": 1.05}, {"xcore.x12": "n"})
+    lines = body.splitlines()
+    alter = lines.index("alter @n.xcore.x12.nsg13_lv_nmos[factuo] = 1.050000")
+    assert lines[alter + 1] == "tran 1n 10n"
+
+
+def test_a_deck_without_an_analysis_cannot_be_altered():
+    with pytest.raises(StrainError):
+        with_alters(".control\nop\n.endc\n", {"xcore.x12": 1.05}, {"xcore.x12": "n"})
