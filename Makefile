@@ -67,14 +67,15 @@ strain-all: $(VENV)/bin/activate extract
 	BOOSH_STRAIN_ALL=1 signoff sim $(CONFIG) strain --corner typ --samples 2 -j 2 --out build/strain_all_samples
 
 # One uniform case on the nominal circuit, which fails above the specification's 0.2 mV; the
-# finger_along_y fault runs it on a core with one input-pair finger drawn along y.
+# finger_along_y fault runs it on a core with one input-pair finger drawn along y. signoff sim
+# exits non-zero on a missed row, so its status is returned only after the shift is printed.
 STRAIN_CASE := uniaxial_x_tensile
 strain-case: $(VENV)/bin/activate extract
-	BOOSH_STRAIN_CASES=$(STRAIN_CASE) signoff sim $(CONFIG) strain --corner typ --samples 0 -j 1 --out build/strain_case
-	@awk '/^shift_mv = / { shift = $$3 } \
+	@BOOSH_STRAIN_CASES=$(STRAIN_CASE) signoff sim $(CONFIG) strain --corner typ --samples 0 -j 1 --out build/strain_case; \
+	status=$$?; awk '/^shift_mv = / { shift = $$3 } \
 	    END { if (shift == "") { print "strain-case: no shift printed"; exit 1 } \
 	          if (shift > 0.2) { print "strain shift above 0.2 mV: " shift " mV"; exit 1 } \
-	          print "strain shift " shift " mV" }' build/strain_case/spec/strain/typ/command.log
+	          print "strain shift " shift " mV" }' build/strain_case/spec/strain/typ/command.log && exit $$status
 
 # output offset split by device group, 10 samples at typical (about 150 CPU minutes)
 offset-breakdown: $(VENV)/bin/activate
