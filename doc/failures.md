@@ -299,3 +299,9 @@ tracks over its own well only. The output columns rise between the two middle we
 no track and the cascode drains reached no port. Fix: the cascode row's tracks are drawn across all
 four wells. The refp track of the PMOS sources and that of the replica's well ended 1.4 um apart in
 the same way, and are joined.
+
+**Strain-case target silent on a miss.** `make strain-case` ran `signoff sim` and then read the shift
+from its log, but `signoff sim` exits non-zero when the strain row is missed, so make stopped before
+the shift was read. With an input-pair finger along y the target failed without printing
+"strain shift above 0.2 mV", which is what the finger_along_y fault looks for. Fix: the target keeps
+the status of `signoff sim`, prints the shift, and then returns that status.
