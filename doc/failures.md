@@ -316,10 +316,3 @@ unstrained offset was still rising (0.296 to 0.311 mV from the fourth to the ten
 strained one falling (0.320 to 0.295 mV), so the sixth samples crossed by chance, while the offset
 deck moved by less than 0.001 mV over the same samples and gives -0.0255 mV at the tenth. Fix: none;
 the strain bench stays on the offset deck.
-
-**Gradients on the drawn core.** On the schematic every device took the same strain, and the
-nominal circuit's uniform shift was 0.00001 mV. On the drawn core at typ the nominal shift reads
-up to 0.109 mV, under uniaxial x tension rising from the right edge (computed as the uniform case
-less the one rising from the left), and 0.083 and -0.085 mV for the simulated gradients from the
-left and from the bottom. The drawn core's own offset (0.31 mV at typ, from its layout) also drifts
-with uniform strain, by up to 0.026 mV.
