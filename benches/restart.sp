@@ -73,6 +73,24 @@ echo "rest_cm_mv = $&rest_cm_mv"
 define larger(a, b) (a + b + abs(a - b))/2
 define peak(d, g, s) larger(larger(vecmax(abs(g - s)), vecmax(abs(g - d))), vecmax(abs(d - s)))
 let window = time ge (ton - 100n)
+
+* inner nodes written out in full, so that they are renamed with the drawn core
+let gate_s3p = v(xcore.xs3p.gate)
+let top_s3p = v(xcore.xs3p.top)
+let bottom_s3p = v(xcore.xs3p.bottom)
+let control_s3p = v(xcore.xs3p.control)
+let tail_s3p = v(xcore.xs3p.tail)
+let gate_s3n = v(xcore.xs3n.gate)
+let top_s3n = v(xcore.xs3n.top)
+let bottom_s3n = v(xcore.xs3n.bottom)
+let control_s3n = v(xcore.xs3n.control)
+let tail_s3n = v(xcore.xs3n.tail)
+let gate_s4 = v(xcore.xs4.gate)
+let top_s4 = v(xcore.xs4.top)
+let bottom_s4 = v(xcore.xs4.bottom)
+let control_s4 = v(xcore.xs4.control)
+let tail_s4 = v(xcore.xs4.tail)
+
 let peaks = vector(36)*0 - 1
 let k = 0
 foreach s s3p s3n s4
@@ -81,11 +99,11 @@ foreach s s3p s3n s4
   let phib = (v(p2b)*(1 - second) + v(p1b)*second)*window
   let vin = (v(voutp)*(k lt 12) + v(voutn)*(k ge 12)*(k lt 24) + v(voutp)*second)*window
   let vout = (v(xcore.xp)*(k lt 12) + v(xcore.xn)*(k ge 12)*(k lt 24) + v(voutn)*second)*window
-  let gate = v(xcore.x{$s}.gate)*window
-  let top = v(xcore.x{$s}.top)*window
-  let bottom = v(xcore.x{$s}.bottom)*window
-  let control = v(xcore.x{$s}.control)*window
-  let tail = v(xcore.x{$s}.tail)*window
+  let gate = gate_{$s}*window
+  let top = top_{$s}*window
+  let bottom = bottom_{$s}*window
+  let control = control_{$s}*window
+  let tail = tail_{$s}*window
   let supply = v(vdd)*window
   let ground = 0*window
 

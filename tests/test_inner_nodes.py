@@ -157,19 +157,21 @@ def named_nodes(lines):
             nodes, _ = element(words)
             found += [("node", node.lower()) for node in nodes]
         found[start:] = expanded(found[start:], [loop for loop in loops if loop])
-    return [(kind, name) for kind, name in found if "." in name and not name[0].isdigit()]
+    return [(kind, name, built) for kind, name, built in found if "." in name and not name[0].isdigit()]
 
 
 def expanded(names, loops):
-    """Each name once for every value of each foreach variable it holds ({$side} or $side)."""
+    """Each name once for every value of each foreach variable it holds ({$side} or $side), with
+    whether it was built from a variable, which signoff cannot rename."""
+    names = [(kind, name, False) for kind, name in names]
     for variable, values in loops:
         result = []
-        for kind, name in names:
+        for kind, name, built in names:
             pattern = rf"\{{\${variable}\}}|\${variable}\b"
             if re.search(pattern, name):
-                result += [(kind, re.sub(pattern, value, name)) for value in values]
+                result += [(kind, re.sub(pattern, value, name), True) for value in values]
             else:
-                result.append((kind, name))
+                result.append((kind, name, built))
         names = result
     return names
 
@@ -215,8 +217,8 @@ def missing_names(deck_lines, cell_lines, drawn=None):
     cells, top = parse(deck_lines, cells)
     flat = [instance for instance, cell in top.instances.items() if cell in (drawn or {})]
     missing = []
-    for kind, name in dict.fromkeys(named_nodes(deck_lines)):
-        final = renamed(name, flat)
+    for kind, name, built in dict.fromkeys(named_nodes(deck_lines)):
+        final = name if built else renamed(name, flat)
         if not exists(kind, final, cells, top):
             missing.append(name if final == name else f"{name} (as {final})")
     return missing
@@ -350,7 +352,7 @@ alter r.xdut.xleft.r1 resistance = 2k
 let gain = @r.xdut.xright.r2[resistance] * v(xdut.xright.mid, xdut.xleft.mid)
 .endc
 """, deck=True)
-    names = set(named_nodes(deck))
+    names = {(kind, name) for kind, name, _ in named_nodes(deck)}
     assert names == {("node", "xdut.xleft.mid"), ("node", "xdut.inner"), ("node", "xdut.xright.mid"),
                      ("device", "v.xdut.xleft.vsense"), ("device", "r.xdut.xleft.r1"),
                      ("device", "r.xdut.xright.r2")}
@@ -399,6 +401,16 @@ def test_foreach_values_are_each_checked_and_an_unbound_variable_fails(tmp_path)
                     "foreach side xleft xright xmissing\n  print v(xdut.{$side}.mid)\nend\n"
                     "print v(xdut.{$other}.mid)\n.endc\n", deck=True)
     assert missing_names(deck, cells) == ["xdut.xmissing.mid", "xdut.{$other}.mid"]
+
+
+def test_a_name_built_from_a_loop_variable_is_not_renamed_in_a_drawn_cell(tmp_path):
+    cells = lines_of(tmp_path, "core.spice", CORE)
+    flat, _ = parse(lines_of(tmp_path, "flat.spice", FLAT_CORE))
+    deck = lines_of(tmp_path, "deck.sp", "title\nxdut a b core\n.control\n"
+                    "foreach side xleft\n  print v(xdut.{$side}.mid)\nend\nprint v(xdut.xright.mid)\n.endc\n",
+                    deck=True)
+    assert missing_names(deck, cells) == []
+    assert missing_names(deck, cells, flat) == ["xdut.xleft.mid"]
 
 
 def test_missing_or_garbled_netlist_fails(tmp_path):
