@@ -311,9 +311,8 @@ on ``signoff/pending``.
        written out in full, never built from loop variables.
      - ``tests/test_inner_nodes.py`` checks every inner node and device that a deck names
        (element lines, .save, v(), i(), .ic, alter and @ probes) against the schematic, against
-       th_core's schematic flattened as an extraction names it, and, with
-       ``INNER_NODES_NETLIST``, against the extracted netlist. Status: covered until the core is
-       drawn, then to be run on its netlist.
+       th_core's schematic flattened as an extraction names it, and against the extracted netlist
+       that ``make extract`` writes from the drawn core. Status: covered.
    * - 21
      - ``at`` sets vdd, temp and parameters, not the passive models, so ss with bcs and ff with
        wcs passives cannot be rows of the locked configuration.

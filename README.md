@@ -4,8 +4,8 @@ BOOSH is a differential bootstrapped flip-around track-and-hold on IHP SG13G2 (s
 1.08-1.32 V, -40 to 125 C), made for a 12-bit SAR converter in an automotive sensor chip. It takes
 0.8 Vpp differential at 10 MS/s and holds each sample on the converter's 1 pF per side. Its offset
 must not drift with package strain, so every transistor of the core has its channel along x and
-matched groups are to be placed common-centroid. This release is the schematic of every block in
-first-cut transistors. The core is not drawn yet.
+matched groups are placed common-centroid. The core (th_core) is drawn and extracted; the bias and
+the phase generator are schematics.
 
 ```
             +-------------------------- th_core ----------------------------------+
@@ -87,16 +87,22 @@ open items, `signoff/pending`, which CI prints.
 | command | what it does |
 |---|---|
 | `make sim` | the whole circuit at typical (the function bench), and `build/function.png` of the held samples against the input |
-| `make test` | the project's tests (pytest), then `signoff run signoff/boosh.toml`; fails on SIGNOFF FAIL or ERROR |
+| `make layout` | draws the core, build/layout/th_core.gds |
+| `make extract` | extracts it (`signoff extract`) and merges each device's fingers into build/extracted/th_core.merged.spice |
+| `make test` | the project's tests (pytest) beside `signoff run` on every configuration in signoff/; fails on SIGNOFF FAIL or ERROR |
+| `make strain-all` | the strain bench with the far-edge gradients simulated rather than computed |
+| `make strain-mobility` | the strain cases as a change of each device's mobility rather than its width |
+| `make strain-case` | one uniform strain case on the nominal circuit, failing above 0.2 mV (the finger_along_y fault runs it) |
 | `make offset-breakdown` | the output offset split by device group, 10 samples at typical, as a table (about 150 CPU minutes) |
-| `.ci/run` | installs what the project uses (apt packages, a Python venv with numpy, scipy, matplotlib and pytest) and runs `make test` |
+| `.ci/run` | installs what the project uses (apt packages, a Python venv with numpy, scipy, matplotlib, pytest and klayout) and runs `make test` |
 
 ## Files
 
 | folder | contents |
 |---|---|
 | src/ | one block a file: bootsw, sampler, ota, cmfb, bias, phasegen, and the levels th_core and boosh |
+| layout/ | the core's layout scripts (th_core.py and its blocks sampling.py, ota.py, cmfb.py on draw.py), the finger reader devices.py, rules.py (LU.b and wide-metal spaces), merge.py and render.py |
 | benches/ | ngspice decks, their bench surroundings and the measurement scripts (fft.py, settle.py, startup.py, function.py, noise.py, strain.py, boostpm.py, breakdown.py, breakdown_table.py, biasloop.py) |
 | tests/ | pytest tests of the measurement code; tests/cases/ holds their input decks |
-| signoff/ | boosh.limits.toml (the specification's limits, locked), boosh.toml (benches, cells, own rows), crossings.toml (passive corners against transistor corners), pending |
-| doc/ | datasheet, design review table (design_review.rst), design failures (failures.md), plots |
+| signoff/ | boosh.limits.toml (the specification's limits, locked), boosh.toml (benches, cells, own rows), th_core.toml (the drawn core: DRC, LVS and its own rows), crossings.toml (passive corners against transistor corners), pending |
+| doc/ | datasheet, design review table (design_review.rst), design failures (failures.md), strain.md, crossings.md, plots |

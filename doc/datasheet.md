@@ -2,13 +2,11 @@
 
 BOOSH samples a 0.8 Vpp differential input at 10 MS/s and holds it for a SAR converter's 1 pF
 arrays. It runs from one supply of 1.08-1.32 V and draws 0.64 mW at 1.2 V. Every figure here comes
-from ngspice on the schematic (the core is not drawn yet). The block figures below are from
-`signoff sim signoff/boosh.toml BENCH --corner CORNER` at commit 0894801 (the ron, stress,
-cmfb_switch and phase rows from the commit that added the rest state with en low), and the rows of
-the specification, in the README, from the CI run of commit 1dd2337.
-`signoff sim signoff/boosh.toml BENCH --corner CORNER` at commit 0894801 (the ota and boostpm
-rows at commit 222a35e), and the rows of the specification, in the README, from the CI run of
-commit 1dd2337.
+from ngspice. The block figures below come from the schematic, from `signoff sim
+signoff/boosh.toml BENCH --corner CORNER`: the ron, stress, cmfb_switch and phase rows at the
+commit that added the rest state with en low, the ota and boostpm rows at commit 222a35e. The
+rows of the specification, in the README, run on the extracted core wherever their bench places
+th_core.
 
 ![Held samples against the input at typical](function_typ.png)
 
@@ -39,10 +37,25 @@ CMFB needs at most 15 clocks from empty caps (function bench, every corner).
 | sampler | Ch of 4 x 250 fF MIM units, top plate on Y; S2, 6 um NMOS |
 | ota | folded cascode, PMOS pair of 120 um / 0.5 um, 240 uA tail, 40 uA cascode branches, NMOS folding of 12 vbn and 4 cmc units per side; folded boosters on the NMOS cascodes, mirror boosters on the PMOS cascodes |
 | cmfb | switched-capacitor CMFB, 253 fF sense and 121 fF refresh caps, transmission gates |
-| bias | beta multiplier biasing a Vgs / rhigh reference of 10 uA units; vbp, vcp, vcn, vbn, vcmi (4 pF), vcmref (2 pF) |
 | phasegen | sg13g2 standard cells: two flip-flops for en, NAND/NOR non-overlap with delay cells, buf_4 and inv_4 drivers, a cross-coupled inv_2 pair on each phase |
 | bias | beta multiplier biasing a Vgs / rhigh reference of 10 uA units; vbp, vcp, vcn, vbn and vcmref from units at the ota's drain voltages, vcmi (4 pF) from a follower on vcn |
-| phasegen | sg13g2 standard cells: two flip-flops for en, NAND/NOR non-overlap with delay cells, buf_4 and inv_4 drivers |
+
+## Layout
+
+![th_core as drawn](th_core_layout.png)
+
+The core is drawn by `layout/th_core.py` from three block scripts: the sampling network
+(`layout/sampling.py`: the five bootstrapped switches, S4's transmission gate, the 2 x 4
+array of hold-capacitor units in common centroid and S2 of both sides as one ABBA pair) on the
+left above the CMFB (`layout/cmfb.py`), and the OTA (`layout/ota.py`: the input pair as a
+cross-quad, sinks, cascodes and PMOS sources in ABBA rows, each booster's pair interleaved) on the
+right. One Metal4 line per net in the channel between them joins the blocks' Metal3 ports. Every
+channel runs along x. `make layout` writes build/layout/th_core.gds (181.2 um x 157.7 um, 0.0286
+mm2 against the 0.03 mm2 budget); `signoff run signoff/th_core.toml` runs the kit's DRC, LVS, the
+input switches' resistance on the extracted core, and `layout/rules.py`, which measures LU.b
+(largest distance from an N+ area to a substrate tie, 10.7 um against 20 um) and the wide-metal
+spaces. `make extract` writes the C-only extracted netlist with each device's fingers merged,
+which every bench that places th_core simulates.
 
 ## Block figures
 
@@ -53,14 +66,6 @@ CMFB needs at most 15 clocks from empty caps (function bench, every corner).
 | stress | headroom to vdd + 0.05 V with the measured phase skew +-20 ps (mV) | 5.3 | 18.3 | 13.2 |
 | stress | kick into the input behind 100 ohm at turn-off (mV) | 20.2 | 32.0 | 37.0 |
 | cmfb_switch | worst CMFB switch pair with its refresh cap (ns) | 4.42 | 0.27 | 0.09 |
-| ota | open-loop gain (dB) | 86.8 | 84.5 | 76.3 |
-| ota | gain at +-0.2 V per side (dB) | 85.8 | 84.1 | 76.2 |
-| ota | loop crossover at beta 0.65 (MHz) | 105 | 92 | 76 |
-| ota | gm of an input device (mS) | 1.75 | 1.55 | 1.32 |
-| ota | supply current (uA) | 382 | 400 | 413 |
-| ron | input switch Ron over 0.29-0.79 V (ohm) | 97.3 | 67.4 | 64.4 |
-| ron | quadratic part of Ron (%) | 0.93 | 0.36 | 0.10 |
-| stress | headroom to vdd + 0.05 V (mV) | 13.3 | 23.6 | 30.1 |
 | ota | open-loop gain (dB) | 88.6 | 87.8 | 85.3 |
 | ota | gain at +-0.2 V per side, worse polarity (dB) | 88.7 | 87.9 | 85.3 |
 | ota | loop crossover at beta 0.65 (MHz) | 102 | 91 | 74 |

@@ -1,0 +1,66 @@
+# Strain
+
+BOOSH sits in a plastic package whose stress changes with temperature, moisture and board
+mounting, so the drawn core is checked for how far its offset moves under package strain. The
+specification bounds the shift at 0.2 mV under any case, on the nominal circuit and on two
+mismatch samples, with each transistor's width scaled by the change of its saturation current.
+The changes come from Table I of "Performance Enhancement of Ring Oscillators and Transimpedance
+Amplifiers by Package Strain" (IEEE Trans. Electron Devices, 2006) at 0.06 % of strain:
+
+| device | load along its channel (compressive, tensile) | load across it | biaxial |
+|---|---|---|---|
+| NMOS | -4.3 %, +10.8 % | -6.9 %, +2.5 % | -6.2 %, +8.7 % |
+| PMOS | +5.5 %, -8.8 % | -6.8 %, +4.8 % | +0.3 %, -0.9 % |
+
+## How the bench reads the layout
+
+`benches/strain.py` is the strain bench. It reruns the offset deck (`benches/offset.sp`, the fourth
+held sample after en rises) once unstrained and once for each case:
+
+- Each PCell instance of build/layout/th_core.gds carries its schematic device path in GDS
+  property 1. `layout/devices.py` reads every finger's centre and, from the way its gate poly
+  runs, its channel direction.
+- `benches/placement.py` matches the fingers to the devices of the extracted netlist. Parallel
+  fingers with the same nets and sizes are interchangeable, and `layout/merge.py` has already
+  merged each device's fingers into one multi-finger MOS, which then takes all of them.
+- Each finger's width is scaled by its own entry at the strain where it lies, and a device's new
+  width is the sum over its fingers. Devices outside the drawn core (bias, phase generator and
+  the bench's converter switches) take the strain at the core's centre with their channels
+  along x.
+
+The six cases (uniaxial along x, uniaxial along y and biaxial, each compressive and tensile) run
+uniformly and as linear gradients from 0 at one edge of the core's bounding box to 0.06 % at the
+other, along x and along y, from each edge. That is 30 strained runs and the unstrained one. The
+width change is linear in the strain, and a gradient from the right edge plus the one from the
+left edge is the uniform case, so the bench computes the two far-edge gradients of each case as
+the uniform shift less the near-edge one and simulates the other 19 runs. `make strain-all`
+simulates all 31 and prints, for each far-edge gradient, the computed shift beside the simulated
+one.
+
+## Results
+
+RESULTS
+
+## Width scaling against a mobility change
+
+Scaling the width, as the specification states the method, also scales the gate area, which
+strain does not. The hold capacitor's bottom-plate node C_Y and so the feedback factor move, as do
+S2's injected charge and the kit's mismatch sigma, which goes as 1/sqrt(W L). On a mismatch sample
+these terms cancel much of the shift that a real mobility change would give. `make
+strain-mobility` runs the same cases with every width as drawn and each device's PSP mobility
+factor FACTUO multiplied by 1 + its change, set with `alter` after the netlist is parsed, so that
+W, L, the capacitances and the mismatch draw stay as drawn. FACTUO x 1.108 raised a 2u/0.5u
+NMOS's current by 10.55 % at 0.6 V, so the factor maps to the table within about 3 %. The binding
+rows keep width scaling.
+
+MOBILITY
+
+## Planted fault
+
+The fault `finger_along_y` draws one of the 30 fingers of the input device xinp beside the input
+quad with its channel along y (tests/faults/finger_along_y.patch, applied to a copy of
+layout/ota.py). The device keeps its width, length and finger count, so LVS still passes. `make
+strain-case` runs the uniform uniaxial x tensile case on the nominal circuit and fails above
+0.2 mV.
+
+FAULT
