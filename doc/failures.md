@@ -316,3 +316,31 @@ unstrained offset was still rising (0.296 to 0.311 mV from the fourth to the ten
 strained one falling (0.320 to 0.295 mV), so the sixth samples crossed by chance, while the offset
 deck moved by less than 0.001 mV over the same samples and gives -0.0255 mV at the tenth. Fix: none;
 the strain bench stays on the offset deck.
+
+## Noise
+
+**Noise estimate above the 150 uVrms stretch target.** The noise bench reads 108.4 uVrms sampled on
+Y and 184.8 uVrms from the OTA in hold, 214.2 uVrms in all (`signoff sim signoff/boosh.toml noise
+--corner typ --schematic`, typ, schematic, commit 54f062f). Summed by device group from .noise in
+hold, the NMOS cascode boosters give 29 % of the hold power, the input pair 24 %, the vbn and cmc
+sinks 22 %, the PMOS sources 11 %, and the bench's 1 ohm array resistors, S3 and the cascodes the
+rest. The density is flat at about 15 nV/rtHz up to 30 MHz, and 56 % of the power lies below 100
+MHz. With the sampled term at 108 uVrms, the hold term would have to fall to 104 uVrms, a third of
+its power. The core is drawn, so three changes were tried on copies of src/ only, each through a
+scratch configuration with the typ corner and the same benches (schematic). With Ch at 2 pF the
+noise deck divides the charge on Y by 2 pF instead of 1 pF.
+
+| change | sampled (uVrms) | hold (uVrms) | total (uVrms) | cost |
+|---|---|---|---|---|
+| none | 108.4 | 184.8 | 214.2 | pm bench: 72.3 deg at 87.6 MHz, beta 0.61 |
+| Ch of 2 pF (8 units per side) | 71.7 | 166.5 | 181.3 | 8 more MIM units, about 1,500 um2; pm 71.4 deg at 100.5 MHz, beta 0.76; twice the tracking time constant through the input switch (sfdr not run) |
+| 1 pF cap_cmim on each OTA output | 108.4 | 148.7 | 184.0 | about 1,330 um2 of MIM; pm 74.1 deg at 61.4 MHz |
+| NMOS boosters at twice the current (20 uA tail, 15 uA fold units), 300 fF comp cap | 108.4 | 172.4 | 203.6 | 40 uA more supply; worst booster 57.4 deg at 35.5 MHz against 57.2 deg at 45.3 MHz (boostpm bench) |
+| all three together | 71.7 | 124.0 | 143.2 | the costs above; pm 74.4 deg at 70.7 MHz, beta 0.80 |
+
+No change alone reaches 150 uVrms. A larger Ch works twice, because it lowers the sampled term
+and raises beta. The output caps cut the hold term the most, by narrowing its bandwidth, and the
+quieter boosters remove only 13 % of the hold power. Together the three read 143.2 uVrms, but they
+need a redrawn core with about 2,800 um2 more MIM, while the drawn core's bounding box (28,586 um2
+from `make layout`) leaves 1,414 um2 under the core_area row. None was taken, and the stretch row
+stays open. A revision that redraws the core could take the larger Ch and the output caps first.
