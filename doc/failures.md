@@ -299,3 +299,23 @@ tracks over its own well only. The output columns rise between the two middle we
 no track and the cascode drains reached no port. Fix: the cascode row's tracks are drawn across all
 four wells. The refp track of the PMOS sources and that of the replica's well ended 1.4 um apart in
 the same way, and are joined.
+
+## Crossings
+
+**Array kick outlasts the hold with wcs resistors.** The bias unit is Vgs over an rhigh resistor,
+so with wcs passives it falls to 6.1 uA at ff, 125 C and the PMOS branch of the OTA carries 22 uA.
+At positive full scale the array precharged to the opposite side lifts foldp, xcasnp stays off
+for 36 ns with its booster at its floor, and voutp overshoots by 57 mV at 45 ns (function bench,
+ff 1.32 V 125 C wcs; 4.85 mV at tt with wcs). Fix: none yet, since the circuit is frozen while the
+core is drawn. A unit that does not follow rhigh's absolute value, or more current in the PMOS
+branch, is the likely remedy; neither was tried. doc/crossings.md has the figures.
+
+**PMOS cascode lost at full scale at ss, 1.08 V, 125 C.** With a full-scale input xcaspp is
+64 mV out of saturation and the output CM rises by 26 mV, to 32 mV from vcm, so the CM leaves its
+20 mV window at every full-scale peak (cm_clock_0 42). The ota bench, which forces the CM to vcm,
+shows 16 mV of margin there. Fix: none yet, the circuit is frozen.
+
+**Start-up branch share read against stale loads.** The startup bench's 2 um / 0.5 um load units
+draw 0.5-2.4 uA on the present bias levels, so the branch's 0.1 uA reads 0.92-1.24 % of them at
+the locked corners and 1.66 % at ff with wcs, against the 1 % row. Against the bias supply
+current the branch is below 0.25 %. Fix: none yet.

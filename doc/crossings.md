@@ -1,0 +1,277 @@
+# Crossing runs
+
+The locked corners pair slow transistors with the low supply and cold, and fast transistors with
+the high supply and heat, each with one set of passives. The specification's ranges allow other
+combinations, so each block's shortest bench and the function bench were run once, outside CI, at
+six crossings, and the phase generator's bench also at ff, 1.32 V, -40 C, where logic is fastest.
+Every figure below comes from the schematic (the core is not drawn yet).
+
+The first two crossings are locked corners moved by `at` in signoff/boosh.toml. Both `temp` and
+`vdd` are given, although one of them equals the corner's own, because the rows that carry their
+own `at` (pm_fast_low, ota_saturation_slow_hot, cm_error_fast_low) would otherwise run the same
+crossing a second time. The other crossings are corners of benches/crossing_runs.toml, a
+configuration that sits outside signoff/ so that CI does not run it. Its rows repeat the limits of
+signoff/boosh.toml.
+
+| block | shortest bench | rows that judge it |
+|---|---|---|
+| bootsw | ron | ron_input, ron_quadratic (own) |
+| sampler | pm (th_core's hold loop, whose feedback factor Ch sets) | pm |
+| ota | ota (with the bias block) | ota_saturation (own) |
+| cmfb | cmfb_switch | cmfb_switch_tau (own) |
+| bias | startup, both supply ramps | startup, start_branch (own) |
+| phasegen | phase | none; held to the timing budget below |
+| whole circuit | function | function, cm_startup, cm_restart, cm_error (own) |
+
+A limit is the specification's where the row is the specification's, and the project's own row
+otherwise (marked own). The phase generator has no row, so its figures are held to the timing
+budget of the design: p1e falls within 1.5 ns of the clk fall, p2 is up within 3 ns, every gap
+between phases is at least 0.3 ns, and the generator draws at most 50 uA.
+
+## ss, 1.08 V, 125 C, wcs passives
+
+```
+signoff sim signoff/boosh.toml ron --corner slow --at temp=125 --at vdd=1.08 -j 1 --out build/c_ron_slow_hot
+signoff sim signoff/boosh.toml pm --corner slow --at temp=125 --at vdd=1.08 -j 1 --out build/c_pm_slow_hot
+signoff sim signoff/boosh.toml ota --corner slow --at temp=125 --at vdd=1.08 -j 1 --out build/c_ota_slow_hot
+signoff sim signoff/boosh.toml cmfb_switch --corner slow --at temp=125 --at vdd=1.08 -j 1 --out build/c_cmfb_switch_slow_hot
+signoff sim signoff/boosh.toml startup --corner slow --at temp=125 --at vdd=1.08 -j 1 --out build/c_startup_slow_hot
+signoff sim signoff/boosh.toml phase --corner slow --at temp=125 --at vdd=1.08 -j 1 --out build/c_phase_slow_hot
+signoff sim signoff/boosh.toml function --corner slow --at temp=125 --at vdd=1.08 -j 1 --out build/c_function_slow_hot
+```
+
+| bench | figure | value | limit | status |
+|---|---|---|---|---|
+| ron | ron_ohm | 106.7 ohm | <= 120 ohm | met |
+| ron | ron_quad_pct | 0.51 % | <= 5 % | met |
+| pm | pm_deg | 74.1 deg | >= 55 deg | met |
+| ota | sat_margin_mv | 0.9 mV | >= 25 mV | missed |
+| cmfb_switch | tau_ns | 0.60 ns | <= 4.5 ns | met |
+| startup | t_us, 100 ns ramp | 0.18 us | <= 5 us | met |
+| startup | t_us, 100 us ramp | 3.27 us | <= 5 us | met |
+| startup | start_branch_pct, both ramps | 0.57 % | <= 1 % | met |
+| phase | shortest gap (p1e fall to p1 fall) | 0.90 ns | >= 0.3 ns | met |
+| phase | p2_rise_ns | 2.56 ns | <= 3 ns | met |
+| function | err_mv | 0.644 mV | <= 4 mV | met |
+| function | cm_clock_0 | 42 clocks | <= 30 clocks | missed |
+| function | cm_clock_1 | 19 clocks | <= 30 clocks | met |
+| function | cm_error_mv_0 | 7.1 mV | -10 to 10 mV | met |
+
+## ff, 1.08 V, 125 C, bcs passives
+
+```
+signoff sim signoff/boosh.toml ron --corner fast --at vdd=1.08 --at temp=125 -j 1 --out build/c_ron_fast_low
+signoff sim signoff/boosh.toml pm --corner fast --at vdd=1.08 --at temp=125 -j 1 --out build/c_pm_fast_low
+signoff sim signoff/boosh.toml ota --corner fast --at vdd=1.08 --at temp=125 -j 1 --out build/c_ota_fast_low
+signoff sim signoff/boosh.toml cmfb_switch --corner fast --at vdd=1.08 --at temp=125 -j 1 --out build/c_cmfb_switch_fast_low
+signoff sim signoff/boosh.toml startup --corner fast --at vdd=1.08 --at temp=125 -j 1 --out build/c_startup_fast_low
+signoff sim signoff/boosh.toml phase --corner fast --at vdd=1.08 --at temp=125 -j 1 --out build/c_phase_fast_low
+signoff sim signoff/boosh.toml function --corner fast --at vdd=1.08 --at temp=125 -j 1 --out build/c_function_fast_low
+```
+
+| bench | figure | value | limit | status |
+|---|---|---|---|---|
+| ron | ron_ohm | 90.2 ohm | <= 120 ohm | met |
+| ron | ron_quad_pct | 0.38 % | <= 5 % | met |
+| pm | pm_deg | 71.7 deg | >= 55 deg | met |
+| ota | sat_margin_mv | -8.3 mV | >= 25 mV | missed |
+| cmfb_switch | tau_ns | 0.16 ns | <= 4.5 ns | met |
+| startup | t_us, 100 ns ramp | 0.11 us | <= 5 us | met |
+| startup | t_us, 100 us ramp | 2.96 us | <= 5 us | met |
+| startup | start_branch_pct, both ramps | 0.64 % | <= 1 % | met |
+| phase | shortest gap (p1e fall to p1 fall) | 0.63 ns | >= 0.3 ns | met |
+| phase | p2_rise_ns | 1.75 ns | <= 3 ns | met |
+| function | err_mv | 0.333 mV | <= 4 mV | met |
+| function | cm_clock_0 | 9 clocks | <= 30 clocks | met |
+| function | cm_clock_1 | 11 clocks | <= 30 clocks | met |
+| function | cm_error_mv_0 | -5.7 mV | -10 to 10 mV | met |
+
+## ss, 1.08 V, -40 C, bcs passives
+
+```
+signoff sim benches/crossing_runs.toml ron --corner slow_bcs -j 1 --out build/c_ron_slow_bcs
+signoff sim benches/crossing_runs.toml pm --corner slow_bcs -j 1 --out build/c_pm_slow_bcs
+signoff sim benches/crossing_runs.toml ota --corner slow_bcs -j 1 --out build/c_ota_slow_bcs
+signoff sim benches/crossing_runs.toml cmfb_switch --corner slow_bcs -j 1 --out build/c_cmfb_switch_slow_bcs
+signoff sim benches/crossing_runs.toml startup --corner slow_bcs -j 1 --out build/c_startup_slow_bcs
+signoff sim benches/crossing_runs.toml phase --corner slow_bcs -j 1 --out build/c_phase_slow_bcs
+signoff sim benches/crossing_runs.toml function --corner slow_bcs -j 1 --out build/c_function_slow_bcs
+```
+
+| bench | figure | value | limit | status |
+|---|---|---|---|---|
+| ron | ron_ohm | 104.2 ohm | <= 120 ohm | met |
+| ron | ron_quad_pct | 1.17 % | <= 5 % | met |
+| pm | pm_deg | 71.7 deg | >= 55 deg | met |
+| ota | sat_margin_mv | 36.0 mV | >= 25 mV | met |
+| cmfb_switch | tau_ns | 3.75 ns | <= 4.5 ns | met |
+| startup | t_us, 100 ns ramp | 0.13 us | <= 5 us | met |
+| startup | t_us, 100 us ramp | 4.06 us | <= 5 us | met |
+| startup | start_branch_pct, both ramps | 0.68 % | <= 1 % | met |
+| phase | shortest gap (p1e fall to p1 fall) | 0.78 ns | >= 0.3 ns | met |
+| phase | p2_rise_ns | 2.35 ns | <= 3 ns | met |
+| function | err_mv | 0.381 mV | <= 4 mV | met |
+| function | cm_clock_0 | 7 clocks | <= 30 clocks | met |
+| function | cm_clock_1 | 7 clocks | <= 30 clocks | met |
+| function | cm_error_mv_0 | 6.5 mV | -10 to 10 mV | met |
+
+## ff, 1.32 V, 125 C, wcs passives
+
+```
+signoff sim benches/crossing_runs.toml ron --corner fast_wcs -j 1 --out build/c_ron_fast_wcs
+signoff sim benches/crossing_runs.toml pm --corner fast_wcs -j 1 --out build/c_pm_fast_wcs
+signoff sim benches/crossing_runs.toml ota --corner fast_wcs -j 1 --out build/c_ota_fast_wcs
+signoff sim benches/crossing_runs.toml cmfb_switch --corner fast_wcs -j 1 --out build/c_cmfb_switch_fast_wcs
+signoff sim benches/crossing_runs.toml startup --corner fast_wcs -j 1 --out build/c_startup_fast_wcs
+signoff sim benches/crossing_runs.toml phase --corner fast_wcs -j 1 --out build/c_phase_fast_wcs
+signoff sim benches/crossing_runs.toml function --corner fast_wcs -j 1 --out build/c_function_fast_wcs
+```
+
+| bench | figure | value | limit | status |
+|---|---|---|---|---|
+| ron | ron_ohm | 63.1 ohm | <= 120 ohm | met |
+| ron | ron_quad_pct | 0.06 % | <= 5 % | met |
+| pm | pm_deg | 72.1 deg | >= 55 deg | met |
+| ota | sat_margin_mv | 17.0 mV | >= 25 mV | missed |
+| cmfb_switch | tau_ns | 0.11 ns | <= 4.5 ns | met |
+| startup | t_us, 100 ns ramp | 0.12 us | <= 5 us | met |
+| startup | t_us, 100 us ramp | 2.85 us | <= 5 us | met |
+| startup | start_branch_pct, both ramps | 1.66 % | <= 1 % | missed |
+| phase | shortest gap (p1e fall to p1 fall) | 0.48 ns | >= 0.3 ns | met |
+| phase | p2_rise_ns | 1.32 ns | <= 3 ns | met |
+| function | err_mv | 56.5 mV | <= 4 mV | missed |
+| function | cm_clock_0 | 45 clocks | <= 30 clocks | missed |
+| function | cm_clock_1 | 22 clocks | <= 30 clocks | met |
+| function | cm_error_mv_0 | -11.3 mV | -10 to 10 mV | missed |
+
+## tt, 1.2 V, 27 C, wcs passives
+
+```
+signoff sim benches/crossing_runs.toml ron --corner typ_wcs -j 1 --out build/c_ron_typ_wcs
+signoff sim benches/crossing_runs.toml pm --corner typ_wcs -j 1 --out build/c_pm_typ_wcs
+signoff sim benches/crossing_runs.toml ota --corner typ_wcs -j 1 --out build/c_ota_typ_wcs
+signoff sim benches/crossing_runs.toml cmfb_switch --corner typ_wcs -j 1 --out build/c_cmfb_switch_typ_wcs
+signoff sim benches/crossing_runs.toml startup --corner typ_wcs -j 1 --out build/c_startup_typ_wcs
+signoff sim benches/crossing_runs.toml phase --corner typ_wcs -j 1 --out build/c_phase_typ_wcs
+signoff sim benches/crossing_runs.toml function --corner typ_wcs -j 1 --out build/c_function_typ_wcs
+```
+
+| bench | figure | value | limit | status |
+|---|---|---|---|---|
+| ron | ron_ohm | 66.8 ohm | <= 120 ohm | met |
+| ron | ron_quad_pct | 0.30 % | <= 5 % | met |
+| pm | pm_deg | 72.7 deg | >= 55 deg | met |
+| ota | sat_margin_mv | 26.3 mV | >= 25 mV | met |
+| cmfb_switch | tau_ns | 0.29 ns | <= 4.5 ns | met |
+| startup | t_us, 100 ns ramp | 0.15 us | <= 5 us | met |
+| startup | t_us, 100 us ramp | 3.07 us | <= 5 us | met |
+| startup | start_branch_pct, both ramps | 1.42 % | <= 1 % | missed |
+| phase | shortest gap (p1e fall to p1 fall) | 0.56 ns | >= 0.3 ns | met |
+| phase | p2_rise_ns | 1.63 ns | <= 3 ns | met |
+| function | err_mv | 4.85 mV | <= 4 mV | missed |
+| function | cm_clock_0 | 43 clocks | <= 30 clocks | missed |
+| function | cm_clock_1 | 20 clocks | <= 30 clocks | met |
+| function | cm_error_mv_0 | 6.8 mV | -10 to 10 mV | met |
+
+## tt, 1.2 V, 27 C, bcs passives
+
+```
+signoff sim benches/crossing_runs.toml ron --corner typ_bcs -j 1 --out build/c_ron_typ_bcs
+signoff sim benches/crossing_runs.toml pm --corner typ_bcs -j 1 --out build/c_pm_typ_bcs
+signoff sim benches/crossing_runs.toml ota --corner typ_bcs -j 1 --out build/c_ota_typ_bcs
+signoff sim benches/crossing_runs.toml cmfb_switch --corner typ_bcs -j 1 --out build/c_cmfb_switch_typ_bcs
+signoff sim benches/crossing_runs.toml startup --corner typ_bcs -j 1 --out build/c_startup_typ_bcs
+signoff sim benches/crossing_runs.toml phase --corner typ_bcs -j 1 --out build/c_phase_typ_bcs
+signoff sim benches/crossing_runs.toml function --corner typ_bcs -j 1 --out build/c_function_typ_bcs
+```
+
+| bench | figure | value | limit | status |
+|---|---|---|---|---|
+| ron | ron_ohm | 69.4 ohm | <= 120 ohm | met |
+| ron | ron_quad_pct | 0.40 % | <= 5 % | met |
+| pm | pm_deg | 72.1 deg | >= 55 deg | met |
+| ota | sat_margin_mv | 34.3 mV | >= 25 mV | met |
+| cmfb_switch | tau_ns | 0.25 ns | <= 4.5 ns | met |
+| startup | t_us, 100 ns ramp | 0.10 us | <= 5 us | met |
+| startup | t_us, 100 us ramp | 3.02 us | <= 5 us | met |
+| startup | start_branch_pct, both ramps | 0.79 % | <= 1 % | met |
+| phase | shortest gap (p1e fall to p1 fall) | 0.56 ns | >= 0.3 ns | met |
+| phase | p2_rise_ns | 1.63 ns | <= 3 ns | met |
+FUNCTION_TYP_BCS
+
+## Phase generator
+
+The phase bench's figures at every crossing, in ns (idd in uA). The gaps are shortest at ff, 1.32
+V, -40 C and p2 rises latest at ss, 1.08 V, 125 C, both inside the budget.
+
+```
+signoff sim benches/crossing_runs.toml phase --corner fast_cold -j 1 --out build/c_phase_fast_cold
+```
+
+| figure | budget | ss 1.08 V 125 C | ff 1.08 V 125 C | ss -40 C bcs | ff 125 C wcs | tt wcs | tt bcs | ff 1.32 V -40 C |
+|---|---|---|---|---|---|---|---|---|
+| p1e_fall_ns | <= 1.5 | 0.56 | 0.36 | 0.56 | 0.27 | 0.36 | 0.36 | 0.25 |
+| gap_p1e_p1_ns | >= 0.3 | 0.90 | 0.63 | 0.78 | 0.48 | 0.56 | 0.56 | 0.38 |
+| gap_p1_p2_ns | >= 0.3 | 1.11 | 0.76 | 1.01 | 0.57 | 0.70 | 0.70 | 0.47 |
+| p2_rise_ns | <= 3 | 2.56 | 1.75 | 2.35 | 1.32 | 1.63 | 1.63 | 1.09 |
+| gap_p2_p1_ns | >= 0.3 | 2.02 | 1.39 | 1.81 | 1.06 | 1.28 | 1.28 | 0.85 |
+| gap_p2_p1e_ns | >= 0.3 | 1.10 | 0.75 | 1.01 | 0.57 | 0.70 | 0.70 | 0.46 |
+| idd_ua | <= 50 | 9.5 | 10.8 | 9.4 | 13.4 | 10.8 | 10.8 | 12.2 |
+
+Every figure is met at ff, 1.32 V, -40 C (bcs passives, which the phase generator does not use).
+
+## Misses
+
+Every miss below is on the schematic and stands in signoff/pending. The circuit is frozen while
+the core is drawn, so none was mended here.
+
+**Slow recovery from the array kick with wcs passives (function, ff 1.32 V 125 C and tt 1.2 V 27
+C).** The held-sample error reads 56.5 mV at ff and 4.85 mV at tt against 4 mV. Every sample that
+misses is a positive one near full scale, where the converter's array on voutp, precharged to the
+opposite side, is connected 3 ns into hold. Negative samples, whose arrays are precharged to their
+own side, are within 0.3 mV. The bias block's unit current is Vgs over an rhigh resistor, and with
+wcs resistors it falls to 6.1 uA at ff, 125 C (10.8 uA with bcs), so the PMOS branch that lifts
+voutp carries 22 uA against its design value of 40 uA, and the tail 140 uA against 240 uA. A copy
+of the function deck at ff 1.32 V 125 C with wcs passives and a full-scale DC input shows the
+sequence: at the start of hold xinn carries most of the tail, more than the sinks on foldp can
+take, so foldp rises to 0.46 V, the NMOS cascode xcasnp carries less than 2 uA from 1.9 ns to 37.7
+ns into hold, and its booster (xboostnp) sits at its floor with gatenp at 0.05 V. Meanwhile voutp
+climbs at about 10 V/us on the PMOS branch alone and passes its final value before xcasnp conducts
+again, so the differential output is 57 mV high and the output CM 70 mV high at 45 ns. The CM
+excursion also makes cm_clock_0 read 45 (ff) and 43 (tt) clocks, because the CM leaves the 20 mV
+window at every positive peak of the input. At ff the CM at zero input also sits at -14.3 mV, and
+cm_error_mv_0 reads -11.3 mV. The ota's own share (cmc - vcmref in the ota bench) moves from -1.5
+mV at the fast corner to -9.6 mV here.
+
+**CM rise at full scale at ss 1.08 V 125 C (function, cm_clock_0 42 clocks).** The output CM
+settles about 7 mV above vcm by clock 12, but it rises to 32.2 mV at the positive peak of the
+input (clock 39) and to 30.4 mV at the negative peak after the restart, so the last clock outside
+the 20 mV window is the peak. The held samples themselves are right (0.644 mV). A copy of the deck
+with a full-scale DC input shows the PMOS cascode on the high side (xcaspp) 64 mV out of
+saturation, with its booster output gatepp down at 0.54 V, sourcep 54 mV below refp and the output
+CM 26 mV above its level at zero input. The ota bench holds the output CM at vcm and finds 16 mV
+of margin on xcaspp at vcm + 0.2 V, which the circuit's own 7 mV of CM offset and the CM rise use
+up.
+
+**OTA saturation margin at ff 1.32 V 125 C with wcs passives (17.0 mV against 25 mV).** The
+smallest margin is on xrefn_sink, the replica sink that sets refn for the NMOS boosters. With the
+unit at 6.1 uA, refn falls from 0.197 V (bcs) to 0.176 V, while vdss stays near its floor of about
+4.5 kT/q at 125 C (0.159 V against 0.171 V). The two 1.08 V crossings miss this row too (0.9 mV at
+ss, xcasnn, and -8.3 mV at ff, xcasnp), as the rows ota_saturation_slow_hot and
+ota_saturation_fast_low already record.
+
+**Start-up branch share with wcs passives (1.66 % at ff 1.32 V 125 C, 1.42 % at tt).** The figure
+is the start-up pull-up's current (about 0.1 uA, set by a 60 um long PMOS) divided by the sum of
+the six load currents that the startup bench draws from the bias lines (6.5-6.7 uA at these two
+crossings), and those follow the rhigh unit. The load devices are 2 um / 0.5 um units, which draw
+0.5-2.4 uA each on the present bias levels, so the same figure reads 0.92 % at fast, 1.09 % at typ
+and 1.24 % at slow (`signoff sim signoff/boosh.toml startup -j 1 --out build/ref_startup`): the
+row misses at the locked typ and slow corners too. Against the bias block's supply current (42-99
+uA) the branch is 0.08-0.25 %.
+
+## Earlier runs
+
+Earlier runs at ff 1.08 V 125 C, ss 1.08 V 125 C and ss with bcs passives read a start-up time of
+0.06-0.17 us, a stress headroom of 12.5-29.8 mV and an input switch Ron of 89.8-106 ohm. The
+stress bench was not run again. The ron and startup benches were run again at this commit, and the
+tables above give their figures.
