@@ -197,7 +197,10 @@ signoff sim benches/crossing_runs.toml function --corner typ_bcs -j 1 --out buil
 | startup | start_branch_pct, both ramps | 0.79 % | <= 1 % | met |
 | phase | shortest gap (p1e fall to p1 fall) | 0.56 ns | >= 0.3 ns | met |
 | phase | p2_rise_ns | 1.63 ns | <= 3 ns | met |
-FUNCTION_TYP_BCS
+| function | err_mv | 0.294 mV | <= 4 mV | met |
+| function | cm_clock_0 | 8 clocks | <= 30 clocks | met |
+| function | cm_clock_1 | 9 clocks | <= 30 clocks | met |
+| function | cm_error_mv_0 | 7.0 mV | -10 to 10 mV | met |
 
 ## Phase generator
 
@@ -222,7 +225,7 @@ Every figure is met at ff, 1.32 V, -40 C (bcs passives, which the phase generato
 
 ## Misses
 
-Every miss below is on the schematic and stands in signoff/pending. The circuit is frozen while
+Every miss below is on the schematic and has a crossing_ row in signoff/pending. The circuit is frozen while
 the core is drawn, so none was mended here.
 
 **Slow recovery from the array kick with wcs passives (function, ff 1.32 V 125 C and tt 1.2 V 27
@@ -242,6 +245,11 @@ excursion also makes cm_clock_0 read 45 (ff) and 43 (tt) clocks, because the CM 
 window at every positive peak of the input. At ff the CM at zero input also sits at -14.3 mV, and
 cm_error_mv_0 reads -11.3 mV. The ota's own share (cmc - vcmref in the ota bench) moves from -1.5
 mV at the fast corner to -9.6 mV here.
+
+The settle row of signoff/crossings.toml, which CI runs at this crossing, sees the same recovery
+on its -FS to +FS step. It reads 57.9 mV against 0.2 mV at ff 1.32 V 125 C with wcs passives
+(`signoff sim signoff/crossings.toml settle --corner fast_wcs -j 1 --out build/c_settle_fast_wcs`,
+schematic). The design review table still gives 0.036 mV there, from an earlier run.
 
 **CM rise at full scale at ss 1.08 V 125 C (function, cm_clock_0 42 clocks).** The output CM
 settles about 7 mV above vcm by clock 12, but it rises to 32.2 mV at the positive peak of the
