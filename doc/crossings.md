@@ -11,7 +11,8 @@ The first two crossings are locked corners moved by `at` in signoff/boosh.toml. 
 own `at` (pm_fast_low, ota_saturation_slow_hot, cm_error_fast_low) would otherwise run the same
 crossing a second time. The other crossings are corners of benches/crossing_runs.toml, a
 configuration that sits outside signoff/ so that CI does not run it. Its rows repeat the limits of
-signoff/boosh.toml.
+signoff/boosh.toml and hold the phase generator to the timing budget below. Every bench in the
+table below was run at every crossing.
 
 | block | shortest bench | rows that judge it |
 |---|---|---|
@@ -204,8 +205,8 @@ signoff sim benches/crossing_runs.toml function --corner typ_bcs -j 1 --out buil
 
 ## Phase generator
 
-The phase bench's figures at every crossing, in ns (idd in uA). The gaps are shortest at ff, 1.32
-V, -40 C and p2 rises latest at ss, 1.08 V, 125 C, both inside the budget.
+The phase bench's figures at every crossing, in ns (idd in uA). The gaps are shortest at
+ff, 1.32 V, -40 C and p2 rises latest at ss, 1.08 V, 125 C, both inside the budget.
 
 ```
 signoff sim benches/crossing_runs.toml phase --corner fast_cold -j 1 --out build/c_phase_fast_cold
