@@ -13,11 +13,21 @@ STARTED = 0.1e-6
 
 
 def read_startup(path):
-    """Time, supply, bias currents (one row each) and the start-up branch from startup.txt."""
+    """Time, supply, bias currents (one row each), the start-up branch and the bias block's own
+    supply current without that branch, from startup.txt."""
     _, data = read_wrdata(path)
-    if data.shape[0] < 2 or data.shape[1] < 4:
-        raise WaveError(f"{path} needs time, supply, one bias current or more and the start-up branch")
-    return data[:, 0], data[:, 1], data[:, 2:-1].T, data[:, -1]
+    if data.shape[0] < 2 or data.shape[1] < 5:
+        raise WaveError(f"{path} needs time, supply, one bias current or more, the start-up branch "
+                        "and the bias block's supply current")
+    return data[:, 0], data[:, 1], data[:, 2:-2].T, data[:, -2], data[:, -1]
+
+
+def branch_share(start_branch, bias_supply):
+    """The start-up branch's share in percent of all that the bias block draws, at the end."""
+    total = abs(bias_supply[-1]) + abs(start_branch[-1])
+    if total == 0:
+        raise WaveError("the bias block draws no current")
+    return 100 * abs(start_branch[-1]) / total
 
 
 def started(currents, least=STARTED):
@@ -60,7 +70,7 @@ def main():
     arguments = parser.parse_args()
     try:
         vdd = supply_voltage()
-        time, supply, currents, start_branch = read_startup(
+        time, supply, currents, start_branch, bias_supply = read_startup(
             os.path.join(arguments.folder, "startup.txt"))
         seconds = startup_time(time, supply, currents, vdd)
         print(f"t_us = {seconds * 1e6:.4f}")
@@ -68,8 +78,7 @@ def main():
             print("startup.py: the bias has not started by the end of the record, so t_us is a "
                   "lower bound", file=sys.stderr)
             return
-        bias = np.sum(np.abs(currents[:, -1]))
-        print(f"start_branch_pct = {100 * abs(start_branch[-1]) / bias:.4f}")
+        print(f"start_branch_pct = {branch_share(start_branch, bias_supply):.4f}")
     except WaveError as error:
         print(f"startup.py: {error}", file=sys.stderr)
         sys.exit(1)

@@ -58,7 +58,7 @@ set num_threads=1
 run
 set wr_singlescale
 set wr_vecnames
-wrdata startup.txt v(vdd) i(vload_vbn) i(vload_vbp) i(vload_vcn) i(vload_vcp) i(vload_vcmi) i(vload_vcmref) i(vstartsense)
+wrdata startup.txt v(vdd) i(vload_vbn) i(vload_vbp) i(vload_vcn) i(vload_vcp) i(vload_vcmi) i(vload_vcmref) i(vstartsense) i(vbiassense)
 let last = length(time) - 1
 let ibias_ua = 1e6 * (i(vbiassense)[last] + i(vstartsense)[last])
 let istart_ua = 1e6 * i(vstartsense)[last]

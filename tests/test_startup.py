@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from records import WaveError
-from startup import read_startup, startup_time
+from startup import branch_share, read_startup, startup_time
 
 VDD = 1.2
 TIME = np.linspace(0, 10e-6, 10001)
@@ -51,9 +51,17 @@ def test_supply_that_never_rises_fails():
         startup_time(TIME, supply() * 0.5, [settling(1e-6)], VDD)
 
 
+def test_branch_share_of_the_whole_bias_supply():
+    # 0.1 uA of branch beside 49.9 uA drawn by the rest of the block: 0.2 %, whichever sign
+    assert branch_share(np.array([0, 0.1e-6]), np.array([0, 49.9e-6])) == pytest.approx(0.2)
+    assert branch_share(np.array([0, -0.1e-6]), np.array([0, -49.9e-6])) == pytest.approx(0.2)
+    with pytest.raises(WaveError):
+        branch_share(np.array([0.0]), np.array([0.0]))
+
+
 def test_missing_trace_fails(tmp_path):
     path = tmp_path / "startup.txt"
-    path.write_text("time v(vdd) i(vstart)\n0 0 0\n1e-6 1.2 1e-9\n")
+    path.write_text("time v(vdd) i(vload) i(vstart)\n0 0 0 0\n1e-6 1.2 1e-6 1e-9\n")
     with pytest.raises(WaveError):
         read_startup(str(path))
 

@@ -4,7 +4,8 @@ The locked corners pair slow transistors with the low supply and cold, and fast 
 the high supply and heat, each with one set of passives. The specification's ranges allow other
 combinations, so each block's shortest bench and the function bench were run once, outside CI, at
 six crossings, and the phase generator's bench also at ff, 1.32 V, -40 C, where logic is fastest.
-Every figure below comes from the schematic (the core is not drawn yet).
+Every figure below comes from the schematic as it stood before the core was drawn, with the
+blocks' wire estimates.
 
 The first two crossings are locked corners moved by `at` in signoff/boosh.toml. Both `temp` and
 `vdd` are given, although one of them equals the corner's own, because the rows that carry their
@@ -269,14 +270,16 @@ unit at 6.1 uA, refn falls from 0.197 V (bcs) to 0.176 V, while vdss stays near 
 ss, xcasnn, and -8.3 mV at ff, xcasnp), as the rows ota_saturation_slow_hot and
 ota_saturation_fast_low already record.
 
-**Start-up branch share with wcs passives (1.66 % at ff 1.32 V 125 C, 1.42 % at tt).** The figure
-is the start-up pull-up's current (about 0.1 uA, set by a 60 um long PMOS) divided by the sum of
-the six load currents that the startup bench draws from the bias lines (6.5-6.7 uA at these two
-crossings), and those follow the rhigh unit. The load devices are 2 um / 0.5 um units, which draw
-0.5-2.4 uA each on the present bias levels, so the same figure reads 0.92 % at fast, 1.09 % at typ
-and 1.24 % at slow (`signoff sim signoff/boosh.toml startup -j 1 --out build/ref_startup`): the
-row misses at the locked typ and slow corners too. Against the bias block's supply current (42-99
-uA) the branch is 0.08-0.25 %.
+**Start-up branch share with wcs passives (1.66 % at ff 1.32 V 125 C, 1.42 % at tt).** The
+startup bench divided the start-up pull-up's current (about 0.1 uA, set by a 60 um long PMOS) by
+the sum of the six load currents that it draws from the bias lines (6.5-6.7 uA at these two
+crossings), while its row defines the share against the bias block's supply current. The same
+division read 0.92 % at fast, 1.09 % at typ and 1.24 % at slow, so the row missed at the locked
+corners too. The bench now divides by all that the bias block draws, start-up branch included,
+and reads 0.25 % at ff 1.32 V 125 C and 0.18 % at tt with wcs passives (`signoff sim
+benches/crossing_runs.toml startup --corner fast_wcs` and `--corner typ_wcs`) and 0.14 % at typ
+(`signoff sim signoff/boosh.toml startup --corner typ`). The figures in the tables above are the
+old division's.
 
 ## Earlier runs
 

@@ -364,3 +364,10 @@ shows 16 mV of margin there. Fix: none yet, the circuit is frozen.
 draw 0.5-2.4 uA on the present bias levels, so the branch's 0.1 uA reads 0.92-1.24 % of them at
 the locked corners and 1.66 % at ff with wcs, against the 1 % row. Against the bias supply
 current the branch is below 0.25 %. Fix: none yet.
+
+**Start-up branch share against the wrong current.** The startup bench divided the start-up
+branch's current by the sum of the six load currents it draws from the bias lines, while the row
+start_branch and the plan define the share against the bias current. Once the OTA's units moved
+near weak inversion the loads fell to about 9 uA, and the row read 1.09 % at typ and 1.24 % at
+slow against 1 %. Fix: the bench records the bias block's supply current and divides by all that
+the block draws (0.14 % at typ).
