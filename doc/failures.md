@@ -367,7 +367,6 @@ current the branch is below 0.25 %. Fix: none yet.
 
 **Start-up branch share against the wrong current.** The startup bench divided the start-up
 branch's current by the sum of the six load currents it draws from the bias lines, while the row
-start_branch and the plan define the share against the bias current. Once the OTA's units moved
-near weak inversion the loads fell to about 9 uA, and the row read 1.09 % at typ and 1.24 % at
-slow against 1 %. Fix: the bench records the bias block's supply current and divides by all that
+start_branch and the plan define the share against the bias current. The loads draw about 9 uA
+in all, so the row read 1.09 % at typ and 1.24 % at slow against 1 %. Fix: the bench records the bias block's supply current and divides by all that
 the block draws (0.14 % at typ).
