@@ -318,9 +318,12 @@ on ``signoff/pending``.
        wcs passives cannot be rows of the locked configuration.
      - serious
      - ``signoff/crossings.toml``, a models configuration with its own corners (ss 1.08 V -40 C
-       with bcs, ff 1.32 V 125 C with wcs) and the ``pm`` and ``settle`` rows.
-     - ``signoff run signoff/crossings.toml`` passes on the schematic: ``pm`` 78.2 deg (ss, bcs)
-       and 79.5 deg (ff, wcs), ``settle`` 0.00008 mV and 0.036 mV. Status: covered.
+       with bcs, ff 1.32 V 125 C with wcs) and the ``pm``, ``settle`` and ``ota_saturation``
+       rows; the other crossings ran once, outside CI (doc/crossings.md).
+     - ``signoff run signoff/crossings.toml`` on the schematic. With wcs passives at ff the rhigh
+       unit falls to 6.1 uA: ``settle`` reads 57.9 mV and ``ota_saturation`` 17.0 mV there, and
+       the function bench 56.5 mV outside CI. Status: open (``crossings:spec:settle``,
+       ``crossings:spec:ota_saturation``, ``crossing_function_wcs``).
    * - Bias loops
      - No bench covered the bias block's reference loop (xref_n, xref_follow, xref_comp) or the
        beta multiplier.
@@ -336,8 +339,8 @@ on ``signoff/pending``.
      - serious
      - The startup bench holds the multiplier in its zero-current state until vdd passes 90 %.
        A bias that has not started reads the rest of the record as its start-up time.
-     - Row ``startup`` 0.11 to 1.23 us and row ``start_branch`` 0.15 to 0.17 % over the corners
-       and both ramps; the fault ``startup_branch`` reads 10.0 and 20.0 us at slow;
+     - Row ``startup`` 0.11 to 1.23 us over the corners and both ramps, and row ``start_branch``
+       (0.14 % at typ, against all that the bias block draws); the fault ``startup_branch`` reads 10.0 and 20.0 us at slow;
        ``tests/test_startup.py``. Status: covered.
    * - D1
      - With en held low for a millisecond or more at 125 C, the boost caps of the input switches

@@ -1,5 +1,7 @@
 """Drawing primitives for the core: kit PCells, vias, straight wires, taps and labels, in um."""
 
+import os
+
 import pya
 
 DBU = 0.001
@@ -422,3 +424,16 @@ class MixedRow(Straps):
         if kind == "p":
             drawing.rect(cell, NWELL, self.left + 0.2, y - 0.31, self.right - 0.2,
                          y + max(self.top - y, 1.0) + 0.31)
+
+
+def write_block(draw, name):
+    """Draws one block alone into build/layout/NAME.gds and prints its size and ports."""
+    drawing = Drawing()
+    cell, ports = draw(drawing)
+    folder = os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "build", "layout")
+    os.makedirs(folder, exist_ok=True)
+    drawing.write(os.path.join(folder, f"{name}.gds"))
+    box = cell.dbbox()
+    print(f"{name} {box.width():.2f} x {box.height():.2f} um = {box.width() * box.height():.0f} um2")
+    for net, (x, y, level) in sorted(ports.items()):
+        print(f"{net:7s} {x:8.3f} {y:8.3f} Metal{level}")

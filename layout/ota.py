@@ -397,13 +397,5 @@ def draw(drawing):
 
 
 if __name__ == "__main__":
-    drawing = Drawing()
-    cell, ports = draw(drawing)
-    root = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-    os.makedirs(os.path.join(root, "build", "layout"), exist_ok=True)
-    drawing.write(os.path.join(root, "build", "layout", "ota.gds"))
-    box = cell.dbbox()
-    print(f"box {box.left:.2f} {box.bottom:.2f} {box.right:.2f} {box.top:.2f}  "
-          f"{box.width():.2f} x {box.height():.2f} = {box.width() * box.height():.0f} um2")
-    for net, (x, y, level) in sorted(ports.items()):
-        print(f"{net:6s} {x:8.3f} {y:8.3f} Metal{level}")
+    from draw import write_block
+    write_block(draw, "ota")

@@ -284,10 +284,5 @@ def draw(drawing):
 
 
 if __name__ == "__main__":
-    drawing = Drawing()
-    cell, ports = draw(drawing)
-    root = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-    os.makedirs(os.path.join(root, "build", "layout"), exist_ok=True)
-    drawing.write(os.path.join(root, "build", "layout", "sampling.gds"))
-    for net, (x, y, level) in sorted(ports.items()):
-        print(f"{net:6s} {x:8.3f} {y:8.3f} Metal{level}")
+    from draw import write_block
+    write_block(draw, "sampling")

@@ -112,10 +112,10 @@ the nominal circuit gives the pair 35 % of the variance, the vbn sinks 26 %, the
 the cmc sinks 17 %.
 
 The sinks and boosters reach the input through a ratio of NMOS and PMOS gm, which strain moves,
-while the pair's own mismatch does not. On the two strain_mismatch samples (-0.52 and +1.12 mV of
-offset) the width method reads 0.030 and 0.033 mV, and a mobility emulation (every device's FACTUO
-scaled by 1 + its Table I entry after parsing, six uniform cases) reads 0.037 and 0.087 mV, both
-against 0.2 mV (schematic, typical).
+while the pair's own mismatch does not. On the schematic, before the core was drawn, the two
+strain_mismatch samples read 0.030 and 0.033 mV with the width method and 0.037 and 0.087 mV with
+the mobility emulation (six uniform cases, typical). The drawn core's figures are in
+doc/strain.md.
 
 ## Known limits of this release
 
@@ -123,13 +123,19 @@ against 0.2 mV (schematic, typical).
   scale. The smallest margin is -8.2 mV at ff and 1.1 mV at ss (ota bench, schematic), with the
   gain at full scale still 81 dB. PSP's vdss stays above about 4.5 kT/q, which leaves about 80 mV
   of the supply for the four margins of an output stack.
-- At the passives crossings the bias reference's unit current moves from 10 uA to 5.5 uA (ff,
-  1.32 V, 125 C, wcs) and 15.8 uA (ss, 1.08 V, -40 C, bcs), so the OTA's gm falls to 1.0 mS in
-  the first and its current rises to 703 uA in the second (scratch configuration, schematic).
-- The noise estimate reads 220 uVrms against the 150 uVrms stretch target. The gain-boosted OTA in
-  hold gives most of it.
+- With wcs passives the bias reference's rhigh unit falls to 6.1 uA at ff, 1.32 V, 125 C. The
+  PMOS branches then carry about half their current, and at positive full scale an NMOS cascode
+  turns off after the converter array's kick: the function bench reads 56.5 mV and the settle
+  bench 57.9 mV there (schematic, doc/crossings.md).
+- On the extracted core the output common mode sits 10.9 mV above vcm at typ and 10.2 mV at slow,
+  against a 10 mV window, and at slow it enters its 20 mV window only at clock 40. The drawn
+  CMFB couples cmc more to p1b than to p1, which is a likely cause not yet tried.
+- The noise estimate reads 209 uVrms on the extracted core against the 150 uVrms stretch target.
+  Three attempts are recorded in doc/failures.md; together they would reach 143 uVrms but need
+  about 2,800 um2 more MIM.
 - The bootstrapped switch kicks 20-37 mV into the input behind 100 ohm when it opens at the top
   of the range, because its gate can only be discharged once the boost cap's bottom plate is on
   its way to vss.
 - The worst CMFB switch pair reads 4.42 ns at slow against a tenth of the phase, 4.5 ns.
-- Strain figures cover the six uniform cases only. The gradient cases need the drawn core.
+- Strain on the drawn core shifts the offset by up to 0.12 mV under a gradient of uniaxial x
+  tension across the core (doc/strain.md).

@@ -39,7 +39,21 @@ one.
 
 ## Results
 
-RESULTS
+Figures from the extracted core at typ (`signoff sim signoff/boosh.toml strain --corner typ
+--samples 2 -j 2`, commit 9779dfc, the same runs that the rows strain and strain_mismatch make in
+CI), width method:
+
+| circuit | unstrained offset | worst shift | its case |
+|---|---|---|---|
+| nominal | +0.309 mV | 0.119 mV | uniaxial x tension rising from the right edge (computed) |
+| mismatch sample 1 | +1.296 mV | 0.110 mV | the same |
+| mismatch sample 2 | +2.736 mV | 0.066 mV | the same |
+
+The uniform cases move the offset by at most 0.027 mV. The gradients along x give the largest
+shifts, on the nominal circuit as much as on the samples, so they come from the drawn core's own
+arrangement rather than from the mismatch draw: under uniaxial x tension the nominal circuit moves
+by +0.093 mV with the strain rising from the left edge and by -0.119 mV from the right, and by
+-0.093 mV rising from the bottom.
 
 ## Width scaling against a mobility change
 
