@@ -42,13 +42,15 @@ build/extracted/th_core.merged.spice: build/layout/th_core.gds $(wildcard src/*.
 pytest: $(VENV)/bin/activate extract
 	$(PYTHON) -m pytest -q tests
 
-# every configuration in signoff/; OPEN and PASS end in success
+# every configuration in signoff/, side by side; OPEN and PASS end in success
 signoff: $(VENV)/bin/activate extract
 	mkdir -p build
-	@status=0; for config in $(CONFIGS); do \
-	    name=$$(basename $$config .toml); \
-	    signoff run $$config 2>&1 | tee build/signoff.$$name.log; \
-	    tail -n 1 build/signoff.$$name.log | grep -Eq '^SIGNOFF (PASS|OPEN)' || status=1; \
+	@pids=""; for config in $(CONFIGS); do \
+	    signoff run $$config > build/signoff.$$(basename $$config .toml).log 2>&1 & pids="$$pids $$!"; \
+	done; wait $$pids; \
+	status=0; for config in $(CONFIGS); do \
+	    log=build/signoff.$$(basename $$config .toml).log; cat $$log; \
+	    tail -n 1 $$log | grep -Eq '^SIGNOFF (PASS|OPEN)' || status=1; \
 	done; \
 	echo "open items (signoff/pending):"; cat signoff/pending; exit $$status
 
