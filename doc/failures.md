@@ -370,3 +370,20 @@ branch's current by the sum of the six load currents it draws from the bias line
 start_branch and the plan define the share against the bias current. The loads draw about 9 uA
 in all, so the row read 1.09 % at typ and 1.24 % at slow against 1 %. Fix: the bench records the bias block's supply current and divides by all that
 the block draws (0.14 % at typ).
+
+## Extracted core
+
+**SFDR lost on the extracted core.** The schematic read 99.7 dB at slow (sfdr bench, CI run of
+commit 1dd2337); the extracted core reads 69.4 dB at typ, 56.2 dB at slow and 75.1 dB at fast
+(CI run on a clean clone of commit 9779dfc) against 66 dB. The largest spur is the second
+harmonic (-56.2 dBc at slow, then the third at -58.8 dBc and the fourth at -64.4 dBc), so the two
+sides no longer cancel. The held output's common mode moves by 15 mV with the input at slow
+(5 mV at typ), and the extraction loads the two sides unequally: Y 77.9 fF against 90.6 fF, the
+OTA outputs 65.6 against 74.7 fF, the fold nodes 125 against 138 fF and the PMOS cascodes'
+booster outputs 58.3 against 67.2 fF of wiring. The settle bench shows the cause of most of it: 45 ns into
+hold the extracted core is still 1.88 mV from its final value at slow and 0.44 mV at typ (0.18 mV
+at fast), against 0.00083 mV on the schematic, while the loop's phase margin stays at 70-71 deg.
+The slow part is therefore not the main loop's; the boosters' loops, whose outputs and fold nodes
+now carry 40-140 fF of wiring each, are the first suspect (design review D6 foresaw such a
+doublet). Not yet mended: the booster loops' bandwidth on the extracted core, and the two sides'
+routing in the channel and the OTA made alike.
