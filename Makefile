@@ -13,7 +13,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r
 LAYOUT := $(wildcard layout/*.py)
 
-.PHONY: all sim test pytest layout extract signoff strain-mobility strain-all strain-case offset-breakdown clean
+.PHONY: all sim test pytest layout extract rules signoff strain-mobility strain-all strain-case offset-breakdown clean
 
 all: sim
 
@@ -39,6 +39,14 @@ build/extracted/th_core.merged.spice: build/layout/th_core.gds $(wildcard src/*.
 	signoff extract signoff/th_core.toml th_core -D merged=
 	$(PYTHON) layout/merge.py build/extracted/th_core.spice $@
 
+# LU.b and the wide-metal spaces of the drawn core, which signoff takes from no GDS-only command
+rules: $(VENV)/bin/activate layout
+	$(PYTHON) layout/rules.py build/layout/th_core.gds | tee build/rules.log
+	@awk '/^lub_distance_um = / { lub = $$3 } /^wide_space_violations = / { wide = $$3 } \
+	    END { if (lub == "" || wide == "") { print "rules: a figure is missing"; exit 1 } \
+	          if (lub > 20 || wide > 0) { print "rules: LU.b " lub " um (at most 20), " wide " wide-metal violations"; exit 1 } }' \
+	    build/rules.log
+
 pytest: $(VENV)/bin/activate extract
 	$(PYTHON) -m pytest -q tests
 
@@ -55,7 +63,7 @@ signoff: $(VENV)/bin/activate extract
 	echo "open items (signoff/pending):"; cat signoff/pending; exit $$status
 
 # the tests beside the sign-off, since a few of them simulate for minutes on one core
-test: $(VENV)/bin/activate extract
+test: $(VENV)/bin/activate extract rules
 	$(MAKE) -j2 pytest signoff
 
 # Strain with every device's PSP mobility factor altered in place of its width, and with the
