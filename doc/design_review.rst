@@ -321,7 +321,7 @@ on ``signoff/pending``.
        with bcs, ff 1.32 V 125 C with wcs) and the ``pm``, ``settle`` and ``ota_saturation``
        rows; the other crossings ran once, outside CI (doc/crossings.md).
      - ``signoff run signoff/crossings.toml`` on the schematic. With wcs passives at ff the rhigh
-       unit falls to 6.1 uA: ``settle`` reads 57.9 mV and ``ota_saturation`` 17.0 mV there, and
+       unit falls to 6.1 uA: ``settle`` reads 47.4 mV and ``ota_saturation`` 17.0 mV there, and
        the function bench 56.5 mV outside CI. Status: open (``crossings:spec:settle``,
        ``crossings:spec:ota_saturation``, ``crossing_function_wcs``).
    * - Bias loops

@@ -126,7 +126,7 @@ doc/strain.md.
 - With wcs passives the bias reference's rhigh unit falls to 6.1 uA at ff, 1.32 V, 125 C. The
   PMOS branches then carry about half their current, and at positive full scale an NMOS cascode
   turns off after the converter array's kick: the function bench reads 56.5 mV and the settle
-  bench 57.9 mV there (schematic, doc/crossings.md).
+  bench 47.4 mV there (schematic, doc/crossings.md and signoff/crossings.toml).
 - On the extracted core the output common mode sits 10.9 mV above vcm at typ and 10.2 mV at slow,
   against a 10 mV window, and at slow it enters its 20 mV window only at clock 40. The drawn
   CMFB couples cmc more to p1b than to p1, which is a likely cause not yet tried.
