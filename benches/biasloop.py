@@ -11,6 +11,8 @@ import re
 import subprocess
 import sys
 
+from netlists import deck_body, drawn_instances, flatten_paths, is_extracted, subcircuits
+
 # device: (gate net, the net it is moved to)
 BREAKS = {"xref_follow": ("ref_drive", "ref_follow_gate"), "xbeta_n2": ("beta_gate_n", "beta_n2_gate")}
 
@@ -47,9 +49,12 @@ def probed_bias(netlist):
 
 
 def build_deck(header, netlist, root):
-    """The loop deck: header, the cells with the probed bias, and the bench around them."""
-    with open(os.path.join(root, "benches", "biasloop.spice")) as handle:
-        body = handle.read()
+    """The loop deck: header, the cells with the probed bias, and the bench around them. Where the
+    netlist holds th_core as drawn, the bench's paths into it are written as its extraction names
+    them, as signoff does for a deck."""
+    body = deck_body(root, netlist, os.path.join("benches", "biasloop.spice"))
+    if is_extracted(subcircuits(netlist)):
+        body = flatten_paths(body, drawn_instances(body))
     return f"{header}\n{probed_bias(netlist)}\n{body}"
 
 

@@ -1,5 +1,6 @@
 """Subcircuits of SPICE netlists, flattened to devices with the net names of an extracted netlist."""
 
+import os
 import re
 from dataclasses import dataclass
 
@@ -96,3 +97,47 @@ def flatten(cells, top):
 
     walk(top, "", "", {})
     return devices
+
+
+def deck_body(root, netlist, deck):
+    """A deck less its title line, every include inlined (so that a bench script can change what
+    they hold) but those whose subcircuits the netlist already holds."""
+    known = set(subcircuits(netlist))
+    body = []
+    for line in open(os.path.join(root, deck)).read().splitlines()[1:]:
+        include = re.match(r"^\s*\.include\s+(\S+)", line, re.IGNORECASE)
+        if include:
+            text = open(os.path.join(root, include.group(1))).read()
+            defined = set(subcircuits(text))
+            if not defined or not defined <= known:
+                body.append(text)
+        else:
+            body.append(line)
+    return "\n".join(body) + "\n"
+
+
+def drawn_instances(body, cell="th_core"):
+    """Names of the deck's top-level instances of `cell`."""
+    names = []
+    for line in logical_lines(body):
+        words = line.split()
+        if words and words[0].startswith("x") and "=" not in words[-1] and words[-1] == cell:
+            names.append(words[0])
+    return names
+
+
+def flatten_paths(body, instances):
+    """Inner paths below a drawn instance as its extracted netlist names them (xcore.a.b to xcore.a_b)."""
+    for name in instances:
+        body = re.sub(rf"\b({re.escape(name)})\.([A-Za-z_][\w.]*)",
+                      lambda match: f"{match.group(1)}.{match.group(2).replace('.', '_')}", body,
+                      flags=re.IGNORECASE)
+    return body
+
+
+def is_extracted(cells, cell="th_core"):
+    """True where the netlist holds `cell` as a flat extraction, with no instance of another cell."""
+    if cell not in cells:
+        return False
+    lines = cells[cell][1]
+    return not any(line.startswith("x") and split_instance(line)[1] in cells for line in lines)

@@ -21,7 +21,8 @@ from concurrent.futures import ThreadPoolExecutor
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "layout"))
 
 from devices import LayoutError, read_fingers  # noqa: E402
-from netlists import MOS, NetlistError, flatten, logical_lines, split_instance, subcircuits  # noqa: E402
+from netlists import (NetlistError, deck_body, drawn_instances, flatten, flatten_paths, is_extracted,  # noqa: E402
+                      logical_lines, subcircuits)
 from placement import extracted_devices, place  # noqa: E402
 
 # Table I, saturation-current change in % at 0.06 % strain: (compressive, tensile)
@@ -151,48 +152,12 @@ def worst_shift(unstrained, strained):
     return abs(strained[case] - unstrained), case
 
 
-def deck_body(root, netlist, deck="benches/offset.sp"):
-    """The offset deck, every include inlined (the parent levels' widths are scaled too) but those
-    whose subcircuits the netlist already holds."""
-    known = set(subcircuits(netlist))
-    body = []
-    for line in open(os.path.join(root, deck)).read().splitlines()[1:]:
-        include = re.match(r"^\s*\.include\s+(\S+)", line, re.IGNORECASE)
-        if include:
-            text = open(os.path.join(root, include.group(1))).read()
-            defined = set(subcircuits(text))
-            if not defined or not defined <= known:
-                body.append(text)
-        else:
-            body.append(line)
-    return "\n".join(body) + "\n"
 
 
-def drawn_instances(body, cell="th_core"):
-    """Names of the deck's top-level instances of `cell`."""
-    names = []
-    for line in logical_lines(body):
-        words = line.split()
-        if words and words[0].startswith("x") and "=" not in words[-1] and words[-1] == cell:
-            names.append(words[0])
-    return names
 
 
-def flatten_paths(body, instances):
-    """Inner paths below a drawn instance as its extracted netlist names them (xcore.a.b to xcore.a_b)."""
-    for name in instances:
-        body = re.sub(rf"\b({re.escape(name)})\.([A-Za-z_][\w.]*)",
-                      lambda match: f"{match.group(1)}.{match.group(2).replace('.', '_')}", body,
-                      flags=re.IGNORECASE)
-    return body
 
 
-def is_extracted(cells, cell="th_core"):
-    """True where the netlist holds `cell` as a flat extraction, with no instance of another cell."""
-    if cell not in cells:
-        return False
-    lines = cells[cell][1]
-    return not any(line.startswith("x") and split_instance(line)[1] in cells for line in lines)
 
 
 def deck_devices(netlist, body):
@@ -283,7 +248,7 @@ def main():
     try:
         cells = subcircuits(netlist)
         drawn = is_extracted(cells)
-        body = deck_body(root, netlist)
+        body = deck_body(root, netlist, "benches/offset.sp")
         if drawn:
             body = flatten_paths(body, drawn_instances(body))
             fingers, box = read_fingers(arguments.layout)

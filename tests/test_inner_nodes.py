@@ -281,32 +281,48 @@ def deck_cases():
     return [pytest.param(*case, id=key) for key, case in cases.items()]
 
 
+def drawn_text():
+    """The extracted netlists as text, for a bench script to build its deck around."""
+    given = os.environ.get("INNER_NODES_NETLIST", os.path.join(ROOT, EXTRACTED))
+    texts = []
+    for path in given.split(os.pathsep):
+        try:
+            texts.append(open(os.path.abspath(path)).read())
+        except OSError as error:
+            raise NetlistError(f"cannot read {path}: {error}") from error
+    return "\n".join(texts) + "\n"
+
+
 def deck_and_cells(kind, source, library, tmp_path):
+    """The deck's lines, the cells it runs with, and whether a bench script built it. signoff
+    renames no path in a script's deck, so such a deck holds the drawn core itself and its
+    names are checked as the script wrote them."""
     cells = library_lines(library)
     if kind == "deck":
         deck = logical_lines(os.path.join(ROOT, source), deck=True)
-    else:
-        module = importlib.import_module(source)
-        if not hasattr(module, "build_deck"):
-            pytest.skip(f"benches/{source}.py runs decks that are checked on their own")
-        netlist = "\n".join(cells) + "\n"
-        path = tmp_path / "deck.sp"
-        path.write_text("title\n" + module.build_deck("", netlist, ROOT))
-        deck = logical_lines(str(path), deck=True)
-        cells = []
-    return deck, cells
+        return deck, cells, False
+    module = importlib.import_module(source)
+    if not hasattr(module, "build_deck"):
+        pytest.skip(f"benches/{source}.py runs decks that are checked on their own")
+    netlist = "\n".join(cells) + "\n" + drawn_text()
+    path = tmp_path / "deck.sp"
+    path.write_text("title\n" + module.build_deck("", netlist, ROOT))
+    return logical_lines(str(path), deck=True), [], True
 
 
 @pytest.mark.parametrize("kind, source, library", deck_cases())
 def test_every_inner_name_exists(kind, source, library, tmp_path):
-    deck, cells = deck_and_cells(kind, source, library, tmp_path)
-    assert missing_names(deck, cells, drawn_cells()) == []
+    deck, cells, built = deck_and_cells(kind, source, library, tmp_path)
+    assert missing_names(deck, cells, None if built else drawn_cells()) == []
 
 
 @pytest.mark.parametrize("kind, source, library", deck_cases())
 def test_every_inner_name_exists_in_a_flat_core(kind, source, library, tmp_path):
     """The schematic of th_core flattened as an extraction names it, until the drawn one exists."""
-    deck, cells = deck_and_cells(kind, source, library, tmp_path)
+    deck, cells, built = deck_and_cells(kind, source, library, tmp_path)
+    if built:
+        assert missing_names(deck, cells) == []
+        return
     project = library_lines(library) + logical_lines(os.path.join(ROOT, "src", "th_core.spice"))
     schematic, _ = parse(project)
     flat = {"th_core": flattened(schematic, "th_core", set(schematic))}
