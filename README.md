@@ -41,41 +41,60 @@ valid from the 30th enabled clock after the later of bias start and en rising.
 
 ## Results
 
-Every row of the specification and the project's own rows, from `signoff run signoff/boosh.toml`
-at commit 1dd2337, in its CI run (figures from the schematic, since the core is not drawn yet). The figure is
-the worst over the corners of the row. Rows marked open stand on `signoff/pending`.
+Every row of the specification and the project's own rows, from `signoff run` on each configuration
+in its CI run on a clean clone (commit 169bbbd). The figure is the worst over the corners of the
+row. "Extracted" means the row's bench ran the drawn core (th_core, extracted with its wire
+capacitance) with the bias and the phase generator as schematics; "schematic" means a block
+bench, which runs its block's schematic. Rows marked open stand on `signoff/pending`.
 
 | row | limit | figure | worst corner | source | status |
 |---|---|---|---|---|---|
-| function_typ | err <= 4 mV | 0.395 mV | typ | schematic | met |
-| function | err <= 4 mV | 0.686 mV | slow | schematic | met |
-| sfdr | >= 66 dB | 99.7 dB | slow | schematic | met |
-| offset | -6 to 6 mV, \|mean\| + 3 sigma, 30 samples | 6.019 mV | typ | schematic | open |
-| strain | <= 0.2 mV | 0.00001 mV | typ | schematic, uniform cases only | met |
-| strain_mismatch | <= 0.2 mV, 2 samples | 0.140 mV | typ | schematic, uniform cases only | met |
-| settle | <= 0.2 mV | 0.00083 mV | slow | schematic | met |
-| droop | <= 0.2 mV | 0.000012 mV | fast | schematic | met |
-| pm | >= 55 deg | 78.4 deg | fast | schematic | met |
-| cm_pm | >= 45 deg | 72.6 deg | slow | schematic | met |
-| startup | <= 5 us | 1.24 us | slow, 100 us ramp | schematic | met |
-| power | <= 2 mW | 0.645 mW | typ | schematic | met |
-| noise (stretch) | <= 150 uVrms | 220.5 uVrms | typ | schematic, .noise estimate | open |
+| function_typ | err <= 4 mV | 0.874 mV | typ | extracted | met |
+| function | err <= 4 mV | 1.815 mV | slow | extracted | met |
+| sfdr | >= 66 dB | 56.2 dB | slow | extracted | open |
+| offset | -6 to 6 mV, \|mean\| + 3 sigma, 30 samples | 3.52 mV | typ | extracted | met |
+| strain | <= 0.2 mV | 0.119 mV | typ | extracted, strain read from the GDS | met |
+| strain_mismatch | <= 0.2 mV, 2 samples | 0.110 mV | typ | extracted, strain read from the GDS | met |
+| settle | <= 0.2 mV | 1.878 mV | slow | extracted | open |
+| droop | <= 0.2 mV | 0.011 mV | fast | extracted | met |
+| pm | >= 55 deg | 69.95 deg | fast | extracted | met |
+| cm_pm | >= 45 deg | 79.08 deg | slow | extracted | met |
+| startup | <= 5 us | 3.99 us | slow, 100 us ramp | schematic (bias) | met |
+| power | <= 2 mW | 0.719 mW | typ | extracted | met |
+| noise (stretch) | <= 150 uVrms | 209.0 uVrms | typ | extracted, .noise estimate | open |
 | model_sfdr1024 | >= 66 dB | - | - | model not built | open |
 | model_agree | <= 2 dB | - | - | model not built | open |
 | logic_bench | 0 failures | - | - | RTL not built | open |
 | flow_slack | >= 0 ns | - | - | flow not built | open |
 | flow_violations | <= 0 | - | - | flow not built | open |
-| ron_input (own) | <= 120 ohm | 97.3 ohm | slow | schematic | met |
-| ron_quadratic (own) | <= 5 % | 0.93 % | slow | schematic | met |
-| stress_headroom (own) | >= 0 mV | 13.3 mV | slow | schematic | met |
-| cm_startup (own) | <= 30 clocks | 13 clocks | fast | schematic | met |
-| cm_restart (own) | <= 30 clocks | 15 clocks | fast | schematic | met |
+| ron_input (own) | <= 120 ohm | 91.0 ohm | slow | schematic (bootsw) | met |
+| ron_quadratic (own) | <= 5 % | 0.49 % | slow | schematic (bootsw) | met |
+| stress_headroom (own) | >= 0 mV | -31.4 mV | slow | schematic (bootsw) | open |
+| cm_startup (own) | <= 30 clocks | 40 clocks | slow | extracted | open |
+| cm_restart (own) | <= 30 clocks | 12 clocks | fast | extracted | met |
+| cmfb_switch_tau (own) | <= 4.5 ns | 4.34 ns | slow | schematic (cmfb) | met |
+| restart_headroom (own) | >= 0 mV | 13.4 mV | fast | extracted | met |
+| ota_saturation (own) | >= 25 mV | 26.4 mV | fast | schematic (ota) | met |
+| ota_saturation_fast_low (own) | >= 25 mV | -8.3 mV | fast, 1.08 V | schematic (ota) | open |
+| ota_saturation_slow_hot (own) | >= 25 mV | 0.9 mV | slow, 125 C | schematic (ota) | open |
+| booster_pm (own) | >= 45 deg | 55.8 deg | fast | schematic (ota) | met |
+| cm_error (own) | -10 to 10 mV | 10.89 mV | typ | extracted | open |
+| cm_error_fast_low (own) | -10 to 10 mV | -5.39 mV | fast, 1.08 V | extracted | met |
+| pm_fast_low (own) | >= 55 deg | 70.1 deg | fast, 1.08 V | extracted | met |
+| pm_slow_hot (own) | >= 55 deg | 72.5 deg | slow, 125 C | extracted | met |
+| bias_pm (own) | >= 45 deg | BIASPM | BIASPMC | extracted load | BIASPMS |
+| bias_beta_margin (own) | >= 6 dB | BETA | BETAC | extracted load | BETAS |
+| start_branch (own) | <= 1 % | 0.150 % | fast | schematic (bias) | met |
 
-The offset row misses by about 20 uV on its 30 fixed samples, with about 2 mV of output
-sigma; doc/failures.md has the attempts. The whole circuit takes about 5.2 s of CPU for
-each 100 ns clock at typical (the power bench, 20 clocks), above the 4 s per clock that the CI
-budget assumes. CI on a clean clone took 22 minutes on 8 cores (7930 s of CPU), of which the
-sign-off's rows took 1173 s of wall time.
+The drawn core's own configuration (signoff/th_core.toml) passes DRC and LVS; its rows are the
+core's area (28,586 um2 against 30,000), the input switches' on resistance in the drawn core
+(131.4 ohm at slow against 120, open) and LU.b and the wide-metal spaces, which signoff does not
+take from a command that reads only the GDS, so `make rules` checks them in its place (10.7 um, no
+violation). signoff/crossings.toml (schematic) meets pm at both of its corners and misses settle
+(47.4 mV) and the OTA's saturation margin (17.0 mV) with wcs passives at ff, 1.32 V, 125 C.
+
+CI on a clean clone took CITIME on 8 cores, against the 30 minutes its budget assumes; the
+extracted core costs about 11-13 s of CPU for each 100 ns clock at typical.
 
 ## Tools and commands
 
@@ -89,7 +108,8 @@ open items, `signoff/pending`, which CI prints.
 | `make sim` | the whole circuit at typical (the function bench), and `build/function.png` of the held samples against the input |
 | `make layout` | draws the core, build/layout/th_core.gds |
 | `make extract` | extracts it (`signoff extract`) and merges each device's fingers into build/extracted/th_core.merged.spice |
-| `make test` | the project's tests (pytest) beside `signoff run` on every configuration in signoff/; fails on SIGNOFF FAIL or ERROR |
+| `make test` | `make rules`, then the project's tests (pytest) beside `signoff run` on every configuration in signoff/; fails on SIGNOFF FAIL or ERROR |
+| `make rules` | LU.b and the wide-metal spaces of the drawn core (layout/rules.py) |
 | `make strain-all` | the strain bench with the far-edge gradients simulated rather than computed |
 | `make strain-mobility` | the strain cases as a change of each device's mobility rather than its width |
 | `make strain-case` | one uniform strain case on the nominal circuit, failing above 0.2 mV (the finger_along_y fault runs it) |

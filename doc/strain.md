@@ -35,7 +35,15 @@ width change is linear in the strain, and a gradient from the right edge plus th
 left edge is the uniform case, so the bench computes the two far-edge gradients of each case as
 the uniform shift less the near-edge one and simulates the other 19 runs. `make strain-all`
 simulates all 31 and prints, for each far-edge gradient, the computed shift beside the simulated
-one.
+one, and their largest difference as far_edge_error_mv.
+
+`make strain-all` has not yet run to its end on the drawn core. One run on the nominal circuit
+(`BOOSH_STRAIN_ALL=1 signoff sim signoff/boosh.toml strain --corner typ`, at commit 1d3920c, with the offset deck then reading the sixth sample) hit the bench's 30-minute time-out,
+which has since been raised, after 27 of its 31 runs. For the 8 far-edge gradients that it
+finished, the simulated and computed shifts agree within 0.0024 mV (for example -0.10966 against
+-0.10889 mV for uniaxial x tension rising from the right edge), against the 0.01 mV that the
+computation is allowed. The other four far-edge gradients and the two mismatch samples were not
+simulated.
 
 ## Results
 
@@ -67,7 +75,12 @@ W, L, the capacitances and the mismatch draw stay as drawn. FACTUO x 1.108 raise
 NMOS's current by 10.55 % at 0.6 V, so the factor maps to the table within about 3 %. The binding
 rows keep width scaling.
 
-MOBILITY
+The mobility method has been run on the drawn core for one case only: uniform uniaxial x
+tension on the nominal circuit reads 0.010 mV (`BOOSH_STRAIN_METHOD=mobility
+BOOSH_STRAIN_CASES=uniaxial_x_tensile signoff sim signoff/boosh.toml strain --corner typ`),
+against 0.026 mV from width scaling. `make strain-mobility` over all cases and the two samples
+has not been run yet, so strain_mobility stays on signoff/pending. On the schematic the method
+read 0.037 and 0.087 mV on the two samples (six uniform cases).
 
 ## Planted fault
 
@@ -77,4 +90,6 @@ layout/ota.py). The device keeps its width, length and finger count, so LVS stil
 strain-case` runs the uniform uniaxial x tensile case on the nominal circuit and fails above
 0.2 mV.
 
-FAULT
+With the fault the case reads 0.530 mV, against 0.026 mV on the core as drawn (`make
+strain-case` in a patched copy and in the project, typ, offset deck reading the sixth sample).
+The faults check of the CI run catches it.
