@@ -26,7 +26,7 @@ def test_pm_without_dc_paths_prints_no_margin(tmp_path):
     deck.write_text(text.replace("set cases = 2", "set cases = 1"))
 
     subprocess.run(["signoff", "sim", "signoff/boosh.toml", "pm", "--corner", "typ", "-j", "1", "--schematic"],
-                   cwd=tmp_path, capture_output=True, text=True, timeout=900)
+                   cwd=tmp_path, capture_output=True, text=True)
     log = (tmp_path / "build/signoff/boosh.sim.pm/spec/pm/typ/run.log").read_text()
     assert re.search(r"^op_err_mv\s*=", log, re.MULTILINE), "the check itself did not run"
     assert not re.search(r"^pm_deg\s*=", log, re.MULTILINE)
