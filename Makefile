@@ -67,23 +67,20 @@ test: $(VENV)/bin/activate extract rules
 	$(MAKE) -j2 pytest signoff
 
 # Strain with every device's PSP mobility factor altered in place of its width, and with the
-# far-edge gradients simulated, each on the nominal circuit and the two mismatch samples. signoff
-# sim returns non-zero where a row is missed or, for the mobility figure, not printed, so the
-# recipe goes on and then checks that all three runs printed their figure.
+# far-edge gradients simulated, each on the nominal circuit and the two mismatch samples (one
+# signoff sim with samples runs the nominal circuit too). signoff sim returns non-zero where a row
+# is missed or, for the mobility figure, not printed, so the recipe goes on and then checks that
+# all three runs printed their figure.
 COUNT_THREE = awk '/^$(1) = / { count++; print FILENAME ": " $$0 } \
 	END { if (count != 3) { print "$(1): " count + 0 " of 3 runs printed it"; exit 1 } }'
 
 strain-mobility: $(VENV)/bin/activate extract
-	export BOOSH_STRAIN_METHOD=mobility; \
-	signoff sim $(CONFIG) strain --corner typ --samples 0 -j 1 --out build/strain_mobility; \
-	signoff sim $(CONFIG) strain --corner typ --samples 2 -j 2 --out build/strain_mobility_samples; \
-	$(call COUNT_THREE,mobility_shift_mv) build/strain_mobility*/spec/strain/*/command.log
+	BOOSH_STRAIN_METHOD=mobility signoff sim $(CONFIG) strain --corner typ --samples 2 -j 3 --out build/strain_mobility; \
+	$(call COUNT_THREE,mobility_shift_mv) build/strain_mobility/spec/strain/*/command.log
 
 strain-all: $(VENV)/bin/activate extract
-	export BOOSH_STRAIN_ALL=1; \
-	signoff sim $(CONFIG) strain --corner typ --samples 0 -j 1 --out build/strain_all; \
-	signoff sim $(CONFIG) strain --corner typ --samples 2 -j 2 --out build/strain_all_samples; \
-	$(call COUNT_THREE,far_edge_error_mv) build/strain_all*/spec/strain/*/command.log
+	BOOSH_STRAIN_ALL=1 signoff sim $(CONFIG) strain --corner typ --samples 2 -j 3 --out build/strain_all; \
+	$(call COUNT_THREE,far_edge_error_mv) build/strain_all/spec/strain/*/command.log
 
 # One uniform case on the nominal circuit, which fails above the specification's 0.2 mV; the
 # finger_along_y fault runs it on a core with one input-pair finger drawn along y. signoff sim

@@ -42,7 +42,8 @@ valid from the 30th enabled clock after the later of bias start and en rising.
 ## Results
 
 Every row of the specification and the project's own rows, from `signoff run` on each configuration
-in its CI run on a clean clone (commit 169bbbd). The figure is the worst over the corners of the
+in CI runs on a clean clone (commits 9779dfc and 169bbbd; the benches whose figures could differ
+between them were rerun in the second). The figure is the worst over the corners of the
 row. "Extracted" means the row's bench ran the drawn core (th_core, extracted with its wire
 capacitance) with the bias and the phase generator as schematics; "schematic" means a block
 bench, which runs its block's schematic. Rows marked open stand on `signoff/pending`.
@@ -93,8 +94,10 @@ take from a command that reads only the GDS, so `make rules` checks them in its 
 violation). signoff/crossings.toml (schematic) meets pm at both of its corners and misses settle
 (47.4 mV) and the OTA's saturation margin (17.0 mV) with wcs passives at ff, 1.32 V, 125 C.
 
-CI on a clean clone took CITIME on 8 cores, against the 30 minutes its budget assumes; the
-extracted core costs about 11-13 s of CPU for each 100 ns clock at typical.
+The sign-off of signoff/boosh.toml alone took 85 minutes on 8 cores in a CI run on a clean clone
+(commit 9779dfc, with the configurations one after another; they now run side by side), against
+the 30 minutes that the CI budget assumes. The extracted core costs about 11-13 s of CPU for each
+100 ns clock at typical.
 
 ## Tools and commands
 
