@@ -42,8 +42,9 @@ valid from the 30th enabled clock after the later of bias start and en rising.
 ## Results
 
 Every row of the specification and the project's own rows, from `signoff run` on each configuration
-in CI runs on a clean clone (commits 9779dfc and 169bbbd; the benches whose figures could differ
-between them were rerun in the second). The figure is the worst over the corners of the
+in a CI run on a clean clone (commit 9779dfc). That run could not run the bias-loop bench on the
+extracted core (it named the core's inner nodes in their schematic form); its two rows come from
+`signoff sim signoff/boosh.toml biasloop --corner typ` at commit 169bbbd. The figure is the worst over the corners of the
 row. "Extracted" means the row's bench ran the drawn core (th_core, extracted with its wire
 capacitance) with the bias and the phase generator as schematics; "schematic" means a block
 bench, which runs its block's schematic. Rows marked open stand on `signoff/pending`.
@@ -83,8 +84,8 @@ bench, which runs its block's schematic. Rows marked open stand on `signoff/pend
 | cm_error_fast_low (own) | -10 to 10 mV | -5.39 mV | fast, 1.08 V | extracted | met |
 | pm_fast_low (own) | >= 55 deg | 70.1 deg | fast, 1.08 V | extracted | met |
 | pm_slow_hot (own) | >= 55 deg | 72.5 deg | slow, 125 C | extracted | met |
-| bias_pm (own) | >= 45 deg | BIASPM | BIASPMC | extracted load | BIASPMS |
-| bias_beta_margin (own) | >= 6 dB | BETA | BETAC | extracted load | BETAS |
+| bias_pm (own) | >= 45 deg | 90.3 deg | typ only (see below) | extracted load | met at typ |
+| bias_beta_margin (own) | >= 6 dB | 7.55 dB | typ only (see below) | extracted load | met at typ |
 | start_branch (own) | <= 1 % | 0.150 % | fast | schematic (bias) | met |
 
 The drawn core's own configuration (signoff/th_core.toml) passes DRC and LVS; its rows are the
