@@ -120,7 +120,7 @@ doc/strain.md.
 ## Known limits of this release
 
 - At 1.08 V and 125 C the OTA cannot keep 25 mV of saturation margin on every device at full
-  scale. The smallest margin is -8.2 mV at ff and 1.1 mV at ss (ota bench, schematic), with the
+  scale. The smallest margin is -8.3 mV at ff and 0.9 mV at ss (ota bench, schematic), with the
   gain at full scale still 81 dB. PSP's vdss stays above about 4.5 kT/q, which leaves about 80 mV
   of the supply for the four margins of an output stack.
 - With wcs passives the bias reference's rhigh unit falls to 6.1 uA at ff, 1.32 V, 125 C. The
