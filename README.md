@@ -44,7 +44,7 @@ valid from the 30th enabled clock after the later of bias start and en rising.
 Every row of the specification and the project's own rows, from `signoff run` on each configuration
 in a CI run on a clean clone (commit 9779dfc). That run could not run the bias-loop bench on the
 extracted core (it named the core's inner nodes in their schematic form); its two rows come from
-`signoff sim signoff/boosh.toml biasloop --corner typ` at commit 169bbbd. The figure is the worst over the corners of the
+the next CI run on a clean clone (commit 169bbbd), which read every other figure alike. The figure is the worst over the corners of the
 row. "Extracted" means the row's bench ran the drawn core (th_core, extracted with its wire
 capacitance) with the bias and the phase generator as schematics; "schematic" means a block
 bench, which runs its block's schematic. Rows marked open stand on `signoff/pending`.
@@ -84,8 +84,8 @@ bench, which runs its block's schematic. Rows marked open stand on `signoff/pend
 | cm_error_fast_low (own) | -10 to 10 mV | -5.39 mV | fast, 1.08 V | extracted | met |
 | pm_fast_low (own) | >= 55 deg | 70.1 deg | fast, 1.08 V | extracted | met |
 | pm_slow_hot (own) | >= 55 deg | 72.5 deg | slow, 125 C | extracted | met |
-| bias_pm (own) | >= 45 deg | 90.3 deg | typ only (see below) | extracted load | met at typ |
-| bias_beta_margin (own) | >= 6 dB | 7.55 dB | typ only (see below) | extracted load | met at typ |
+| bias_pm (own) | >= 45 deg | 90.2 deg | slow | extracted load | met |
+| bias_beta_margin (own) | >= 6 dB | 7.27 dB | slow | extracted load | met |
 | start_branch (own) | <= 1 % | 0.150 % | fast | schematic (bias) | met |
 
 The drawn core's own configuration (signoff/th_core.toml) passes DRC and LVS; its rows are the
