@@ -44,7 +44,8 @@ valid from the 30th enabled clock after the later of bias start and en rising.
 Every row of the specification and the project's own rows, from `signoff run` on each configuration
 in a CI run on a clean clone (commit 9779dfc). That run could not run the bias-loop bench on the
 extracted core (it named the core's inner nodes in their schematic form); its two rows come from
-the next CI run on a clean clone (commit 169bbbd), which read every other figure alike. The figure is the worst over the corners of the
+the next CI run on a clean clone (commit 169bbbd), which read the same figures for function, sfdr,
+offset, strain, settle, droop, pm, cm_pm, power and stress. The figure is the worst over the corners of the
 row. "Extracted" means the row's bench ran the drawn core (th_core, extracted with its wire
 capacitance) with the bias and the phase generator as schematics; "schematic" means a block
 bench, which runs its block's schematic. Rows marked open stand on `signoff/pending`.
