@@ -96,10 +96,10 @@ take from a command that reads only the GDS, so `make rules` checks them in its 
 violation). signoff/crossings.toml (schematic) meets pm at both of its corners and misses settle
 (47.4 mV) and the OTA's saturation margin (17.0 mV) with wcs passives at ff, 1.32 V, 125 C.
 
-The sign-off of signoff/boosh.toml alone took 85 minutes on 8 cores in a CI run on a clean clone
-(commit 9779dfc, with the configurations one after another; they now run side by side), against
-the 30 minutes that the CI budget assumes. The extracted core costs about 11-13 s of CPU for each
-100 ns clock at typical.
+A CI run on a clean clone (commit 169bbbd, the configurations side by side) took 84 minutes and
+457 CPU minutes on 8 cores, against the 30 minutes that the CI budget assumes; two stale runs
+still loaded the machine for its first half hour. The extracted core costs about 11-13 s of CPU
+for each 100 ns clock at typical.
 
 ## Tools and commands
 
