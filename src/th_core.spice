@@ -22,7 +22,7 @@ xcmfb voutp voutn cmc vcm vcmref p1 p1b p2 p2b vdd vss cmfb
 * S4 resets the outputs in track
 xs4 voutp voutn p1 p1b vdd vss bootsw
 
-* S4's helper: after power-up with en low no hold phase has charged S4's boost cap, so its gate
+* S4's static gate: after power-up with en low no hold phase has charged S4's boost cap, so its gate
 * sits near vdd - Vt and S4 is off at slow. This gate then holds the outputs together.
 xs4n voutp p1 voutn vss sg13_lv_nmos w=4u l=0.13u ng=2 ad=0.6p pd=4.6u as=1.2p ps=9.2u
 xs4p voutp p1b voutn vdd sg13_lv_pmos w=8u l=0.13u ng=4 ad=1.2p pd=9.2u as=1.8p ps=13.8u

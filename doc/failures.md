@@ -192,10 +192,10 @@ over 5 ns, so the start is trivial and the flip-flops come up in reset.
 **Complements ahead of their phases.** Each complement is one inverter after its source and each
 phase two (buf_4), so in the whole circuit the complements led by 25-29 ps at turn-on and 8-12 ps at
 turn-off at fast, and by up to 70 ps at turn-on at slow (restart bench, two mismatch samples).
-Attempts in a driver bench with the core's switch loads: inv_2 complement drivers turned the lead
+Attempts in a driver bench with the core's switch loads: inv_2 complement drivers turned the advance
 into a lag of 16-68 ps; a buf_1 before each complement driver, a lag of 33-108 ps; a cross-coupled
-inv_1 pair on each phase left a lead of up to 40 ps at slow. Fix: a cross-coupled inv_2 pair on
-each phase. The restart bench then reads at most a 29 ps lead at turn-on and a 14 ps lag at
+inv_1 pair on each phase left an advance of up to 40 ps at slow. Fix: a cross-coupled inv_2 pair on
+each phase. The restart bench then reads at most a 29 ps advance at turn-on and a 14 ps lag at
 turn-off (slow), and 9 ps and 7 ps at fast and at ff, 1.32 V, -40 C.
 
 **Every switch open with en low.** The outputs floated, so an S3 charge mismatch of 0.6 mV on Y
