@@ -348,10 +348,11 @@ on ``signoff/pending``.
        the rest state, drifts. The outputs could then over-stress a device when en returns.
      - serious
      - The outputs stay joined through S4's static transmission gate, which needs no boost.
-       The leaked state itself has no bench yet.
-     - ``restart`` covers a rest of 3 us only (``restart_headroom``, ``cm_restart``). A restart
-       from the leaked state (Cb empty, cmc at each rail) is not built. Status: open
-       (``rest_leakage``).
+       The ``rest`` bench empties the boost caps of the input switches and S4 and takes cmc to
+       ground, then to vdd, while en is low, and lets go before en returns.
+     - Rows ``rest_headroom`` (9.4 mV, the outputs driven to vdd) and ``rest_cm_restart``
+       (21 clocks, cmc from vdd) at fast, extracted core (``signoff sim signoff/boosh.toml rest
+       --corner fast``); ``tests/test_rest.py``. Status: covered.
    * - D2
      - If en acted only on clk edges and forced p1 after the non-overlap gate, en falling in hold
        would lose the gap after p2, and a stopped clk would leave the core in hold.

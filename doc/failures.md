@@ -371,6 +371,24 @@ start_branch and the plan define the share against the bias current. The loads d
 in all, so the row read 1.09 % at typ and 1.24 % at slow against 1 %. Fix: the bench records the bias block's supply current and divides by all that
 the block draws (0.14 % at typ).
 
+## CI time
+
+**The extracted core takes 11-13 s of CPU per 100 ns clock.** A CI run on a clean clone took 84
+minutes and 457 CPU minutes on 8 cores (commit 169bbbd), against the 30 minutes that its budget
+assumes. Three changes were timed on one deck, the offset bench's deck for the nominal extracted
+core at typ as signoff wrote it (11 clocks, commit e19fa4a's core), run alone with `ngspice -b`:
+
+| change | CPU time | offset read | taken |
+|---|---|---|---|
+| none (Sparse 1.3, reltol 1e-4, time step at most 0.2 ns) | 120 s | 0.3104 mV | |
+| KLU solver (`.option klu`) | 121 s | 0.3102 mV | no, no gain |
+| time step at most 2 ns (`tran 0.2n 1.1u 0 2n uic`) | 81 s | 0.2476 mV | no, the held value moves by 63 uV |
+| reltol 1e-3 | 69 s | 0.3067 mV | not yet |
+
+The looser reltol is the only one that keeps the figure, within 4 uV here. The settle and SFDR
+rows need an accuracy near 1e-4 of the 0.8 V step, and neither bench has been compared at the two
+tolerances, so the sign-off keeps reltol 1e-4 and the CI time row stays open.
+
 ## Extracted core
 
 **SFDR lost on the extracted core.** The schematic read 99.7 dB at slow (sfdr bench, CI run of
