@@ -98,6 +98,25 @@ and the boosters' systematic offset take part of that. The best split found keep
 gain at full scale is still 81 dB. The rows ota_saturation_fast_low and ota_saturation_slow_hot
 stay open.
 
+Three attempts on the margin at ff, 1.08 V, 125 C (ota bench on copies of the schematic that
+signoff wrote, `signoff sim signoff/boosh.toml ota --corner fast --at vdd=1.08`, each device's
+margin printed): the circuit reads -8.3 mV on xcasnp with 22.1 mV on its sink, and 0.5 mV on
+xcaspp with 25.0 mV on its source, so each stack has 13.8 mV (NMOS) and 25.5 mV (PMOS) to share,
+where two 25 mV margins need 50 mV.
+
+| change | ff 1.08 V 125 C | ss 1.08 V 125 C | typ | slow | fast |
+|---|---|---|---|---|---|
+| none | -8.3 (xcasnp) | 0.9 (xcasnp) | 29.6 | 29.1 | 26.4 |
+| NMOS cascodes at twice the width (128 um) | -6.8 (xcasnp) | | | | |
+| replica cascode xrefn_cas 20 um instead of 24 um, so refn and the fold nodes sit lower | 0.4 (xcaspn) | 8.5 (xrefp_source) | 20.1 | 20.6 | 15.8 |
+| both | 0.4 (xcaspn), NMOS cascodes 4.4 | | | | |
+
+A wider cascode gains 1.5 mV, because its vdss is already near the weak-inversion floor. Moving
+the fold level trades margin between the sink and the cascode of a stack but cannot add to it,
+and since refn does not follow vdd, a fold level low enough for 1.08 V takes 10 mV from the sinks
+at 1.32 V, where the locked corners' row ota_saturation holds 25 mV now. None was taken. A stack
+with a lower vdss, or an output stage with one device per side, is what the row needs.
+
 **Wide single PMOS fingers.** A 24 um feed device carried 1.9 times the current of the 32 um unit
 that it mirrored. The kit's PMOS model loses current per um in single fingers wider than about
 16 um (0.33 uA/um at 32 um against 1.44 uA/um at 8 um, same bias, typical). Fix: no finger wider
