@@ -37,13 +37,13 @@ the uniform shift less the near-edge one and simulates the other 19 runs. `make 
 simulates all 31 and prints, for each far-edge gradient, the computed shift beside the simulated
 one, and their largest difference as far_edge_error_mv.
 
-`make strain-all` has not yet run to its end on the drawn core. One run on the nominal circuit
-(`BOOSH_STRAIN_ALL=1 signoff sim signoff/boosh.toml strain --corner typ`, at commit 1d3920c, with the offset deck then reading the sixth sample) hit the bench's 30-minute time-out,
-which has since been raised, after 27 of its 31 runs. For the 8 far-edge gradients that it
-finished, the simulated and computed shifts agree within 0.0024 mV (for example -0.10966 against
--0.10889 mV for uniaxial x tension rising from the right edge), against the 0.01 mV that the
-computation is allowed. The other four far-edge gradients and the two mismatch samples were not
-simulated.
+`make strain-all` ran to its end on the drawn core at commit f1e85b4 (`BOOSH_STRAIN_ALL=1
+signoff sim signoff/boosh.toml strain --corner typ --samples 2 -j 3`, all 31 runs simulated on
+the nominal circuit and on each of the two mismatch samples). The computed and simulated far-edge
+shifts agree within 0.0029 mV on the nominal circuit and within 0.0060 and 0.0056 mV on the two
+samples, against the 0.01 mV that the computation is allowed. With every run simulated, the worst
+shifts read 0.1198 mV on the nominal circuit and 0.1155 and 0.0717 mV on the samples, each under
+uniaxial x tension rising from the right edge.
 
 ## Results
 
