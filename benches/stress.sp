@@ -109,10 +109,10 @@ foreach skew early late
   end
 
   * a device whose probe failed keeps the negative start value, and then no figure is printed
-  let peaks = vector(72)*0 - 1
+  let peaks = vector(78)*0 - 1
   let k = 0
   foreach c a b e f c d
-    let second = k ge 48
+    let second = k ge 52
     let phi = v(p1)*(1 - second) + v(p2)*second
     let phib = v(p1b)*(1 - second) + v(p2b)*second
     let vout = v({$c}_out)
@@ -138,7 +138,8 @@ foreach skew early late
     let peaks[k + 9] = peak(gate, supply, tail)
     let peaks[k + 10] = peak(tail, phib, bottom)
     let peaks[k + 11] = peak(supply, phib, tail)
-    let k = k + 12
+    let peaks[k + 12] = peak(bottom, supply, bottom)
+    let k = k + 13
   end
   if vecmin(peaks) ge 0
     let headroom = (vecmax(v(vdd)) + 0.05 - vecmax(peaks))*1000
