@@ -67,7 +67,7 @@ def boost_tile(drawing, cell, name, x, nets):
     ], body=net["vss"], above=[net["bottom"], net["vin"], net["control"], net["gate"], net["tail"]],
         below=[net["vss"], net["phib"], net["phi"], net["vdd"]])
     hold = MixedRow(drawing, cell, "n", x + 0.3, HOLD_Y, [
-        Unit(f"{name}.xhold", net["bottom"], net["vdd"], net["bottom"], ng=2, l=0.5),
+        Unit(f"{name}.xhold", net["bottom"], net["vdd"], net["bottom"], ng=2, l=0.8),
     ], body=net["vss"], tracks={net[role]: height for role, height in HOLD_TRACKS.items()})
 
     # every track across the tile, so the columns can meet it

@@ -25,10 +25,11 @@ xground bottom phib vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.6p ad=0.6p ps=4.
 * 1u: at turn-off the bottom plate is pulled to vss while this device is still on, and its current
 * is the kick into the input. It only has to carry the bottom plate up to vin at turn-on.
 xinput vin gate bottom vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
-* Gate on vdd, so it is a 25 fF cap from the bottom plate to an AC ground while the bottom plate is
-* near vss. At turn-on the lift draws the gate charge through the boost cap, and without it the bottom
-* plate dips below vss by more than 50 mV when phib is late. It is off at the top of the range.
-xhold bottom vdd bottom vss sg13_lv_nmos w=4u l=0.5u ng=2 as=1.2p ad=0.6p ps=9.2u pd=4.6u
+* Gate on vdd, so it holds about 45 fF from the bottom plate to an AC ground while the bottom plate
+* is near vss. At turn-on the lift draws the gate charge through the boost cap, and without it the
+* bottom plate dips more than 50 mV below vss when phib is late. It turns off near the top of the
+* range, and a longer one lets control rise too far above the bottom plate when phib is early.
+xhold bottom vdd bottom vss sg13_lv_nmos w=4u l=0.8u ng=2 as=1.2p ad=0.6p ps=9.2u pd=4.6u
 * Narrow on purpose: it only stops the bottom plate from dipping below vss while the gate is
 * still below threshold, and a wider one lifts top ahead of the gate.
 xprime vin phi bottom vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u
