@@ -50,7 +50,7 @@ on ``signoff/pending``.
        vdd + 0.05 V; wells and junctions stay within the kit's ratings.
      - ``stress`` bench at every corner with the input at vdd/2 +- 0.3 V, beyond the top of the
        range + 50 mV and the bottom - 50 mV, S3 under the array kick, and the measured phase skew
-       (row 17); project row ``stress_headroom`` holds its headroom at or above 0 (5.3 mV at
+       (row 17); project row ``stress_headroom`` holds its headroom at or above 0 (1.4 mV at
        slow). Status: covered.
    * - 4
      - A start-up time measured from a fixed point or a first crossing counts the ramp itself with
@@ -251,7 +251,7 @@ on ``signoff/pending``.
      - A cross-coupled inv_2 pair on each phase aligns the complements (at most 29 ps apart); the
        switch's keeper is 0.3 um / 0.3 um and its precharge device 1.5 um.
      - ``restart`` prints the skew of each phase pair at the core's pins; ``stress`` drives the
-       skew measured at its supply, 20 ps earlier and 20 ps later (``stress_headroom``, 5.3 mV
+       skew measured at its supply, 20 ps earlier and 20 ps later (``stress_headroom``, 1.4 mV
        at slow). Status: covered.
    * - 22
      - The CMFB transmission gates had no resistance sweep over 0.29-0.79 V, only two time

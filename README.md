@@ -70,9 +70,9 @@ bench, which runs its block's schematic. Rows marked open stand on `signoff/pend
 | logic_bench | 0 failures | - | - | RTL not built | open |
 | flow_slack | >= 0 ns | - | - | flow not built | open |
 | flow_violations | <= 0 | - | - | flow not built | open |
-| ron_input (own) | <= 120 ohm | 91.0 ohm | slow | schematic (bootsw) | met |
-| ron_quadratic (own) | <= 5 % | 0.49 % | slow | schematic (bootsw) | met |
-| stress_headroom (own) | >= 0 mV | -31.4 mV | slow | schematic (bootsw) | open |
+| ron_input (own) | <= 120 ohm | 85.0 ohm | slow | schematic (bootsw) | met |
+| ron_quadratic (own) | <= 5 % | 0.36 % | slow | schematic (bootsw) | met |
+| stress_headroom (own) | >= 0 mV | 1.4 mV | slow | schematic (bootsw) | met |
 | cm_startup (own) | <= 30 clocks | 40 clocks | slow | extracted | open |
 | cm_restart (own) | <= 30 clocks | 12 clocks | fast | extracted | met |
 | cmfb_switch_tau (own) | <= 4.5 ns | 4.34 ns | slow | schematic (cmfb) | met |
@@ -91,7 +91,7 @@ bench, which runs its block's schematic. Rows marked open stand on `signoff/pend
 
 The drawn core's own configuration (signoff/th_core.toml) passes DRC and LVS; its rows are the
 core's area (28,586 um2 against 30,000), the input switches' on resistance in the drawn core
-(131.4 ohm at slow against 120, open) and LU.b and the wide-metal spaces, which signoff does not
+(104.5 ohm at slow against 120, met) and LU.b and the wide-metal spaces, which signoff does not
 take from a command that reads only the GDS, so `make rules` checks them in its place (10.7 um, no
 violation). signoff/crossings.toml (schematic) meets pm at both of its corners and misses settle
 (47.4 mV) and the OTA's saturation margin (17.0 mV) with wcs passives at ff, 1.32 V, 125 C.

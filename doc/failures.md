@@ -68,6 +68,37 @@ outputs drifted 396 mV and 41 mV apart in 2.4 us of rest (restart bench), and S3
 across them when en returns. Fix: a 4 um / 8 um transmission gate across the outputs on p1 in
 th_core, which held them within 1.0 mV in the same run.
 
+**Over-stressed once the wire estimates went.** The switch's schematic lost its 5-10 fF wire
+estimates when the core was drawn, and the stress bench then read -31.4 mV at slow (-19.5 to
+-31.4 mV over the corners). With phib late at turn-on, the lift draws the gate's charge through the
+boost cap while only the 0.5 um xprime holds the bottom plate, which dipped 81 mV below vss. The
+drawn tile was no safer. With the extracted core's wiring of xinp added to every switch of the
+bench, it read -29.7 mV at slow: phib's fall kicked tail through 4.1 fF of neighbouring track, the
+gate followed tail below vss through xcascode, and xprime lifted the bottom plate before the gate
+rose, so top stood more than vdd + 50 mV above the gate. Attempts at slow, on scratch copies of
+the schematic: an ideal 20 fF cap from the bottom plate to vss read 3.0 mV without the wiring and
+-24.5 mV with it; with tail's coupling to phib moved to vss as well, 19.1 mV with the wiring; 40 fF
+read 0.9 mV without the wiring, since a slower bottom plate lets control rise further above it when
+phib is early. Fix: xhold, an NMOS of 4 um / 0.8 um with its gate on vdd and both ends on the bottom
+plate, which holds 47 fF near vss and 10 fF at 0.9 V (typ), and in the tile the tail track and
+column moved away from phib's (0.33 fF between them in the extracted core). With the 20 um x 28 um
+boost cap below, the bench reads 1.4 mV at slow, 15.4 mV at typ and 8.7 mV at fast on the
+schematic, and 18.5 mV at slow with the extracted wiring. A 4 um / 0.5 um xhold read -1.5 mV at
+fast, a 4 um / 1.2 um one 0.2 mV at slow.
+
+**Input switches' resistance in the drawn core.** The extracted core read 131.4 ohm at slow
+against 120 ohm (ron_core bench), where the switch alone read 91.0 ohm (ron bench, schematic).
+The drawn gate net carries 39 fF of wiring, along the tile's tracks and the main row's, and the
+top plate 15 fF, so the delivered boost fell from 14.8 to 5.1 times the load it drives. With the
+extracted wiring added to the schematic, the ron bench read 137.8 ohm, so the ron_core bench's
+own reading and the bottom plate's wiring add nothing of note, and the kit's MIM model carries no
+bottom-plate capacitance. Fix: the boost cap is 20 um x 28 um. It grows along y, under the
+switch's devices, and the sampling network still ends below the OTA, so the core's area stays at
+28,586 um2. The extracted core reads 104.5 ohm at slow, 68.4 ohm at typ and 63.5 ohm at fast,
+and the schematic 85.0, 62.0 and 60.9 ohm. With the wiring, 20 um x 26 um read 117.6 ohm and
+20 um x 32 um 107.1 ohm, but the latter left -1.1 mV of stress headroom at slow without the
+wiring (with a 4 um / 0.5 um xhold).
+
 ## OTA
 
 **Plain folded cascode short of the gain budget.** The kit's unit devices at the bias block's
