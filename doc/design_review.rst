@@ -276,7 +276,7 @@ on ``signoff/pending``.
      - xinput is 1 um, which halves the kick. The gate cannot fall first at the top of the range,
        because its discharge path is driven from vdd and conducts only once the bottom plate is
        below about vdd - Vt.
-     - ``stress`` and ``restart`` print the kick at the input pin (42.8 mV at vinp, fast). Status:
+     - ``stress`` and ``restart`` print the kick at the input pin (38.3 mV at vinp, fast). Status:
        open (``bootsw_turnoff_order``).
 
    * - 15

@@ -76,7 +76,7 @@ bench, which runs its block's schematic. Rows marked open stand on `signoff/pend
 | cm_startup (own) | <= 30 clocks | 40 clocks | slow | extracted | open |
 | cm_restart (own) | <= 30 clocks | 12 clocks | fast | extracted | met |
 | cmfb_switch_tau (own) | <= 4.5 ns | 4.34 ns | slow | schematic (cmfb) | met |
-| restart_headroom (own) | >= 0 mV | 13.4 mV | fast | extracted | met |
+| restart_headroom (own) | >= 0 mV | 17.3 mV | fast | extracted | met |
 | ota_saturation (own) | >= 25 mV | 26.4 mV | fast | schematic (ota) | met |
 | ota_saturation_fast_low (own) | >= 25 mV | -8.3 mV | fast, 1.08 V | schematic (ota) | open |
 | ota_saturation_slow_hot (own) | >= 25 mV | 0.9 mV | slow, 125 C | schematic (ota) | open |

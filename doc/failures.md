@@ -60,6 +60,8 @@ path with a 1 um lift discharged the gate in about 0.4 ns but left the kick at 4
 xinput is 1 um instead of 2 um, which halves the current that it draws while the bottom plate
 falls (32.0 mV at typ, 20.2 mV at slow, 37.0 mV at fast in the stress bench). At vinp in the whole
 circuit (restart bench) the kick reads 42.8 mV at fast, against 65.3 mV with the 2 um device.
+With the 20 um x 28 um boost cap and xhold (below) the stress bench reads 32.3 mV at typ, 19.8 mV
+at slow and 36.7 mV at fast, and the restart bench 38.3 mV at vinp at fast on the extracted core.
 The turn-off order itself stays open.
 
 **S4 off after power-up with en low.** No hold phase has charged S4's boost cap then, so its gate
@@ -92,9 +94,9 @@ The drawn gate net carries 39 fF of wiring, along the tile's tracks and the main
 top plate 15 fF, so the delivered boost fell from 14.8 to 5.1 times the load it drives. With the
 extracted wiring added to the schematic, the ron bench read 137.8 ohm, so the ron_core bench's
 own reading and the bottom plate's wiring add nothing of note, and the kit's MIM model carries no
-bottom-plate capacitance. Fix: the boost cap is 20 um x 28 um. It grows along y, under the
-switch's devices, and the sampling network still ends below the OTA, so the core's area stays at
-28,586 um2. The extracted core reads 104.5 ohm at slow, 68.4 ohm at typ and 63.5 ohm at fast,
+bottom-plate capacitance. Fix: the boost cap is 20 um x 28 um. It grows along y, over xhold
+below the PMOS row, and the sampling network still ends below the OTA's top, so the core's area
+stays at 28,586 um2. The extracted core reads 104.5 ohm at slow, 68.4 ohm at typ and 63.5 ohm at fast,
 and the schematic 85.0, 62.0 and 60.9 ohm. With the wiring, 20 um x 26 um read 117.6 ohm and
 20 um x 32 um 107.1 ohm, but the latter left -1.1 mV of stress headroom at slow without the
 wiring (with a 4 um / 0.5 um xhold).
