@@ -130,15 +130,15 @@ foreach skew early late
     let peaks[k + 1] = peak(supply, gate, top)
     let peaks[k + 2] = peak(bottom, phib, ground)
     let peaks[k + 3] = peak(vin, gate, bottom)
-    let peaks[k + 4] = peak(vin, phi, bottom)
-    let peaks[k + 5] = peak(top, control, gate)
-    let peaks[k + 6] = peak(top, gate, control)
-    let peaks[k + 7] = peak(control, phi, bottom)
-    let peaks[k + 8] = peak(control, gate, bottom)
-    let peaks[k + 9] = peak(gate, supply, tail)
-    let peaks[k + 10] = peak(tail, phib, bottom)
-    let peaks[k + 11] = peak(supply, phib, tail)
-    let peaks[k + 12] = peak(bottom, supply, bottom)
+    let peaks[k + 4] = peak(bottom, supply, bottom)
+    let peaks[k + 5] = peak(vin, phi, bottom)
+    let peaks[k + 6] = peak(top, control, gate)
+    let peaks[k + 7] = peak(top, gate, control)
+    let peaks[k + 8] = peak(control, phi, bottom)
+    let peaks[k + 9] = peak(control, gate, bottom)
+    let peaks[k + 10] = peak(gate, supply, tail)
+    let peaks[k + 11] = peak(tail, phib, bottom)
+    let peaks[k + 12] = peak(supply, phib, tail)
     let k = k + 13
   end
   if vecmin(peaks) ge 0
