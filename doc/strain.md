@@ -75,12 +75,22 @@ W, L, the capacitances and the mismatch draw stay as drawn. FACTUO x 1.108 raise
 NMOS's current by 10.55 % at 0.6 V, so the factor maps to the table within about 3 %. The binding
 rows keep width scaling.
 
-The mobility method has been run on the drawn core for one case only: uniform uniaxial x
-tension on the nominal circuit reads 0.010 mV (`BOOSH_STRAIN_METHOD=mobility
-BOOSH_STRAIN_CASES=uniaxial_x_tensile signoff sim signoff/boosh.toml strain --corner typ`),
-against 0.026 mV from width scaling. `make strain-mobility` over all cases and the two samples
-has not been run yet, so strain_mobility stays on signoff/pending. On the schematic the method
-read 0.037 and 0.087 mV on the two samples (six uniform cases).
+`make strain-mobility` ran all cases on the drawn core at commit f1e85b4
+(`BOOSH_STRAIN_METHOD=mobility signoff sim signoff/boosh.toml strain --corner typ --samples 2
+-j 3`, the far-edge gradients computed as with the width method). Both methods side by side:
+
+| circuit | unstrained offset | width method | mobility method | mobility's worst case |
+|---|---|---|---|---|
+| nominal | +0.309 mV | 0.120 mV | 0.087 mV | uniaxial x tension rising from the right edge |
+| mismatch sample 1 | +1.296 mV | 0.115 mV | 0.146 mV | uniaxial x tension rising from the top edge |
+| mismatch sample 2 | +2.736 mV | 0.072 mV | 0.156 mV | the same |
+
+The width figures are those of `make strain-all`. On the nominal circuit the mobility change
+moves the offset less than the width change, and on the samples more, as the cancellation of
+C_Y and the mismatch sigma predicts. Under a uniform strain the mobility method reads at most
+0.010 mV on the nominal circuit and 0.111 and 0.144 mV on the samples (uniaxial x compression and
+tension), where the schematic read 0.037 and 0.087 mV on the samples. Every figure stays within
+the 0.2 mV limit.
 
 ## Planted fault
 
