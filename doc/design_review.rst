@@ -350,7 +350,7 @@ on ``signoff/pending``.
      - The outputs stay joined through S4's static transmission gate, which needs no boost.
        The ``rest`` bench empties the boost caps of the input switches and S4 and takes cmc to
        ground, then to vdd, while en is low, and lets go before en returns.
-     - Rows ``rest_headroom`` (9.4 mV, the outputs driven to vdd) and ``rest_cm_restart``
+     - Rows ``rest_headroom`` (15.9 mV, the outputs driven to vdd) and ``rest_cm_restart``
        (21 clocks, cmc from vdd) at fast, extracted core (``signoff sim signoff/boosh.toml rest
        --corner fast``); ``tests/test_rest.py``. Status: covered.
    * - D2
