@@ -437,9 +437,11 @@ core at typ as signoff wrote it (11 clocks, commit e19fa4a's core), run alone wi
 | time step at most 2 ns (`tran 0.2n 1.1u 0 2n uic`) | 81 s | 0.2476 mV | no, the held value moves by 63 uV |
 | reltol 1e-3 | 69 s | 0.3067 mV | not yet |
 
-The looser reltol is the only one that keeps the figure, within 4 uV here. The settle and SFDR
-rows need an accuracy near 1e-4 of the 0.8 V step, and neither bench has been compared at the two
-tolerances, so the sign-off keeps reltol 1e-4 and the CI time row stays open.
+The looser reltol is the only one that keeps the figure, within 4 uV here. The settle bench,
+run at typ on the extracted core of commit f1a7e2c at both tolerances side by side, read 2.4519 mV
+at 1e-3 in 6.7 minutes and 2.4582 mV at 1e-4 in 10.1 minutes. The SFDR bench has not been compared,
+and its spurs sit near 1e-4 of the full scale, so the sign-off keeps reltol 1e-4 and the CI time
+row stays open.
 
 ## Extracted core
 
