@@ -208,7 +208,7 @@ def draw(drawing):
     patterns = ([a[0], b[1], b[0], a[1]], [b[0], a[1], a[0], b[1]])
     x = middle - row_width(patterns[0], 0.5) / 2
     quad = []
-    y = tails[1].top + 3.0
+    y = tails[1].top + 3.6
     for pattern in patterns:
         quad.append(Row(drawing, cell, "p", 4.0, 0.5, x, y, pattern, dummy="tail", body="tail"))
         y = quad[-1].top + 4.2
@@ -220,16 +220,16 @@ def draw(drawing):
     sink = [unit("xsinkp", "foldp", "vbn", "vss", ng=6, l=1.5), unit("xsinkn", "foldn", "vbn", "vss", ng=6, l=1.5)]
     cmc = [unit("xcmcp", "foldp", "cmc", "vss", ng=2), unit("xcmcn", "foldn", "cmc", "vss", ng=2)]
     sinks = []
-    y = quad[1].top + 4.8
+    y = quad[1].top + 5.4
     for first, second in (([sink[0], sink[1], sink[1], sink[0]], [cmc[0], cmc[1], cmc[1], cmc[0]]),
                           ([cmc[1], cmc[0], cmc[0], cmc[1]], [sink[1], sink[0], sink[0], sink[1]])):
         units = [None] + first + second + [None]
-        tracks = {"foldp": y + 8.9, "foldn": y + 9.5, "cmc": y - 0.9, "vbn": y - 1.5, "vss": y - 2.1}
+        tracks = {"foldp": y + 8.9, "foldn": y + 10.1, "cmc": y - 0.9, "vbn": y - 1.5, "vss": y - 2.1}
         row = MixedRow(drawing, cell, "n", middle - mixed_width(units, 1.0) / 2, y, units, body="vss", finger=8.0,
                        l=1.0, tracks=tracks)
         drawing.tie_line(cell, row.mos[0].left, row.mos[-1].right, tracks["vss"], row.straps("vss"))
         sinks.append(row)
-        y = row.top + 4.2
+        y = row.top + 5.4
 
     # NMOS cascodes, ABBABAAB (equal first and second moments), on fold tracks of their own above the
     # sinks' ones
@@ -237,14 +237,14 @@ def draw(drawing):
     casnp = unit("xcasnp", "outp", "gatenp", "foldp", ng=4)
     casnn = unit("xcasnn", "outn", "gatenn", "foldn", ng=4)
     units = [None] + abbabaab(casnp, casnn) + [None]
-    y = top + 4.2
-    casn_tracks = {"foldp": top + 2.1, "foldn": top + 2.7, "vss": top + 3.3,
+    y = top + 4.8
+    casn_tracks = {"foldn": top + 2.7, "vss": top + 3.3, "foldp": top + 3.9,
                    "outp": y + 4.9, "gatenp": y + 5.5, "gatenn": y + 6.1, "outn": y + 6.7}
     casn = MixedRow(drawing, cell, "n", middle - mixed_width(units, 0.18) / 2, y, units, body="vss",
                     finger=4.0, l=0.18, tracks=casn_tracks)
 
     # n boosters, the same cell shifted
-    refn_y = top + 2.6
+    refn_y = top + 3.2
     nboost_y = refn_y + 12.2
     boosters = {}
     for k, name in enumerate(("xboostnp", "xboostnn")):
@@ -269,9 +269,9 @@ def draw(drawing):
     refn = placed_clear(drawing, cell, refn_row, casn.right + 1.2, fixed)
 
     # PMOS cascodes: four wells, one a unit, tied on the row's outer side
-    y = nboost_y + NBOOST_PMOS["vbp"] + 2.1
-    casp_tracks = {"outp": y - 0.9, "outn": y - 1.5,
-                   "gatepp": y + 8.9, "gatepn": y + 9.5, "sourcep": y + 10.1, "sourcen": y + 10.7}
+    y = nboost_y + NBOOST_PMOS["vbp"] + 3.9
+    casp_tracks = {"outp": y - 0.9, "outn": y - 2.1,
+                   "sourcep": y + 8.9, "gatepp": y + 9.5, "gatepn": y + 10.7, "sourcen": y + 11.3}
     caspp = unit("xcaspp", "outp", "gatepp", "sourcep", ng=16)
     caspn = unit("xcaspn", "outn", "gatepn", "sourcen", ng=16)
     island_width = mixed_width([None, caspp, None], 0.25, ties=(True, False))
@@ -285,8 +285,8 @@ def draw(drawing):
         track(height, islands[0].left, islands[-1].right)
 
     # PMOS sources, ABBABAAB, and the replica source at the end
-    y = islands[0].top + 4.8
-    sources_tracks = {"sourcep": y - 1.5, "sourcen": y - 0.9, "vdd": y + 8.9, "vbp": y + 9.5, "refp": y + 10.1}
+    y = islands[0].top + 6.0
+    sources_tracks = {"sourcep": y - 0.9, "sourcen": y - 2.1, "vdd": y + 8.9, "vbp": y + 9.5, "refp": y + 10.1}
     sourcep = unit("xsourcep", "sourcep", "vbp", "vdd", ng=4)
     sourcen = unit("xsourcen", "sourcen", "vbp", "vdd", ng=4)
     units = [None] + abbabaab(sourcep, sourcen) + [unit("xrefp_source", "refp", "vbp", "vdd", ng=4), None]
