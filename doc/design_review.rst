@@ -390,9 +390,10 @@ on ``signoff/pending``.
      - serious
      - Each booster has its own compensation cap and a loop-gain bench in place.
      - Row ``booster_pm`` at every corner (schematic); ``settle`` reads its error 45 ns into hold.
-       On the extracted core settle misses (1.88 mV at slow, 0.44 mV at typ) while pm stays near
-       70 deg, which points at such a doublet. Status: open (``boosh:spec:settle``,
-       ``boosh:spec:sfdr``).
+       On the extracted core settle misses at slow while pm stays near 70 deg. The cause is not a
+       small-signal doublet but the NMOS boosters' wind-up while the input pair slews, whose
+       recovery the drawn wiring delays (doc/failures.md, Extracted core). Status: open
+       (``boosh:spec:settle``, ``boosh:spec:sfdr``).
    * - D7
      - vcmref fed at 85 % of a unit shifts the output CM by about nUt ln(1/0.85).
      - serious

@@ -90,7 +90,7 @@ bench, which runs its block's schematic. Rows marked open stand on `signoff/pend
 | start_branch (own) | <= 1 % | 0.150 % | fast | schematic (bias) | met |
 
 The drawn core's own configuration (signoff/th_core.toml) passes DRC and LVS; its rows are the
-core's area (28,586 um2 against 30,000), the input switches' on resistance in the drawn core
+core's area (29,673 um2 against 30,000), the input switches' on resistance in the drawn core
 (131.4 ohm at slow against 120, open) and LU.b and the wide-metal spaces, which signoff does not
 take from a command that reads only the GDS, so `make rules` checks them in its place (10.7 um, no
 violation). signoff/crossings.toml (schematic) meets pm at both of its corners and misses settle

@@ -341,8 +341,8 @@ noise deck divides the charge on Y by 2 pF instead of 1 pF.
 No change alone reaches 150 uVrms. A larger Ch works twice, because it lowers the sampled term
 and raises beta. The output caps cut the hold term the most, by narrowing its bandwidth, and the
 quieter boosters remove only 13 % of the hold power. Together the three read 143.2 uVrms, but they
-need a redrawn core with about 2,800 um2 more MIM, while the drawn core's bounding box (28,586 um2
-from `make layout`) leaves 1,414 um2 under the core_area row. None was taken, and the stretch row
+need a redrawn core with about 2,800 um2 more MIM, while the drawn core's bounding box (29,673 um2
+from `make layout`) leaves 327 um2 under the core_area row. None was taken, and the stretch row
 stays open. A revision that redraws the core could take the larger Ch and the output caps first.
 
 ## Crossings
@@ -383,7 +383,43 @@ OTA outputs 65.6 against 74.7 fF, the fold nodes 125 against 138 fF and the PMOS
 booster outputs 58.3 against 67.2 fF of wiring. The settle bench shows the cause of most of it: 45 ns into
 hold the extracted core is still 1.88 mV from its final value at slow and 0.44 mV at typ (0.18 mV
 at fast), against 0.00083 mV on the schematic, while the loop's phase margin stays at 70-71 deg.
-The slow part is therefore not the main loop's; the boosters' loops, whose outputs and fold nodes
-now carry 40-140 fF of wiring each, are the first suspect (design review D6 foresaw such a
-doublet). Not yet mended: the booster loops' bandwidth on the extracted core, and the two sides'
-routing in the channel and the OTA made alike.
+The slow part is therefore not the main loop's. The next two notes give its cause and what has
+been mended. Not yet mended: the NMOS boosters' large-signal recovery at slow.
+
+**Held output still moving 45 ns into hold.** We cut the settle bench down to one full-scale step
+with a stretched hold (2.7 us instead of 6.8 us) and ran it with ngspice on copies of the extracted
+netlist. At the start of hold X jumps from the input to the reset outputs and throws Y by -170 and
++100 mV. The input pair then steers its whole 240 uA tail into one fold node, whose sink takes only
+160 uA, so that node rises to 0.55 V and its NMOS booster drives the cascode gate from 0.51 V down to
+0.11 V. When the input difference reverses, that cascode stays off until the booster has slewed back
+(about 22 mV/ns, 18 ns), and the PMOS branch alone carries the output 117 mV past its final value.
+The error 45 ns into hold is the ringing after this overshoot (-2.9 mV at 40 ns, -0.39 mV at 45 ns,
+typ). The schematic goes through the same event about 6 ns sooner at slow. With every wiring
+capacitor removed the event ends about 4 ns earlier at typ (-0.054 mV at 45 ns), but no one class of
+wiring explains it: removing Y's wiring, the fold nodes', the outputs' or the boosters' moves it by
+0.5 to 2 ns each, and removing the capacitors between the two sides' nets (yp-yn, xp-xn,
+voutp-voutn, otap-otan, foldp-foldn, sourcep-sourcen and the cascode gates, 200 fF in all) moves it
+by 2 ns. So the small-signal doublet of design review D6 is not the cause. The booster's wind-up is,
+and every capacitor on the slewing path delays the recovery. Two changes to the boosters made it
+worse in the same short run:
+
+- Comp caps of 8 um instead of 10 um, to take back the wiring on the booster outputs: the overshoot
+  ends 1 ns earlier but rings more, 0.55 mV at 45 ns (typ).
+- Boosters at twice the current (every booster device twice as wide): their loops ring, 0.82 mV at
+  typ and 1.82 mV at slow, and the OTA would need about 40 um more width.
+
+**The two sides' tracks side by side in the OTA and the channel.** The fold tracks of the sink rows,
+the PMOS cascodes' source and gate tracks, the PMOS sources' tracks and the OTA's output tracks ran
+as p and n pairs 0.6 um apart, and in the channel voutp ran beside voutn and yp beside yn. This made
+the large coupling between the sides (foldp-foldn 46 fF, sourcep-sourcen 32 fF, yp-yn 23.6 fF,
+otap-otan 14.2 fF) and gave the two sides different neighbours (yn beside the sinks' vss, otan
+beside the boosters' vbp, gatepn between two sourcen tracks). Fix: the p and n tracks of each row are
+1.2 um apart or have a quiet track between them, each cascode gate track lies beside its own source
+track, the rows are moved apart to make room (the core is 6 um taller, 29,673 um2), and in the
+channel vss runs between voutp and voutn and cmc between yp and yn. The couplings fall to 21, 5.2,
+20 and 7 fF, and the sides' totals of wiring come together: Y 75.8 and 81.4 fF, fold nodes 105.8 and
+107.0 fF, PMOS cascode gates 59.3 and 60.2 fF, sources 82.0 and 82.7 fF, OTA outputs 58.7 and 59.6 fF.
+The settle bench now reads 0.192 mV at typ and 1.61 mV at slow (signoff sim, extracted core), and
+the sfdr bench 58.1 dB at slow, with the second harmonic still first (-58.1 dBc, then -60.3 dBc for
+the third). The sfdr record is read at the same 45 ns into hold: the same record read at 48 ns gives
+67.5 dB and at 50 ns 75.7 dB, so the missing SFDR is the same late recovery as the settling error.
