@@ -423,3 +423,16 @@ The settle bench now reads 0.192 mV at typ and 1.61 mV at slow (signoff sim, ext
 the sfdr bench 58.1 dB at slow, with the second harmonic still first (-58.1 dBc, then -60.3 dBc for
 the third). The sfdr record is read at the same 45 ns into hold: the same record read at 48 ns gives
 67.5 dB and at 50 ns 75.7 dB, so the missing SFDR is the same late recovery as the settling error.
+
+**More cascode current removes the wind-up.** A fold node winds its booster up only while the pair
+gives it more than its sink passes, so we raised the cascode current in the same short run at slow,
+by scaling the sinks and the PMOS sources of the extracted netlist (the present wiring kept). Sinks
+at 1.25 times (150 uA of vbn units a side, 190 uA with cmc) and sources at 1.75 times (70 uA) read
+0.0011 mV at 45 ns against 1.68 mV as drawn; the overshoot falls from 145 to 88 mV and the output is
+within 0.2 mV by 32 ns. Sinks at 1.5 and sources at 2.5 times read 0.017 mV, sinks at 2 and sources at
+4 times 0.016 mV. Sources at twice the current with the sinks as drawn read 0.0097 mV, but the cmc
+units then carry the difference and the output CM ends 42 mV above vcm, so the sinks must grow with
+the sources. The change costs about 60 uA (0.07 mW at 1.2 V), but in units of the present size it
+needs 3 more sink units and 3 more source units a side, and the rows have no room for them inside the
+30,000 um2 of the core: a sources row of 8 units a side would be 113 um long against the OTA's 85.5 um.
+It also raises the sinks' and sources' share of the noise and the offset. Not taken yet.
