@@ -429,7 +429,7 @@ gives it more than its sink passes, so we raised the cascode current in the same
 by scaling the sinks and the PMOS sources of the extracted netlist (the present wiring kept). Sinks
 at 1.25 times (150 uA of vbn units a side, 190 uA with cmc) and sources at 1.75 times (70 uA) read
 0.0011 mV at 45 ns against 1.68 mV as drawn; the overshoot falls from 145 to 88 mV and the output is
-within 0.2 mV by 32 ns. Sinks at 1.5 and sources at 2.5 times read 0.017 mV, sinks at 2 and sources at
+within 0.2 mV by 34 ns. Sinks at 1.5 and sources at 2.5 times read 0.017 mV, sinks at 2 and sources at
 4 times 0.016 mV. Sources at twice the current with the sinks as drawn read 0.0097 mV, but the cmc
 units then carry the difference and the output CM ends 42 mV above vcm, so the sinks must grow with
 the sources. The change costs about 60 uA (0.07 mW at 1.2 V), but in units of the present size it
