@@ -194,6 +194,10 @@ def draw(drawing):
     def track(y, x1, x2):
         drawing.hwire(cell, 3, min(x1, x2), max(x1, x2), y, 0.3)
 
+    # The p and n tracks of a row stand 1.2 um apart or have a quiet net between them, and each
+    # side gets like neighbours. Tracks of the two sides 0.6 um apart coupled the sides by up to
+    # 46 fF and slowed the hold's recovery on the extracted core.
+
     # tail: two rows of 48 fingers
     tail = [unit("xtail", "tail", "vbp", "vdd", ng=48)]
     middle = row_width(tail, 1.0) / 2
@@ -268,7 +272,8 @@ def draw(drawing):
 
     refn = placed_clear(drawing, cell, refn_row, casn.right + 1.2, fixed)
 
-    # PMOS cascodes: four wells, one a unit, tied on the row's outer side
+    # PMOS cascodes: four wells, one a unit, tied on the row's outer side; the output tracks clear of
+    # the boosters' vbp, each gate track beside its own source track
     y = nboost_y + NBOOST_PMOS["vbp"] + 3.9
     casp_tracks = {"outp": y - 0.9, "outn": y - 2.1,
                    "sourcep": y + 8.9, "gatepp": y + 9.5, "gatepn": y + 10.7, "sourcen": y + 11.3}

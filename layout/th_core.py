@@ -18,7 +18,8 @@ CHANNEL_X = 78.5
 PITCH = 1.0
 SUPPLY = 0.6
 
-# channel lines from left to right: nets of the sampling side first, those that reach the OTA last
+# channel lines from left to right: nets of the sampling side first, those that reach the OTA last;
+# vss runs between voutp and voutn, and cmc between yp and yn
 CHANNEL = ("p2", "p2b", "voutp", "vss", "voutn", "p1", "p1b", "vdd", "yp", "cmc", "yn")
 
 # the sampling network's supplies and p1 come out on its left: a line each down the left side and
