@@ -419,7 +419,9 @@ track, the rows are moved apart to make room (the core is 6 um taller, 29,673 um
 channel vss runs between voutp and voutn and cmc between yp and yn. The couplings fall to 21, 5.2,
 20 and 7 fF, and the sides' totals of wiring come together: Y 75.8 and 81.4 fF, fold nodes 105.8 and
 107.0 fF, PMOS cascode gates 59.3 and 60.2 fF, sources 82.0 and 82.7 fF, OTA outputs 58.7 and 59.6 fF.
-The settle bench now reads 0.192 mV at typ and 1.61 mV at slow (signoff sim, extracted core), and
+The settle bench now reads 0.192 mV at typ, 1.61 mV at slow and 0.216 mV at fast (signoff sim,
+extracted core; 0.18 mV at fast before, where the +FS step's ringing now reads 0.19 mV at 43 ns and
+0.33 mV at 47 ns, so 45 ns falls on a different part of the same ringing), and
 the sfdr bench 58.1 dB at slow, with the second harmonic still first (-58.1 dBc, then -60.3 dBc for
 the third). The sfdr record is read at the same 45 ns into hold: the same record read at 48 ns gives
 67.5 dB and at 50 ns 75.7 dB, so the missing SFDR is the same late recovery as the settling error.
