@@ -422,7 +422,7 @@ channel vss runs between voutp and voutn and cmc between yp and yn. The coupling
 The settle bench now reads 0.192 mV at typ, 1.61 mV at slow and 0.216 mV at fast (signoff sim,
 extracted core; 0.18 mV at fast before, where the +FS step's ringing now reads 0.19 mV at 43 ns and
 0.33 mV at 47 ns, so 45 ns falls on a different part of the same ringing), and
-the sfdr bench 58.1 dB at slow, with the second harmonic still first (-58.1 dBc, then -60.3 dBc for
+the sfdr bench 58.1 dB at slow and 72.1 dB at typ (69.4 dB before), with the second harmonic still first at slow (-58.1 dBc, then -60.3 dBc for
 the third). The sfdr record is read at the same 45 ns into hold: the same record read at 48 ns gives
 67.5 dB and at 50 ns 75.7 dB, so the missing SFDR is the same late recovery as the settling error.
 
