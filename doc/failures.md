@@ -420,10 +420,10 @@ channel vss runs between voutp and voutn and cmc between yp and yn. The coupling
 20 and 7 fF, and the sides' totals of wiring come together: Y 75.8 and 81.4 fF, fold nodes 105.8 and
 107.0 fF, PMOS cascode gates 59.3 and 60.2 fF, sources 82.0 and 82.7 fF, OTA outputs 58.7 and 59.6 fF.
 The settle bench now reads 0.192 mV at typ, 1.61 mV at slow and 0.216 mV at fast (signoff sim,
-extracted core; 0.18 mV at fast before, where the +FS step's ringing now reads 0.19 mV at 43 ns and
-0.33 mV at 47 ns, so 45 ns falls on a different part of the same ringing), and
-the sfdr bench 58.1 dB at slow and 72.1 dB at typ (69.4 dB before), with the second harmonic still first at slow (-58.1 dBc, then -60.3 dBc for
-the third). The sfdr record is read at the same 45 ns into hold: the same record read at 48 ns gives
+extracted core). Fast read 0.18 mV before. Its +FS step still rings there (0.19 mV at 43 ns, 0.33 mV
+at 47 ns), and 45 ns now falls on a higher part of that ringing. The sfdr bench reads 58.1 dB at slow
+and 72.1 dB at typ (69.4 dB before), with the second harmonic still first at slow (-58.1 dBc, then
+-60.3 dBc for the third). The sfdr record is read at the same 45 ns into hold: the same record read at 48 ns gives
 67.5 dB and at 50 ns 75.7 dB, so the missing SFDR is the same late recovery as the settling error.
 
 **More cascode current removes the wind-up.** A fold node winds its booster up only while the pair
@@ -433,7 +433,7 @@ at 1.25 times (150 uA of vbn units a side, 190 uA with cmc) and sources at 1.75 
 0.0011 mV at 45 ns against 1.68 mV as drawn; the overshoot falls from 145 to 88 mV and the output is
 within 0.2 mV by 34 ns. Sinks at 1.5 and sources at 2.5 times read 0.017 mV, sinks at 2 and sources at
 4 times 0.016 mV. Sources at twice the current with the sinks as drawn read 0.0097 mV, but the cmc
-units then carry the difference and the output CM ends 42 mV above vcm, so the sinks must grow with
+units then carry the difference and the output CM ends 39 mV above vcm (3 mV below as drawn), so the sinks must grow with
 the sources. The change costs about 60 uA (0.07 mW at 1.2 V), but in units of the present size it
 needs 3 more sink units and 3 more source units a side, and the rows have no room for them inside the
 30,000 um2 of the core: a sources row of 8 units a side would be 113 um long against the OTA's 85.5 um.
