@@ -16,8 +16,10 @@ REFRESH_BOTTOM = 22.6
 SENSE_VIA, REFRESH_VIA = SENSE_TOP + 1.2, REFRESH_BOTTOM - 1.2
 
 # the channel between the rows, from the PMOS row up
-CHANNEL = ["p1b", "p2b", "vcm", "vcmref", "cmc", "outp", "outn",
-           "refresh_outp", "refresh_outn", "refresh_cmcp", "refresh_cmcn", "p2", "p1"]
+# cmc runs between outp and outn, so a held differential output couples no net charge onto it, and
+# each refresh_cmc track lies between its own refresh_out track and a quiet reference.
+CHANNEL = ["p1b", "p2b", "refresh_outp", "refresh_cmcp", "vcmref", "outp", "cmc", "outn",
+           "vcm", "refresh_cmcn", "refresh_outn", "p2", "p1"]
 CHANNEL_Y = SENSE_TOP + 0.9
 PMOS_Y = SENSE_TOP - 12.0
 NMOS_Y = CHANNEL_Y + (len(CHANNEL) - 1) * 0.6 + 0.9
