@@ -45,16 +45,22 @@ xvbn_pscas vbn vcp vbn_stop vbn_stop sg13_lv_pmos w=8u l=1u ng=1 as=2.4p ad=2.4p
 xvbn_cas vbn vcn vbn_low vss sg13_lv_nmos w=96u l=0.75u ng=12 as=16.8p ad=14.4p ps=116.2u pd=99.6u
 xvbn vbn_low vbn vss vss sg13_lv_nmos w=16u l=1.5u ng=2 as=4.8p ad=2.4p ps=33.2u pd=16.6u $ unit of the vbn sinks
 
-* vcmref's feed is 85 % of a unit, which puts cmc about 5 mV above vcmref at balance. That
-* offsets the charge that the cmfb switches leave on cmc, about -7 mV at the output, and keeps
-* room below +20 mV for the CM's rise at full scale at slow (+13 mV, function bench).
-xcmref_p cmref_top vbp vdd vdd sg13_lv_pmos w=20.4u l=1u ng=3 as=4.08p ad=4.08p ps=27.8u pd=27.8u
-xcmref_pcas vcmref vcmi cmref_top cmref_top sg13_lv_pmos w=5.1u l=0.5u ng=1 as=1.53p ad=1.53p ps=10.8u pd=10.8u
-xcmref_ps cmref_stop vbp vdd vdd sg13_lv_pmos w=6.8u l=1u ng=1 as=2.04p ad=2.04p ps=14.2u pd=14.2u
-xcmref_pscas vcmref vcp cmref_stop cmref_stop sg13_lv_pmos w=6.8u l=1u ng=1 as=2.04p ad=2.04p ps=14.2u pd=14.2u
-xcmref_cas vcmref vcn cmref_low vss sg13_lv_nmos w=96u l=0.75u ng=12 as=16.8p ad=14.4p ps=116.2u pd=99.6u
+* vcmref: a cmc sink unit held at the fold level
+* The unit's gate comes from a follower, so its drain can stay near the fold level while vcmref
+* sits below it (about 0.14 V at ff, 125 C), where a cascoded diode let the drain fall 63 mV under
+* the fold nodes and vcmref rose against cmc. The feed is 75 % of a unit, which puts cmc about
+* 18 mV above vcmref at typical and 12 mV at fast, to offset the charge that the cmfb switches and
+* the drawn cmfb leave on cmc. The 2 pF sits on the follower's input, where it sets the loop's
+* dominant pole.
+xcmref_p cmref_top vbp vdd vdd sg13_lv_pmos w=18u l=1u ng=3 as=3.6p ad=3.6p ps=24.8u pd=24.8u
+xcmref_pcas cmref_drive vcmi cmref_top cmref_top sg13_lv_pmos w=4.5u l=0.5u ng=1 as=1.35p ad=1.35p ps=9.6u pd=9.6u
+xcmref_ps cmref_stop vbp vdd vdd sg13_lv_pmos w=6u l=1u ng=1 as=1.8p ad=1.8p ps=12.6u pd=12.6u
+xcmref_pscas cmref_drive vcp cmref_stop cmref_stop sg13_lv_pmos w=6u l=1u ng=1 as=1.8p ad=1.8p ps=12.6u pd=12.6u
+xcmref_cas cmref_drive vcn cmref_low vss sg13_lv_nmos w=96u l=0.75u ng=12 as=16.8p ad=14.4p ps=116.2u pd=99.6u
 xcmref cmref_low vcmref vss vss sg13_lv_nmos w=16u l=1u ng=2 as=4.8p ad=2.4p ps=33.2u pd=16.6u $ unit of the cmc sinks
-xcmref_c vcmref vss cap_cmim w=36u l=36u $ 2 pF against the refresh caps' kick
+xcmref_follow vdd cmref_drive vcmref vss sg13_lv_nmos w=2u l=1u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u
+xcmref_follow_n vcmref vbn vss vss sg13_lv_nmos w=16u l=1.5u ng=2 as=4.8p ad=2.4p ps=33.2u pd=16.6u $ unit
+xcmref_c cmref_drive vss cap_cmim w=36u l=36u $ 2 pF
 
 * vcmi: follower from vcn at about the fold level, 0.13-0.18 V
 * Low enough that the tail keeps its Vds at ss, -40 C, and made of MOS only, so it does not
