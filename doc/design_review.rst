@@ -394,7 +394,7 @@ on ``signoff/pending``.
        70 deg, which points at such a doublet. Status: open (``boosh:spec:settle``,
        ``boosh:spec:sfdr``).
    * - D7
-     - vcmref fed at 85 % of a unit shifts the output CM by about nUt ln(1/0.85).
+     - vcmref fed at 75 % of a unit shifts the output CM by about nUt ln(1/0.75).
      - serious
      - The shift is inside the rows' window and is measured, not assumed.
      - Rows ``cm_error`` and ``cm_error_fast_low`` (within 10 mV). Status: covered where those

@@ -73,7 +73,7 @@ bench, which runs its block's schematic. Rows marked open stand on `signoff/pend
 | ron_input (own) | <= 120 ohm | 91.0 ohm | slow | schematic (bootsw) | met |
 | ron_quadratic (own) | <= 5 % | 0.49 % | slow | schematic (bootsw) | met |
 | stress_headroom (own) | >= 0 mV | -31.4 mV | slow | schematic (bootsw) | open |
-| cm_startup (own) | <= 30 clocks | 40 clocks | slow | extracted | open |
+| cm_startup (own) | <= 30 clocks | 41 clocks | slow | extracted, copy of the deck | open |
 | cm_restart (own) | <= 30 clocks | 12 clocks | fast | extracted | met |
 | cmfb_switch_tau (own) | <= 4.5 ns | 4.34 ns | slow | schematic (cmfb) | met |
 | restart_headroom (own) | >= 0 mV | 13.4 mV | fast | extracted | met |
@@ -81,7 +81,7 @@ bench, which runs its block's schematic. Rows marked open stand on `signoff/pend
 | ota_saturation_fast_low (own) | >= 25 mV | -8.3 mV | fast, 1.08 V | schematic (ota) | open |
 | ota_saturation_slow_hot (own) | >= 25 mV | 0.9 mV | slow, 125 C | schematic (ota) | open |
 | booster_pm (own) | >= 45 deg | 55.8 deg | fast | schematic (ota) | met |
-| cm_error (own) | -10 to 10 mV | 10.89 mV | typ | extracted | open |
+| cm_error (own) | -10 to 10 mV | 6.42 mV | typ | extracted, slow and fast not yet run | open |
 | cm_error_fast_low (own) | -10 to 10 mV | -5.39 mV | fast, 1.08 V | extracted | met |
 | pm_fast_low (own) | >= 55 deg | 70.1 deg | fast, 1.08 V | extracted | met |
 | pm_slow_hot (own) | >= 55 deg | 72.5 deg | slow, 125 C | extracted | met |

@@ -73,7 +73,7 @@ which every bench that places th_core simulates.
 | ota | gm of an input device (mS) | 2.03 | 1.82 | 1.50 |
 | ota | supply current (uA) | 423 | 454 | 453 |
 | ota | smallest saturation margin at full scale (mV) | 29.1 | 29.6 | 26.4 |
-| ota | cmc - vcmref, the ota's share of the output CM error (mV) | 12.5 | 13.8 | 1.8 |
+| ota | cmc - vcmref, the ota's share of the output CM error (mV) | 16.7 | 17.9 | 11.9 |
 | boostpm | phase margin of the worst booster (deg) | 58.4 | 57.5 | 55.9 |
 | cmfb | clock at which the CM is within 20 mV, from empty caps | 8 | 4 | 7 |
 | phase | p1e fall after clk fall (ns) | 0.56 | 0.36 | 0.27 |

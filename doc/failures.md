@@ -180,6 +180,20 @@ at typical and fast leakage still starts it in 0.1 to 4.2 us (startup bench, sch
 **Start-up branch too strong.** A 0.15 um / 20 um pull-up drew 0.29 uA after start. Fix: 60 um
 long, about 0.1 uA.
 
+**vcmref's replica below the fold level at fast.** vcmref was a cmc sink unit in a cascoded diode.
+At ff, 1.32 V, 125 C vcmref (0.145 V) lies below the fold level, so the cascode gave out and the
+unit's drain sat at 0.137 V against 0.200 V on the fold nodes, and cmc - vcmref, which the CMFB
+copies to the output CM, fell from 11.0 mV at typical to -1.5 mV at fast (ota bench, schematic).
+A cascode of 24 um / 0.5 um instead of 96 um / 0.75 um left the spread at 8.8 mV. Fix: the unit's
+gate comes from a 2 um / 1 um follower with a vbn unit under it, so the cascode keeps its drain
+33-45 mV above the fold nodes at every corner, and the 2 pF moved to the follower's input, where
+it sets the loop's dominant pole (a 40 fC kick into vcmref settles within 1 mV in 50 ns). cmc -
+vcmref then reads 17.9, 16.7 and 11.9 mV at typ, slow and fast, with the feed at 75 % of a unit
+(85 % read 12.2 and 4.4 mV at typ and fast). At ss, 1.08 V, 125 C it reads 21.9 mV, and the ota bench's
+CM servo (vcmref plus 20 times the output CM error) then leaves the output CM 1.1 mV off vcm,
+beyond the bench's 1 mV check, so ota_saturation_slow_hot prints no figure. A servo gain of 50 or
+200 let the CM check pass but lost the loop crossover there, so the bench is unchanged.
+
 ## Phase generator
 
 **Gaps too short at ff, 1.32 V, -40 C.** With sg13g2_dlygate4sd1_1 in the feedback paths the gap from
@@ -387,3 +401,42 @@ The slow part is therefore not the main loop's; the boosters' loops, whose outpu
 now carry 40-140 fF of wiring each, are the first suspect (design review D6 foresaw such a
 doublet). Not yet mended: the booster loops' bandwidth on the extracted core, and the two sides'
 routing in the channel and the OTA made alike.
+
+**Output CM off vcm on the extracted core.** The function bench read cm_error 10.89 mV at typ,
+10.18 mV at slow and -8.29 mV at fast on the extracted core (6.55 and -7.17 mV at typ and fast on
+the schematic), and cm_startup 40 clocks at slow. Copies of the extracted netlist in the function
+deck (first 35 clocks) sorted the causes:
+
+| copy | typ (mV) | fast (mV) |
+|---|---|---|
+| as extracted | 11.4 | -7.8 |
+| couplings of cmc and the refresh nodes to p1, p1b, p2 and p2b removed | 10.8 | - |
+| every wiring capacitance of cmc and the refresh nodes removed | 9.9 | -6.1 |
+| schematic | 6.5 | -7.2 |
+| schematic, ideal CMFB switches (clock 24) | 8.4 | -3.8 |
+| CMFB channel reordered (below) | 2.2 | -17.8 |
+| reordered, and the vcmref replica below at 80 % | - | -10.6 |
+
+All read at clock 31, where the input crosses zero. The cmc-p1b coupling (2.9 fF against 0.46 fF to
+p1) is not the cause: p1 and p1b swing both ways within each cycle, so removing it moved the held
+CM by only -0.6 mV, and the track CM by -6.7 mV. Two things were. First, the cmc track ran beside
+outp's and not outn's (7.95 fF against 1.33 fF), so the held differential output moved the output
+CM by +-2.9 mV between the peaks of the input (13.9 mV at the negative peak, 8.4 mV at the
+positive one, typ). Second, the spread between corners comes mostly from the OTA's cmc balance
+against vcmref (under Bias), with 1.5 mV from the CMFB switches and 2-3 mV from the wiring. The
+channel now runs cmc between outp and outn (7.97 and 7.94 fF) and each refresh_cmc track between
+its own refresh_out track and a quiet reference. That also removed a 2.75 fF coupling from
+refresh_cmcn to p2, which had lifted the CM by about 9.5 mV at every corner, so the held CM is flat
+with the input and about 9.5 mV lower. With the vcmref replica mended and its feed at 75 %, the
+function bench reads 6.42 mV at typ (cm_startup 9 clocks, err_mv 0.874 mV). Copies of the deck
+cut after the last clock before en falls, which give the same cm_clock_0 and cm_error_mv_0, read
+8.28 mV and 41 clocks at slow and -5.63 mV and 9 clocks at fast. The spread from typ to fast
+fell from 19.2 to 12.1 mV.
+
+**CM peak at slow grew with the vcmref follower.** At the positive peak of the input the CM at slow
+rises from about 6 mV to 25.5 mV (clock 39), and the CM in track rises by 6 mV over clocks 35 to 42
+and decays over the next ten clocks, so cm_startup reads 41 clocks against 30. With the reordered
+channel and the old vcmref the same copy peaked at 12.2 mV (2.2 mV at zero input) and the track CM
+stayed flat. The likely cause is that vcmref now has only the follower and its wiring to hold it
+against the refresh caps in hold, while the 2 pF used to sit on vcmref itself. Not yet tried:
+capacitance back on vcmref with a stronger follower that keeps the loop stable.
