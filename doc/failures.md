@@ -430,7 +430,8 @@ refresh_cmcn to p2, which had lifted the CM by about 9.5 mV at every corner, so 
 with the input and about 9.5 mV lower. With the vcmref replica mended and its feed at 75 %, the
 function bench reads 6.42 mV at typ (cm_startup 9 clocks, err_mv 0.874 mV). Copies of the deck
 cut after the last clock before en falls, which give the same cm_clock_0 and cm_error_mv_0, read
-8.28 mV and 41 clocks at slow and -5.63 mV and 9 clocks at fast. The spread from typ to fast
+8.28 mV and 41 clocks at slow, -5.63 mV and 9 clocks at fast, and -1.19 mV at fast, 1.08 V
+(-5.39 mV before). The spread from typ to fast
 fell from 19.2 to 12.1 mV.
 
 **CM peak at slow grew with the vcmref follower.** At the positive peak of the input the CM at slow
