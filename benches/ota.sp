@@ -22,7 +22,8 @@ vodset vodset 0 0
 bdiff diff 0 v = v(outp) - v(outn) - v(vodset)
 rdiff diff diffslow 1meg
 cdiff diffslow 0 1
-bcm cm 0 v = v(vcmref) + 20 * ((v(outp) + v(outn)) / 2 - v(vcm))
+vcmtrim cmtrim 0 dc 0
+bcm cm 0 v = v(vcmref) + v(cmtrim) + 20 * ((v(outp) + v(outn)) / 2 - v(vcm))
 rcm cm cmslow 1meg
 ccm cmslow 0 1
 
@@ -37,7 +38,11 @@ vaccm cmc cmslow dc 0 ac 0
 set num_threads=1
 save all
 
-* balanced operating point
+* balanced operating point; the CM servo then starts from the cmc that the ota needs, so that its
+* finite gain leaves no CM error at the full-scale points
+op
+let trim = v(cmc) - v(vcmref)
+alter vcmtrim dc = $&trim
 op
 let idd = -i(vddota)
 let gm = @n.xota.xinp.nsg13_lv_pmos[gm]

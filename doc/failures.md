@@ -150,6 +150,13 @@ and since refn does not follow vdd, a fold level low enough for 1.08 V takes 10 
 at 1.32 V, where the locked corners' row ota_saturation holds 25 mV now. None was taken. A stack
 with a lower vdss, or an output stage with one device per side, is what the row needs.
 
+**OTA bench's CM servo short of its own check.** The ota bench holds the output CM at vcm through
+cmc with a gain of 20 on the CM error, so cmc's distance from vcmref, which the vcmref feed at 75 %
+of a unit raised to 21.9 mV at ss, 1.08 V, 125 C, left the CM 1.1 mV off vcm, past the bench's 1 mV
+check, and the saturation row printed no figure. Fix: the servo starts from the cmc of a first
+operating point, so its gain only has to hold what the full-scale points change (0.33 mV of
+margin at ss, 1.08 V, 125 C, the other corners unchanged).
+
 **Wide single PMOS fingers.** A 24 um feed device carried 1.9 times the current of the 32 um unit
 that it mirrored. The kit's PMOS model loses current per um in single fingers wider than about
 16 um (0.33 uA/um at 32 um against 1.44 uA/um at 8 um, same bias, typical). Fix: no finger wider
