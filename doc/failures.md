@@ -425,8 +425,22 @@ so with wcs passives it falls to 6.1 uA at ff, 125 C and the PMOS branch of the 
 At positive full scale the array precharged to the opposite side lifts foldp, xcasnp stays off
 for 36 ns with its booster at its floor, and voutp overshoots by 57 mV at 45 ns (function bench,
 ff 1.32 V 125 C wcs; 4.85 mV at tt with wcs). Fix: none yet, since the circuit is frozen while the
-core is drawn. A unit that does not follow rhigh's absolute value, or more current in the PMOS
-branch, is the likely remedy; neither was tried. doc/crossings.md has the figures.
+core is drawn. doc/crossings.md has the figures. Three attempts at ff, 1.32 V, 125 C with wcs passives, each on a
+scratch copy of src/ run through signoff/crossings.toml's benches (schematic, src/ of commit
+f1e85b4 for the first and f1a7e2c for the others):
+
+| change | settle | OTA saturation margin | cost |
+|---|---|---|---|
+| none | 47.4 mV | 17.0 mV | |
+| unit at 12 uA (rhigh 12.3 um instead of 14.8 um) | 8.27 mV | 19.9 mV | ota_saturation_fast_low -16.1 mV (from -8.3) |
+| unit at 14 uA (rhigh 10.6 um) | 3.91 mV | 22.3 mV | more supply current, 1.08 V margins not run |
+| sinks at 1.25 times and PMOS sources at 1.75 times the width, unit as drawn | 0.61 mV | 17.0 mV | cmc - vcmref -15.1 mV; 3 more sink and source units a side |
+
+The rhigh unit's value sets the current only by a third or so of its change, since kT/q and the
+fold levels do not follow it, and the miss goes with the cascode branches' share of the tail. More
+cascode current is the same change that removes the booster wind-up on the extracted core (under
+Extracted core), and it nearly closes this crossing too. It needs a redrawn OTA, since its units do
+not fit the core's area as drawn, so none was taken.
 
 **PMOS cascode lost at full scale at ss, 1.08 V, 125 C.** With a full-scale input xcaspp is
 64 mV out of saturation and the output CM rises by 26 mV, to 32 mV from vcm, so the CM leaves its
