@@ -436,9 +436,8 @@ f1e85b4 for the first and f1a7e2c for the others):
 | unit at 14 uA (rhigh 10.6 um) | 3.91 mV | 22.3 mV | more supply current, 1.08 V margins not run |
 | sinks at 1.25 times and PMOS sources at 1.75 times the width, unit as drawn | 0.61 mV | 17.0 mV | cmc - vcmref -15.1 mV; 3 more sink and source units a side |
 
-The rhigh unit's value sets the current only by a third or so of its change, since kT/q and the
-fold levels do not follow it, and the miss goes with the cascode branches' share of the tail. More
-cascode current is the same change that removes the booster wind-up on the extracted core (under
+A larger unit helps but costs margin at 1.08 V, and the miss goes with the cascode branches' share
+of the tail. More cascode current is the same change that removes the booster wind-up on the extracted core (under
 Extracted core), and it nearly closes this crossing too. It needs a redrawn OTA, since its units do
 not fit the core's area as drawn, so none was taken.
 
