@@ -50,7 +50,7 @@ array of hold-capacitor units in common centroid and S2 of both sides as one ABB
 left above the CMFB (`layout/cmfb.py`), and the OTA (`layout/ota.py`: the input pair as a
 cross-quad, sinks, cascodes and PMOS sources in ABBA rows, each booster's pair interleaved) on the
 right. One Metal4 line per net in the channel between them joins the blocks' Metal3 ports. Every
-channel runs along x. `make layout` writes build/layout/th_core.gds (181.2 um x 157.7 um, 0.0286
+channel runs along x. `make layout` writes build/layout/th_core.gds (181.2 um x 163.7 um, 0.0297
 mm2 against the 0.03 mm2 budget); `signoff run signoff/th_core.toml` runs the kit's DRC, LVS, the
 input switches' resistance on the extracted core, and `layout/rules.py`, which measures LU.b
 (largest distance from an N+ area to a substrate tie, 10.7 um against 20 um) and the wide-metal
