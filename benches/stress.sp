@@ -109,10 +109,10 @@ foreach skew early late
   end
 
   * a device whose probe failed keeps the negative start value, and then no figure is printed
-  let peaks = vector(78)*0 - 1
+  let peaks = vector(72)*0 - 1
   let k = 0
   foreach c a b e f c d
-    let second = k ge 52
+    let second = k ge 48
     let phi = v(p1)*(1 - second) + v(p2)*second
     let phib = v(p1b)*(1 - second) + v(p2b)*second
     let vout = v({$c}_out)
@@ -130,16 +130,15 @@ foreach skew early late
     let peaks[k + 1] = peak(supply, gate, top)
     let peaks[k + 2] = peak(bottom, phib, ground)
     let peaks[k + 3] = peak(vin, gate, bottom)
-    let peaks[k + 4] = peak(bottom, supply, bottom)
-    let peaks[k + 5] = peak(vin, phi, bottom)
-    let peaks[k + 6] = peak(top, control, gate)
-    let peaks[k + 7] = peak(top, gate, control)
-    let peaks[k + 8] = peak(control, phi, bottom)
-    let peaks[k + 9] = peak(control, gate, bottom)
-    let peaks[k + 10] = peak(gate, supply, tail)
-    let peaks[k + 11] = peak(tail, phib, bottom)
-    let peaks[k + 12] = peak(supply, phib, tail)
-    let k = k + 13
+    let peaks[k + 4] = peak(vin, phi, bottom)
+    let peaks[k + 5] = peak(top, control, gate)
+    let peaks[k + 6] = peak(top, gate, control)
+    let peaks[k + 7] = peak(control, phi, bottom)
+    let peaks[k + 8] = peak(control, gate, bottom)
+    let peaks[k + 9] = peak(gate, supply, tail)
+    let peaks[k + 10] = peak(tail, phib, bottom)
+    let peaks[k + 11] = peak(supply, phib, tail)
+    let k = k + 12
   end
   if vecmin(peaks) ge 0
     let headroom = (vecmax(v(vdd)) + 0.05 - vecmax(peaks))*1000

@@ -8,21 +8,15 @@ import pya
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from draw import Drawing, MixedRow, Unit, um  # noqa: E402
 
-# boost tile: the 20 um x 28 um boost cap's bottom plate, with the switch's small devices under it.
-# The cap reaches EXTEND below the PMOS row, where the bottom plate's MOS cap xhold stands.
+# boost tile: the 20 um boost cap's bottom plate, with the switch's small devices under it
 TILE = 21.2
 TILE_PITCH = 22.0
-CAP_W, CAP_L = 20.0, 28.0
-EXTEND = CAP_L - CAP_W
-HOLD_Y, PMOS_Y, NMOS_Y, BAND_Y = -2.5, 2.55, 10.0, 19.2
-TAB_X, TAB_Y = 13.0, -0.91 - EXTEND
+PMOS_Y, NMOS_Y, BAND_Y = 2.55, 10.0, 19.2
+TAB_X, TAB_Y = 13.0, -0.91
 
 # tile columns (x in the tile) and the band's tracks below its rows, outward
-# tail keeps away from phib, whose fall would kick it and the gate below vss at turn-on
-COLUMN = {"p1": 15.6, "vss": 16.3, "gate": 17.0, "control": 17.7, "tail": 18.4, "vdd": 19.1,
-          "phib": 19.8, "vin": 20.5}
-PMOS_TRACKS = {"top": 5.45, "gate": 6.05, "vdd": 6.65, "tail": 1.65, "control": 1.05, "phib": -0.15}
-HOLD_TRACKS = {"bottom": -3.4, "vdd": -4.0, "vss": -4.6}
+COLUMN = {"p1": 15.6, "vss": 16.3, "gate": 17.0, "control": 17.7, "tail": 18.4, "phib": 19.1,
+          "vdd": 19.8, "vin": 20.5}
 BOTTOM_X = 5.0
 BAND_BELOW = [BAND_Y - 0.9 - k * 0.6 for k in range(5)]
 BAND_ABOVE = [BAND_Y + 2.0 + 0.9 + k * 0.6 for k in range(2)]
@@ -47,15 +41,15 @@ def boost_tile(drawing, cell, name, x, nets):
     for role in ("gate", "top", "bottom", "control", "tail"):
         net[role] = f"{name}_{role}"
 
-    drawing.cap(cell, CAP_W, CAP_L, x + 0.6, 0.6 - EXTEND, f"{name}.xboost")
+    drawing.cap(cell, 20.0, 20.0, x + 0.6, 0.6, f"{name}.xboost")
 
     pmos = MixedRow(drawing, cell, "p", x + 0.3, PMOS_Y, [
         Unit(f"{name}.xcharge", net["top"], net["gate"], net["vdd"], ng=2),
         Unit(f"{name}.xlift", net["gate"], net["control"], net["top"], ng=2),
         Unit(f"{name}.xkeep", net["top"], net["gate"], net["control"], ng=1, finger=0.3, l=0.3),
         Unit(f"{name}.xraise", net["vdd"], net["phib"], net["tail"], ng=1, finger=1.5),
-    ], body=net["top"], tracks={net[role]: height for role, height in PMOS_TRACKS.items()},
-        ties=(True, False))
+    ], body=net["top"], above=[net["top"], net["gate"], net["vdd"]],
+        below=[net["control"], net["tail"], net["phib"]], ties=(True, False))
     nmos = MixedRow(drawing, cell, "n", x + 0.3, NMOS_Y, [
         Unit(f"{name}.xground", net["bottom"], net["phib"], net["vss"], ng=1),
         Unit(f"{name}.xinput", net["vin"], net["gate"], net["bottom"], ng=1, finger=1.0),
@@ -66,32 +60,26 @@ def boost_tile(drawing, cell, name, x, nets):
         Unit(f"{name}.xoff", net["tail"], net["phib"], net["bottom"], ng=1),
     ], body=net["vss"], above=[net["bottom"], net["vin"], net["control"], net["gate"], net["tail"]],
         below=[net["vss"], net["phib"], net["phi"], net["vdd"]])
-    hold = MixedRow(drawing, cell, "n", x + 0.3, HOLD_Y, [
-        Unit(f"{name}.xhold", net["bottom"], net["vdd"], net["bottom"], ng=2, l=0.8),
-    ], body=net["vss"], tracks={net[role]: height for role, height in HOLD_TRACKS.items()})
 
     # every track across the tile, so the columns can meet it
     heights = {}
-    for row, side in ((pmos, "p"), (nmos, "n"), (hold, "h")):
+    for row, side in ((pmos, "p"), (nmos, "n")):
         for key, height in row.tracks.items():
             drawing.hwire(cell, 3, x + 0.3, x + TILE - 0.3, height, 0.3)
             role = next(role for role, value in net.items() if value == key)
             heights[(side, role)] = height
 
     # top plate: TopMetal1 tab below the bottom plate, down to Metal4 and up to the PMOS row
-    drawing.metal(cell, 6, x + TAB_X - 0.82, TAB_Y - 0.82, x + TAB_X + 0.82, 1.6 - EXTEND)
+    drawing.metal(cell, 6, x + TAB_X - 0.82, TAB_Y - 0.82, x + TAB_X + 0.82, 1.6)
     drawing.via(cell, x + TAB_X, TAB_Y, 4, 6, pads=[4, 5])
     drawing.vwire(cell, 4, x + TAB_X, TAB_Y, heights[("p", "top")])
     drawing.column(cell, x + TAB_X, [heights[("p", "top")]])
 
-    # bottom plate straight up from its track, and down to xhold
+    # bottom plate straight up from its track
     drawing.via(cell, x + BOTTOM_X, heights[("n", "bottom")], 3, 5, pads=[4])
-    drawing.column(cell, x + BOTTOM_X, [heights[("h", "bottom")], heights[("n", "bottom")]])
 
-    for role in ("control", "tail", "phib"):
+    for role in ("control", "tail", "phib", "vdd"):
         drawing.column(cell, x + COLUMN[role], [heights[("p", role)], heights[("n", role)]])
-    drawing.column(cell, x + COLUMN["vdd"], [heights[("h", "vdd")], heights[("p", "vdd")], heights[("n", "vdd")]])
-    drawing.column(cell, x + COLUMN["vss"], [heights[("h", "vss")], heights[("n", "vss")]])
     return heights
 
 
