@@ -50,8 +50,10 @@ on ``signoff/pending``.
        vdd + 0.05 V; wells and junctions stay within the kit's ratings.
      - ``stress`` bench at every corner with the input at vdd/2 +- 0.3 V, beyond the top of the
        range + 50 mV and the bottom - 50 mV, S3 under the array kick, and the measured phase skew
-       (row 17); project row ``stress_headroom`` holds its headroom at or above 0 (1.4 mV at
-       slow). Status: covered.
+       (row 17); project row ``stress_headroom`` holds its headroom at or above 0. It read 5.3 mV
+       at slow with the switch's wire estimates and reads -31.4 mV without them; a larger boost
+       cap with a bottom-plate MOS cap read 1.4 mV but cost the whole circuit its settling
+       (doc/failures.md). Status: open (``boosh:spec:stress_headroom``).
    * - 4
      - A start-up time measured from a fixed point or a first crossing counts the ramp itself with
        the 100 us ramp, and goes negative when the bias follows the supply.
@@ -251,8 +253,8 @@ on ``signoff/pending``.
      - A cross-coupled inv_2 pair on each phase aligns the complements (at most 29 ps apart); the
        switch's keeper is 0.3 um / 0.3 um and its precharge device 1.5 um.
      - ``restart`` prints the skew of each phase pair at the core's pins; ``stress`` drives the
-       skew measured at its supply, 20 ps earlier and 20 ps later (``stress_headroom``, 1.4 mV
-       at slow). Status: covered.
+       skew measured at its supply, 20 ps earlier and 20 ps later (``stress_headroom``, -31.4 mV
+       at slow without wire estimates). Status: open (``boosh:spec:stress_headroom``).
    * - 22
      - The CMFB transmission gates had no resistance sweep over 0.29-0.79 V, only two time
        constants at slow.
@@ -276,7 +278,7 @@ on ``signoff/pending``.
      - xinput is 1 um, which halves the kick. The gate cannot fall first at the top of the range,
        because its discharge path is driven from vdd and conducts only once the bottom plate is
        below about vdd - Vt.
-     - ``stress`` and ``restart`` print the kick at the input pin (38.3 mV at vinp, fast). Status:
+     - ``stress`` and ``restart`` print the kick at the input pin (42.8 mV at vinp, fast). Status:
        open (``bootsw_turnoff_order``).
 
    * - 15
@@ -350,7 +352,7 @@ on ``signoff/pending``.
      - The outputs stay joined through S4's static transmission gate, which needs no boost.
        The ``rest`` bench empties the boost caps of the input switches and S4 and takes cmc to
        ground, then to vdd, while en is low, and lets go before en returns.
-     - Rows ``rest_headroom`` (15.9 mV, the outputs driven to vdd) and ``rest_cm_restart``
+     - Rows ``rest_headroom`` (9.4 mV, the outputs driven to vdd) and ``rest_cm_restart``
        (21 clocks, cmc from vdd) at fast, extracted core (``signoff sim signoff/boosh.toml rest
        --corner fast``); ``tests/test_rest.py``. Status: covered.
    * - D2

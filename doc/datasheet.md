@@ -33,7 +33,7 @@ CMFB needs at most 15 clocks from empty caps (function bench, every corner).
 
 | block | contents |
 |---|---|
-| bootsw | bootstrapped NMOS switch, 14 um in 2 um fingers, 20 um x 28 um MIM boost cap; the input switches, S3 and S4 |
+| bootsw | bootstrapped NMOS switch, 14 um in 2 um fingers, 20 um x 20 um MIM boost cap; the input switches, S3 and S4 |
 | sampler | Ch of 4 x 250 fF MIM units, top plate on Y; S2, 6 um NMOS |
 | ota | folded cascode, PMOS pair of 120 um / 0.5 um, 240 uA tail, 40 uA cascode branches, NMOS folding of 12 vbn and 4 cmc units per side; folded boosters on the NMOS cascodes, mirror boosters on the PMOS cascodes |
 | cmfb | switched-capacitor CMFB, 253 fF sense and 121 fF refresh caps, transmission gates |
@@ -61,10 +61,10 @@ which every bench that places th_core simulates.
 
 | bench | figure | slow | typ | fast |
 |---|---|---|---|---|
-| ron | input switch Ron over 0.29-0.79 V (ohm) | 85.0 | 62.0 | 60.9 |
-| ron | quadratic part of Ron (%) | 0.36 | 0.11 | 0.005 |
-| stress | headroom to vdd + 0.05 V with the measured phase skew +-20 ps (mV) | 1.4 | 15.4 | 8.7 |
-| stress | kick into the input behind 100 ohm at turn-off (mV) | 19.8 | 32.3 | 36.7 |
+| ron | input switch Ron over 0.29-0.79 V (ohm) | 91.0 | | |
+| ron | quadratic part of Ron (%) | 0.49 | | |
+| stress | headroom to vdd + 0.05 V with the measured phase skew +-20 ps (mV) | -31.4 | | |
+| stress | kick into the input behind 100 ohm at turn-off (mV) | 20.2 | 32.0 | 37.0 |
 | cmfb_switch | worst CMFB switch pair with its refresh cap (ns) | 4.42 | 0.27 | 0.09 |
 | ota | open-loop gain (dB) | 88.6 | 87.8 | 85.3 |
 | ota | gain at +-0.2 V per side, worse polarity (dB) | 88.7 | 87.9 | 85.3 |

@@ -60,8 +60,9 @@ path with a 1 um lift discharged the gate in about 0.4 ns but left the kick at 4
 xinput is 1 um instead of 2 um, which halves the current that it draws while the bottom plate
 falls (32.0 mV at typ, 20.2 mV at slow, 37.0 mV at fast in the stress bench). At vinp in the whole
 circuit (restart bench) the kick reads 42.8 mV at fast, against 65.3 mV with the 2 um device.
-With the 20 um x 28 um boost cap and xhold (below) the stress bench reads 32.3 mV at typ, 19.8 mV
-at slow and 36.7 mV at fast, and the restart bench 38.3 mV at vinp at fast on the extracted core.
+With the 20 um x 28 um boost cap and xhold of the attempt below, the stress bench read 32.3 mV at
+typ, 19.8 mV at slow and 36.7 mV at fast, and the restart bench 38.3 mV at vinp at fast on the
+extracted core.
 The turn-off order itself stays open.
 
 **S4 off after power-up with en low.** No hold phase has charged S4's boost cap then, so its gate
@@ -81,11 +82,12 @@ rose, so top stood more than vdd + 50 mV above the gate. Attempts at slow, on sc
 the schematic: an ideal 20 fF cap from the bottom plate to vss read 3.0 mV without the wiring and
 -24.5 mV with it; with tail's coupling to phib moved to vss as well, 19.1 mV with the wiring; 40 fF
 read 0.9 mV without the wiring, since a slower bottom plate lets control rise further above it when
-phib is early. Fix: xhold, an NMOS of 4 um / 0.8 um with its gate on vdd and both ends on the bottom
-plate, which holds 47 fF near vss and 10 fF at 0.9 V (typ), and in the tile the tail track and
-column moved away from phib's (0.33 fF between them in the extracted core). With the 20 um x 28 um
-boost cap below, the bench reads 1.4 mV at slow, 15.4 mV at typ and 8.7 mV at fast on the
-schematic, and 18.5 mV at slow with the extracted wiring. A 4 um / 0.5 um xhold read -1.5 mV at
+phib is early. A third attempt was xhold, an NMOS of 4 um / 0.8 um with its gate on vdd and both
+ends on the bottom plate, which holds 47 fF near vss and 10 fF at 0.9 V (typ), with the tile's tail
+track and column moved away from phib's (0.33 fF between them in the extracted core). With the
+20 um x 28 um boost cap below, the bench read 1.4 mV at slow, 15.4 mV at typ and 8.7 mV at fast on
+the schematic, and 18.5 mV at slow with the extracted wiring. It was taken out again with the boost
+cap (below), and the row stays open at -31.4 mV. A 4 um / 0.5 um xhold read -1.5 mV at
 fast, a 4 um / 1.2 um one 0.2 mV at slow.
 
 **Input switches' resistance in the drawn core.** The extracted core read 131.4 ohm at slow
@@ -94,12 +96,22 @@ The drawn gate net carries 39 fF of wiring, along the tile's tracks and the main
 top plate 15 fF, so the delivered boost fell from 14.8 to 5.1 times the load it drives. With the
 extracted wiring added to the schematic, the ron bench read 137.8 ohm, so the ron_core bench's
 own reading and the bottom plate's wiring add nothing of note, and the kit's MIM model carries no
-bottom-plate capacitance. Fix: the boost cap is 20 um x 28 um. It grows along y, over xhold
-below the PMOS row, and the sampling network still ends below the OTA's top, so the core's area
-stays at 28,586 um2. The extracted core reads 104.5 ohm at slow, 68.4 ohm at typ and 63.5 ohm at fast,
-and the schematic 85.0, 62.0 and 60.9 ohm. With the wiring, 20 um x 26 um read 117.6 ohm and
+bottom-plate capacitance. Attempt: a boost cap of 20 um x 28 um, grown along y over xhold below
+the PMOS row, within the core's area. The extracted core read 104.5 ohm at slow, 68.4 ohm at typ
+and 63.5 ohm at fast, and the schematic 85.0, 62.0 and 60.9 ohm. With the wiring, 20 um x 26 um read 117.6 ohm and
 20 um x 32 um 107.1 ohm, but the latter left -1.1 mV of stress headroom at slow without the
 wiring (with a 4 um / 0.5 um xhold).
+
+**The larger boost cap cost the whole circuit its settling.** With the 20 um x 28 um boost cap and
+xhold in every bootstrapped switch, the CI run of commit 8e0d5c4 read the function bench at 8.38 mV
+at slow against 4 mV (1.26 mV at typ, 0.98 mV at fast) and SFDR at 48.0, 58.4 and 64.2 dB at slow,
+typ and fast, all on the extracted core. The bench's converter connects its arrays through bootsw
+instances too, so the change also sharpened the array's kick 3 ns into hold. A one-step copy of
+the settle deck at typ (extracted core of commit f1a7e2c) read 2.45 mV at 45 ns with the new switch
+everywhere and 1.56 mV with the old switch in the converter only, against 0.44 mV before the
+change. Both switch changes were taken out again, so stress_headroom and ron_input_core stay open.
+A switch for them must come with the more cascode current that the booster wind-up (under
+Extracted core) needs.
 
 ## OTA
 
@@ -249,9 +261,9 @@ gate comes from a 2 um / 1 um follower with a vbn unit under it, so the cascode 
 it sets the loop's dominant pole (a 40 fC kick into vcmref settles within 1 mV in 50 ns). cmc -
 vcmref then reads 17.9, 16.7 and 11.9 mV at typ, slow and fast, with the feed at 75 % of a unit
 (85 % read 12.2 and 4.4 mV at typ and fast). At ss, 1.08 V, 125 C it reads 21.9 mV, and the ota bench's
-CM servo (vcmref plus 20 times the output CM error) then leaves the output CM 1.1 mV off vcm,
-beyond the bench's 1 mV check, so ota_saturation_slow_hot prints no figure. A servo gain of 50 or
-200 let the CM check pass but lost the loop crossover there, so the bench is unchanged.
+CM servo (vcmref plus 20 times the output CM error) then left the output CM 1.1 mV off vcm,
+beyond the bench's 1 mV check (under OTA, the servo's fix). A servo gain of 50 or 200 let the CM
+check pass but lost the loop crossover there.
 
 ## Phase generator
 
