@@ -423,7 +423,22 @@ on ``signoff/pending``.
        place and direction from the GDS.
      - ``signoff run signoff/th_core.toml`` (DRC, LVS, ``ron_input_core``, ``latchup_distance``,
        ``wide_metal_space``, ``core_area``); rows ``strain`` and ``strain_mismatch`` on the
-       drawn core. Status: covered.
+       drawn core. Status: covered, with ``strain_mismatch`` open at 0.254 mV on a new mismatch
+       draw (``boosh:spec:strain_mismatch``).
+
+   * - Drawn wiring
+     - The drawn core loaded the two sides unequally (Y 77.9 against 90.6 fF, fold nodes 125
+       against 138 fF) and coupled them (foldp-foldn 46 fF), and the CMFB's cmc track ran beside
+       outp only. The extracted core missed settle, SFDR and cm_error.
+     - serious
+     - p and n tracks of each OTA row 1.2 um apart or with a quiet track between them, vss between
+       the outputs and cmc between yp and yn in the channel, cmc between outp and outn in the
+       CMFB, vcmref's replica held at the fold level. The boosters' wind-up that remains needs
+       more cascode current (doc/failures.md, Extracted core).
+     - Rows ``cm_error`` (8.13 mV at slow, met), ``settle`` (1.63 mV at slow), ``sfdr``
+       (58.1 dB at slow) and ``cm_startup`` (41 clocks at slow), extracted core, CI run of
+       commit 1b03c43. Status: open (``boosh:spec:settle``, ``boosh:spec:sfdr``,
+       ``boosh:spec:cm_startup``).
 
 Rows 17 and 22 to 24 come from the review of the first circuit, whose findings are numbered on
 from the plan's. Rows D1 to D9 come from a review of the changes made to the plan in the corners

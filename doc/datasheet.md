@@ -119,23 +119,26 @@ doc/strain.md.
 
 ## Known limits of this release
 
+Figures from the CI run of commit 1b03c43 unless named otherwise.
+
+- The held output still moves 45 ns into hold at slow: settle reads 1.63 mV against 0.2 mV and
+  SFDR 58.1 dB against 66 dB on the extracted core. While the input pair slews at the start of
+  hold it drives one fold node past its sink, and that node's booster winds its cascode gate down
+  and recovers late. More current in the cascode branches removes it in a one-step copy of the
+  deck, but needs a redrawn OTA.
 - At 1.08 V and 125 C the OTA cannot keep 25 mV of saturation margin on every device at full
-  scale. The smallest margin is -8.3 mV at ff and 0.9 mV at ss (ota bench, schematic), with the
-  gain at full scale still 81 dB. PSP's vdss stays above about 4.5 kT/q, which leaves about 80 mV
-  of the supply for the four margins of an output stack.
-- With wcs passives the bias reference's rhigh unit falls to 6.1 uA at ff, 1.32 V, 125 C. The
-  PMOS branches then carry about half their current, and at positive full scale an NMOS cascode
-  turns off after the converter array's kick: the function bench reads 56.5 mV and the settle
-  bench 47.4 mV there (schematic, doc/crossings.md and signoff/crossings.toml).
-- On the extracted core the output common mode sits 10.9 mV above vcm at typ and 10.2 mV at slow,
-  against a 10 mV window, and at slow it enters its 20 mV window only at clock 40. The drawn
-  CMFB couples cmc more to p1b than to p1, which is a likely cause not yet tried.
-- The noise estimate reads 209 uVrms on the extracted core against the 150 uVrms stretch target.
-  Three attempts are recorded in doc/failures.md; together they would reach 143 uVrms but need
-  about 2,800 um2 more MIM.
+  scale. The smallest margin is -8.3 mV at ff and 0.3 mV at ss (ota bench, schematic), with the
+  gain at full scale still 81 dB.
+- With wcs passives at ff, 1.32 V, 125 C the bias reference's rhigh unit falls to 6.1 uA and the
+  settle bench reads 51.5 mV (signoff/crossings.toml, schematic).
+- The start-up time at slow with the 100 us ramp reads 5.40 us against 5 us since vcmref's replica
+  is driven from a follower.
+- At slow the output common mode enters its 20 mV window only at clock 41 against 30.
+- The bootstrapped switch leaves -31.4 mV of stress headroom at slow on its schematic without
+  wiring, and the input switches read 131.4 ohm at slow in the drawn core against 120 ohm.
+- The noise estimate reads 207.6 uVrms on the extracted core against the 150 uVrms stretch target.
 - The bootstrapped switch kicks 20-37 mV into the input behind 100 ohm when it opens at the top
   of the range, because its gate can only be discharged once the boost cap's bottom plate is on
   its way to vss.
-- The worst CMFB switch pair reads 4.42 ns at slow against a tenth of the phase, 4.5 ns.
-- Strain on the drawn core shifts the offset by up to 0.12 mV under a gradient of uniaxial x
-  tension across the core (doc/strain.md).
+- Strain on the drawn core shifts the offset by 0.104 mV on the nominal circuit and by 0.254 mV
+  on one mismatch sample, against 0.2 mV (doc/strain.md).

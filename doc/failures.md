@@ -265,6 +265,13 @@ CM servo (vcmref plus 20 times the output CM error) then left the output CM 1.1 
 beyond the bench's 1 mV check (under OTA, the servo's fix). A servo gain of 50 or 200 let the CM
 check pass but lost the loop crossover there.
 
+**Start-up slowed by the vcmref follower.** With vcmref's replica driven from a follower whose
+input carries the 2 pF, the startup bench reads 5.40 us at slow with the 100 us ramp against 5 us
+(CI run of commit 1b03c43), where the earlier replica read 3.99 us; the same bench on a copy of the
+earlier bias block read 3.99 us again. The follower's input node is charged by the replica's feed
+only after the bias has started. Not yet mended; with the start-up row unmet the planted start-up
+fault cannot be judged either.
+
 ## Phase generator
 
 **Gaps too short at ff, 1.32 V, -40 C.** With sg13g2_dlygate4sd1_1 in the feedback paths the gap from
@@ -401,6 +408,12 @@ unstrained offset was still rising (0.296 to 0.311 mV from the fourth to the ten
 strained one falling (0.320 to 0.295 mV), so the sixth samples crossed by chance, while the offset
 deck moved by less than 0.001 mV over the same samples and gives -0.0255 mV at the tenth. Fix: none;
 the strain bench stays on the offset deck.
+
+**A new mismatch draw over the strain limit.** The redrawn core renumbers its devices, so the strain
+bench's two mismatch samples are new draws (unstrained offsets +0.23 and -0.58 mV against +1.30 and
++2.74 mV before). Sample 1 moves by 0.254 mV under uniaxial x tension rising from the left edge
+against 0.2 mV (CI run of commit 1b03c43, width method, extracted core; 0.104 mV on the nominal
+circuit, 0.053 mV on sample 2). Not yet analysed.
 
 ## Noise
 
