@@ -1,7 +1,7 @@
 # BOOSH datasheet
 
 BOOSH samples a 0.8 Vpp differential input at 10 MS/s and holds it for a SAR converter's 1 pF
-arrays. It runs from one supply of 1.08-1.32 V and draws 0.64 mW at 1.2 V. Every figure here comes
+arrays. It runs from one supply of 1.08-1.32 V and draws 0.73 mW at 1.2 V (power bench, typical, extracted core, CI run of commit 1b03c43). Every figure here comes
 from ngspice. The block figures below come from the schematic, from `signoff sim
 signoff/boosh.toml BENCH --corner CORNER`: the ron, stress, cmfb_switch and phase rows at the
 commit that added the rest state with en low, the ota and boostpm rows at commit 222a35e. The

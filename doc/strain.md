@@ -57,6 +57,12 @@ CI), width method:
 | mismatch sample 1 | +1.296 mV | 0.110 mV | the same |
 | mismatch sample 2 | +2.736 mV | 0.066 mV | the same |
 
+The CI run of commit 1b03c43, on the core with the two sides' tracks kept apart and the CMFB's
+channel reordered, read 0.104 mV on the nominal circuit and 0.254 and 0.053 mV on the two samples,
+each under uniaxial x tension rising from an edge. The redrawn core numbers its devices anew, so
+those samples are new mismatch draws (unstrained offsets +0.23 and -0.58 mV), and the first of them
+misses the 0.2 mV limit (signoff/pending).
+
 The uniform cases move the offset by at most 0.027 mV. The gradients along x give the largest
 shifts, on the nominal circuit as much as on the samples, so they come from the drawn core's own
 arrangement rather than from the mismatch draw: under uniaxial x tension the nominal circuit moves
