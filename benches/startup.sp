@@ -19,8 +19,12 @@ sholdn xbias.beta_gate_n 0 hold 0 holdswitch
 .model holdswitch sw(vt=0.5 vh=0.1 ron=100 roff=1e15)
 
 * vbn: NMOS unit and the tail and folding gates
+* Each NMOS load sits under a cascode on vcn, as the OTA's sinks do. With its drain on the
+* ramping supply, the unit's own drain-induced barrier lowering moved its current by 5 % over
+* the last tenth of the 100 us ramp, which is the bench's and not the bias block's.
 vload_vbn vdd load_vbn 0
-xload_vbn load_vbn vbn 0 0 sg13_lv_nmos w=2u l=0.5u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u
+xload_vbn_cas load_vbn vcn load_vbn_mid 0 sg13_lv_nmos w=2u l=0.25u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u
+xload_vbn load_vbn_mid vbn 0 0 sg13_lv_nmos w=2u l=0.5u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u
 c_vbn vbn 0 0.3p
 
 * vbp: PMOS unit and the load gates
@@ -47,7 +51,8 @@ c_vcmi vcmi 0 1p
 
 * vcmref: NMOS unit and the refresh caps
 vload_vcmref vdd load_vcmref 0
-xload_vcmref load_vcmref vcmref 0 0 sg13_lv_nmos w=2u l=0.5u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u
+xload_vcmref_cas load_vcmref vcn load_vcmref_mid 0 sg13_lv_nmos w=2u l=0.25u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u
+xload_vcmref load_vcmref_mid vcmref 0 0 sg13_lv_nmos w=2u l=0.5u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u
 c_vcmref vcmref 0 0.1p
 
 .save v(vdd) i(vload_vbn) i(vload_vbp) i(vload_vcn) i(vload_vcp) i(vload_vcmi) i(vload_vcmref) i(vstartsense) i(vbiassense)

@@ -62,7 +62,7 @@ holds the first three and no longer the fourth; `.ci/run` has not been run again
 | droop | <= 0.2 mV | 0.012 mV | fast | extracted | met |
 | pm | >= 55 deg | 71.45 deg | fast | extracted | met |
 | cm_pm | >= 45 deg | 78.58 deg | slow | extracted | met |
-| startup | <= 5 us | 5.40 us | slow, 100 us ramp | schematic (bias) | open |
+| startup | <= 5 us | 2.37 us (signoff sim after that run, bench loads cascoded) | slow, 100 us ramp | schematic (bias) | met |
 | power | <= 2 mW | 0.731 mW | typ | extracted | met |
 | noise (stretch) | <= 150 uVrms | 207.6 uVrms | typ | extracted, .noise estimate | open |
 | model_sfdr1024 | >= 66 dB | - | - | model not built | open |

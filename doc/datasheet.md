@@ -131,8 +131,6 @@ Figures from the CI run of commit 1b03c43 unless named otherwise.
   gain at full scale still 81 dB.
 - With wcs passives at ff, 1.32 V, 125 C the bias reference's rhigh unit falls to 6.1 uA and the
   settle bench reads 51.5 mV (signoff/crossings.toml, schematic).
-- The start-up time at slow with the 100 us ramp reads 5.40 us against 5 us since vcmref's replica
-  is driven from a follower.
 - At slow the output common mode enters its 20 mV window only at clock 41 against 30.
 - The bootstrapped switch leaves -31.4 mV of stress headroom at slow on its schematic without
   wiring, and the input switches read 131.4 ohm at slow in the drawn core against 120 ohm.

@@ -267,10 +267,16 @@ check pass but lost the loop crossover there.
 
 **Start-up slowed by the vcmref follower.** With vcmref's replica driven from a follower whose
 input carries the 2 pF, the startup bench reads 5.40 us at slow with the 100 us ramp against 5 us
-(CI run of commit 1b03c43), where the earlier replica read 3.99 us; the same bench on a copy of the
-earlier bias block read 3.99 us again. The follower's input node is charged by the replica's feed
-only after the bias has started. Not yet mended; with the start-up row unmet the planted start-up
-fault cannot be judged either.
+(CI run of commit 1b03c43), where the earlier replica read 3.99 us. Cause: not the 2 pF. Every
+bias voltage is settled within 0.2 us of the supply passing 90 %, but the supply still rises for
+10 us after that, and two things follow it. The bench's NMOS load units had their drains on the
+ramping supply, and their own drain-induced barrier lowering moved their currents by 5 % over
+that last tenth; and vcmref itself rises 1.8 mV there (vbn 0.7 mV), since the PMOS feeds copy the
+OTA tail's drain-source voltage and so carry more current as vdd rises. Together the vcmref load
+left its 5 % band at 5.40 us. Fix: each NMOS load in the startup bench sits under a cascode on
+vcn, as the OTA's sinks do; the bench then reads 2.37 us at slow with the 100 us ramp, 0.37 us
+with the 100 ns ramp, and 0.18 us at fast (schematic), and with the planted start-up fault the
+bias stays off (20 us, the whole record, at slow with the 100 us ramp).
 
 ## Phase generator
 
