@@ -281,6 +281,41 @@ benches/crossing_runs.toml startup --corner fast_wcs` and `--corner typ_wcs`) an
 (`signoff sim signoff/boosh.toml startup --corner typ`). The figures in the tables above are the
 old division's.
 
+## After the cascode current change
+
+The function bench missed at ff, 1.32 V, 125 C with wcs passives and the settle row of
+signoff/crossings.toml missed there too, both from the NMOS boosters' wind-up (doc/failures.md,
+Crossings). With the folding sinks at 140 uA of vbn units a side and the PMOS sources at 60 uA
+(src/ota.spice), the runs below read as follows. They ran on a scratch copy of src/ with those
+widths and finger counts but the earlier junction areas, through copies of the configurations
+named that point at it (schematic in every case).
+
+```
+signoff sim benches/crossing_runs.toml function --corner fast_wcs
+signoff sim benches/crossing_runs.toml function --corner typ_wcs
+signoff sim signoff/crossings.toml settle --corner fast_wcs
+signoff sim signoff/boosh.toml function --corner slow --at temp=125 --at vdd=1.08 --schematic
+```
+
+| crossing | bench | figure | value | limit | status |
+|---|---|---|---|---|---|
+| ff, 1.32 V, 125 C, wcs | function | err_mv | 0.782 mV (56.5 mV before) | <= 4 mV | met |
+| ff, 1.32 V, 125 C, wcs | function | cm_clock_0, cm_clock_1 | 7, 10 clocks | <= 30 clocks | met |
+| ff, 1.32 V, 125 C, wcs | function | cm_error_mv_0 | -7.25 mV (-11.3 mV before) | -10 to 10 mV | met |
+| ff, 1.32 V, 125 C, wcs | settle | err_mv | 0.522 mV (51.5 mV before) | <= 0.2 mV | missed |
+| tt, 1.2 V, 27 C, wcs | function | err_mv | 0.319 mV (4.85 mV before) | <= 4 mV | met |
+| tt, 1.2 V, 27 C, wcs | function | cm_clock_0, cm_clock_1 | 7, 8 clocks | <= 30 clocks | met |
+| tt, 1.2 V, 27 C, wcs | function | cm_error_mv_0 | 7.82 mV | -10 to 10 mV | met |
+| ss, 1.08 V, 125 C, wcs | function | err_mv | 0.486 mV | <= 4 mV | met |
+| ss, 1.08 V, 125 C, wcs | function | cm_clock_0, cm_clock_1 | 6, 8 clocks (42 and 19 before) | <= 30 clocks | met |
+| ss, 1.08 V, 125 C, wcs | function | cm_error_mv_0 | 12.19 mV | -10 to 10 mV | missed |
+
+The settle row at ff, 1.32 V, 125 C with wcs passives still misses, since the rhigh unit falls to
+6.1 uA there and the cascode branches carry a smaller share of the tail than at the locked corners.
+At ss, 1.08 V, 125 C the output CM now enters its window at clock 6, but ends 12.2 mV above vcm
+(8.1 mV at slow, ss, 1.08 V, -40 C, on the extracted core). That miss has not been analysed yet and
+stands on signoff/pending.
+
 ## Earlier runs
 
 Earlier runs at ff 1.08 V 125 C, ss 1.08 V 125 C and ss with bcs passives read a start-up time of

@@ -612,6 +612,14 @@ fell from 19.2 to 12.1 mV.
 rises from about 6 mV to 25.5 mV (clock 39), and the CM in track rises by 6 mV over clocks 35 to 42
 and decays over the next ten clocks, so cm_startup reads 41 clocks against 30. With the reordered
 channel and the old vcmref the same copy peaked at 12.2 mV (2.2 mV at zero input) and the track CM
-stayed flat. The likely cause is that vcmref now has only the follower and its wiring to hold it
-against the refresh caps in hold, while the 2 pF used to sit on vcmref itself. Not yet tried:
-capacitance back on vcmref with a stronger follower that keeps the loop stable.
+stayed flat. We took vcmref for the cause, since the 2 pF had moved from vcmref to the follower's
+input, and ran copies of the function deck at slow (extracted core, first 48 clocks) with a cap on
+vcmref. 0.15 pF and 0.38 pF read 24.7 and 25.8 mV at clock 40 against 21.3 mV without, and
+cm_startup 41 and 42 clocks. The records showed the real cause. In the hold of clock 40 the
+full-scale step winds the NMOS booster up (under Extracted core), voutp overshoots to 984 mV against
+its 737 mV, the output CM moves by up to 150 mV within the hold, and cmc swings by 95 mV. That
+disturbance reaches the bias lines, so vcmref dips by 8 mV (5.6 mV with the 0.38 pF), and the CMFB
+then holds the CM high by the dip plus the 4 mV that cmc rises. The same copy with the larger
+cascode current (sinks at 7/6, sources at 1.5 times the width in the extracted netlist) keeps the CM
+within 5 mV of vcm from clock 7 on (4.9 mV at clock 40), with held errors within 0.68 mV. Fix: the
+cascode current of 60 uA a side (under Extracted core); no capacitance was added to vcmref.
