@@ -22,6 +22,12 @@ PBOOST_NMOS = {"out": 11.3, "mirror": 11.9, "dref": 12.5, "dsense": 13.1, "tail"
 PBOOST_NMOS_Y = 15.8
 JOINS = (16.5, 17.5, 18.5)
 
+# The p boosters stand outside the OTA, side by side. Their inputs and outputs come in on Metal3 lines
+# over their PMOS rows, the n side's below the p side's, each gate line with vdd under it and each
+# source line with vdd over it, so that the two sides see alike neighbours.
+PBOOST_BUS = {"gatepn": -0.3, "sourcen": 0.3, "gatepp": 1.5, "sourcep": 2.1}
+PBOOST_SHIELDS = (0.9, 2.7)
+
 # in a booster cell: the comp cap's bottom plate corner, the top-plate tab, the bottom-plate via, the
 # columns from the sense and ref tracks
 CAP_X, TAB_X, PLATE_VIA_X, SENSE_X, REF_X = 2.5, 8.1, 3.3, 14.0, 21.5
@@ -113,11 +119,8 @@ def nboost(drawing, name):
     return cell, width, nmos
 
 
-def pboost(drawing, name):
-    """A PMOS cascode's booster: NMOS pair into PMOS mirrors, output at the cascode gate.
-
-    Returns its cell and width."""
-    cell = drawing.cell(f"ota_{name}")
+def pboost_units(name):
+    """The PMOS and NMOS rows of a p booster."""
     prefix = f"{OTA}{name}."
 
     def unit(device, drain, gate, source, **options):
@@ -127,23 +130,72 @@ def pboost(drawing, name):
     source_mirror = unit("xsource_mirror", "mirror", "dsense", "vdd", ng=1)
     diode_ref = unit("xdiode_ref", "dref", "dref", "vdd", ng=1)
     source_out = unit("xsource_out", "out", "dref", "vdd", ng=1)
-    pmos = MixedRow(drawing, cell, "p", 0, 0, [None, diode_sense, source_mirror, diode_ref, source_out,
-                                               source_out, diode_ref, source_mirror, diode_sense, None],
-                    body="vdd", finger=8.0, l=0.5, tracks=PBOOST_PMOS)
+    pmos = [None, diode_sense, source_mirror, diode_ref, source_out, source_out, diode_ref, source_mirror,
+            diode_sense, None]
 
     tail = unit("xtail", "tail", "vbn", "vss", ng=2, l=1.5)
     sense = unit("xsense", "dsense", "sense", "tail", ng=1, finger=2.0)
     ref = unit("xref", "dref", "ref", "tail", ng=1, finger=2.0)
     load_mirror = unit("xload_mirror", "mirror", "mirror", "vss", ng=1, finger=4.0, l=4.0)
     load_out = unit("xload_out", "out", "mirror", "vss", ng=1, finger=4.0, l=4.0)
-    nmos = MixedRow(drawing, cell, "n", 0, PBOOST_NMOS_Y, [None, tail, sense, ref, load_mirror, load_out, None],
-                    body="vss", finger=8.0, l=1.0, tracks=PBOOST_NMOS)
+    nmos = [None, tail, sense, ref, load_mirror, load_out, None]
+    return pmos, nmos
+
+
+def pboost_cell_width():
+    pmos, nmos = pboost_units("xboostpp")
+    return max(mixed_width(pmos, 0.5), mixed_width(nmos, 1.0))
+
+
+def pboost(drawing, name):
+    """A PMOS cascode's booster: NMOS pair into PMOS mirrors, output at the cascode gate.
+
+    Returns its cell and width."""
+    cell = drawing.cell(f"ota_{name}")
+    pmos_units, nmos_units = pboost_units(name)
+    pmos = MixedRow(drawing, cell, "p", 0, 0, pmos_units, body="vdd", finger=8.0, l=0.5, tracks=PBOOST_PMOS)
+    nmos = MixedRow(drawing, cell, "n", 0, PBOOST_NMOS_Y, nmos_units, body="vss", finger=8.0, l=1.0,
+                    tracks=PBOOST_NMOS)
 
     width = max(nmos.right, pmos.right)
     booster_tracks(drawing, cell, width, PBOOST_PMOS, PBOOST_NMOS, ("dsense", "dref", "mirror"))
     drawing.tie_line(cell, nmos.mos[0].left, nmos.mos[-1].right, PBOOST_NMOS["vss"], nmos.straps("vss"))
     comp_cap(drawing, cell, name, PBOOST_NMOS["vss"] + 0.51 - PLATE, PBOOST_PMOS["out"], PBOOST_NMOS["vss"])
     return cell, width
+
+
+def pboosters(drawing):
+    """The two p boosters side by side, fed from their right edge; returns the cell and its ports
+    {port: (x, y, metal level)}, at the heights of the OTA's ports of the same names."""
+    cell = drawing.cell("ota_pboost")
+    width = pboost_cell_width()
+    xs = {"p": 0.0, "n": width + BOOSTER_GAP}
+    for side, x in xs.items():
+        child, _ = pboost(drawing, f"xboostp{side}")
+        drawing.place(cell, child, x, 0.0)
+    right = 2 * width + BOOSTER_GAP + 1.0
+    ports = {}
+
+    # supplies and the reference along the boosters' own tracks
+    for port, height in (("boost_vdd", PBOOST_PMOS["vdd"]), ("refp", PBOOST_NMOS["ref"]),
+                         ("boost_vss", PBOOST_NMOS["vss"]), ("boost_vbn", PBOOST_NMOS["vbn"])):
+        drawing.hwire(cell, 3, width, width + BOOSTER_GAP, height, 0.3)
+        drawing.hwire(cell, 3, 2 * width + BOOSTER_GAP, right, height, 0.3)
+        ports[port] = (right, height, 3)
+
+    # sense and gate lines up to each booster's tracks
+    for side, x in xs.items():
+        source, gate = PBOOST_BUS[f"source{side}"], PBOOST_BUS[f"gatep{side}"]
+        drawing.column(cell, x + SENSE_X, [source, PBOOST_NMOS["sense"]])
+        drawing.column(cell, x + TAB_X, [gate, PBOOST_PMOS["out"]])
+        drawing.hwire(cell, 3, x + SENSE_X - 0.15, right, source, 0.3)
+        drawing.hwire(cell, 3, x + TAB_X - 0.15, right, gate, 0.3)
+        ports[f"source{side}"] = (right, source, 3)
+        ports[f"gatep{side}"] = (right, gate, 3)
+    for k, height in enumerate(PBOOST_SHIELDS):
+        drawing.hwire(cell, 3, TAB_X - 1.0, right, height, 0.3)
+        ports[f"boost_shield{k}"] = (right, height, 3)
+    return cell, ports
 
 
 def clear_shift(fixed, moving, reach=2.0):
@@ -221,7 +273,7 @@ def draw(drawing):
     # Folding sinks and cmc units: ABBA over BAAB for each pair, the groups swapped between the rows.
     # The rows' vss tracks are fed from the right end, so their drop along a row is close to a
     # parabola, whose even part ABBA leaves and the second row's BAAB takes back.
-    sink = [unit("xsinkp", "foldp", "vbn", "vss", ng=6, l=1.5), unit("xsinkn", "foldn", "vbn", "vss", ng=6, l=1.5)]
+    sink = [unit("xsinkp", "foldp", "vbn", "vss", ng=7, l=1.5), unit("xsinkn", "foldn", "vbn", "vss", ng=7, l=1.5)]
     cmc = [unit("xcmcp", "foldp", "cmc", "vss", ng=2), unit("xcmcn", "foldn", "cmc", "vss", ng=2)]
     sinks = []
     y = quad[1].top + 5.4
@@ -289,29 +341,21 @@ def draw(drawing):
     for height in casp_tracks.values():
         track(height, islands[0].left, islands[-1].right)
 
-    # PMOS sources, ABBABAAB, and the replica source at the end
+    # PMOS sources, ABBABAAB
     y = islands[0].top + 6.0
-    sources_tracks = {"sourcep": y - 0.9, "sourcen": y - 2.1, "vdd": y + 8.9, "vbp": y + 9.5, "refp": y + 10.1}
-    sourcep = unit("xsourcep", "sourcep", "vbp", "vdd", ng=4)
-    sourcen = unit("xsourcen", "sourcen", "vbp", "vdd", ng=4)
-    units = [None] + abbabaab(sourcep, sourcen) + [unit("xrefp_source", "refp", "vbp", "vdd", ng=4), None]
+    sources_tracks = {"sourcep": y - 0.9, "sourcen": y - 2.1, "vdd": y + 8.9, "vbp": y + 9.5}
+    sourcep = unit("xsourcep", "sourcep", "vbp", "vdd", ng=6)
+    sourcen = unit("xsourcen", "sourcen", "vbp", "vdd", ng=6)
+    units = [None] + abbabaab(sourcep, sourcen) + [None]
     sources = MixedRow(drawing, cell, "p", 0.0, y, units, body="vdd", finger=8.0, l=1.0, tracks=sources_tracks)
     well_tie(drawing, cell, sources, "vdd")
 
-    # replica cascode in a well of its own on refp
-    replica_tracks = {"refp": y + 10.1, "vss": y + 10.7, "vcp": y + 11.3}
-    replica = MixedRow(drawing, cell, "p", sources.right + 1.4, y, [
-        None, unit("xrefp_cas", "vss", "vcp", "refp", ng=4), None], body="refp", finger=8.0, l=1.0,
-        tracks=replica_tracks, ties=(False, True))
-    track(replica_tracks["refp"], sources.right, replica.left)
-
-    # p boosters
-    pboost_y = sources.top + 4.8
-    for k, name in enumerate(("xboostpp", "xboostpn")):
-        child, pboost_width = pboost(drawing, name)
-        x = middle - BOOSTER_GAP / 2 - pboost_width if k == 0 else middle + BOOSTER_GAP / 2
-        drawing.place(cell, child, x, pboost_y)
-        boosters[name] = x
+    # The p boosters' origin, for the lines that reach them on the left. Their bus runs over the
+    # sources, where Metal3 is free, and their reference and top tracks over the replica rows.
+    pboost_y = y + 2.6
+    pboost_width = pboost_cell_width()
+    pp_x = middle - BOOSTER_GAP / 2 - pboost_width
+    pn_x = middle + BOOSTER_GAP / 2
 
     # tail and fold columns through the input pair
     quad_tracks = [row.tracks for row in quad]
@@ -340,23 +384,37 @@ def draw(drawing):
     for x, net in ((middle - 0.4, "outp"), (middle + 0.4, "outn")):
         drawing.column(cell, x, [casn_tracks[net], casp_tracks[net]])
 
-    # p boosters: sense from the source tracks, output to the cascode gates, reference from the replica
-    pp_x, pn_x = boosters["xboostpp"], boosters["xboostpn"]
+    # p boosters' sense and gate lines out to the left edge, each side's columns as far apart as
+    # the boosters' own, so the two sides' lines are equally long
+    left = -1.3
     for x, side in ((pp_x, "p"), (pn_x, "n")):
-        drawing.column(cell, x + SENSE_X, [casp_tracks[f"source{side}"], sources_tracks[f"source{side}"],
-                                           pboost_y + PBOOST_NMOS["sense"]])
-        drawing.column(cell, x + TAB_X, [casp_tracks[f"gatep{side}"], pboost_y + PBOOST_PMOS["out"]])
-    drawing.column(cell, pn_x + REF_X, [sources_tracks["refp"], pboost_y + PBOOST_NMOS["ref"]])
-    for net, height in (("vdd", PBOOST_PMOS["vdd"]), ("ref", PBOOST_NMOS["ref"]), ("vss", PBOOST_NMOS["vss"]),
-                        ("vbn", PBOOST_NMOS["vbn"])):
-        track(pboost_y + height, pp_x + pboost_width, pn_x)
+        source, gate = pboost_y + PBOOST_BUS[f"source{side}"], pboost_y + PBOOST_BUS[f"gatep{side}"]
+        drawing.column(cell, x + SENSE_X, [casp_tracks[f"source{side}"], sources_tracks[f"source{side}"], source])
+        drawing.column(cell, x + TAB_X, [casp_tracks[f"gatep{side}"], gate])
+        track(source, left, x + SENSE_X + 0.2)
+        track(gate, left, x + TAB_X + 0.2)
 
     # bias and supply lines up the right side, each row's track run out to its own
-    rights = [row.right for row in tails + sinks] + [nn_x + nboost_width, pn_x + pboost_width]
+    rights = [row.right for row in tails + sinks] + [nn_x + nboost_width]
     base = max(rights) + 0.5
     lines = {net: base + 0.7 * k for k, net in enumerate(BIAS)}
     lines["vss"] = base + 3.4
     lines["vdd"] = base + 5.4
+
+    # refp replica source and cascode above the sources, in wells of their own at the right end,
+    # their refp track level with the p boosters' reference
+    replica_y = pboost_y + PBOOST_NMOS_Y
+    replica_tracks = {"refp": pboost_y + PBOOST_NMOS["ref"], "vdd": replica_y - 1.5, "vbp": replica_y - 2.1,
+                      "vcp": replica_y - 2.7, "vss": pboost_y + PBOOST_NMOS["vss"]}
+    source_units = [None, unit("xrefp_source", "refp", "vbp", "vdd", ng=4), None]
+    cascode_units = [None, unit("xrefp_cas", "vss", "vcp", "refp", ng=4), None]
+    x = base - 0.5 - mixed_width(source_units, 1.0, ties=(True, False)) - 1.4 \
+        - mixed_width(cascode_units, 1.0, ties=(False, True))
+    replica_source = MixedRow(drawing, cell, "p", x, replica_y, source_units, body="vdd", finger=8.0, l=1.0,
+                              tracks=replica_tracks, ties=(True, False))
+    replica = MixedRow(drawing, cell, "p", replica_source.right + 1.4, replica_y, cascode_units, body="refp",
+                       finger=8.0, l=1.0, tracks=replica_tracks, ties=(False, True))
+    track(replica_tracks["refp"], left, replica.right)
     reach = {net: [] for net in lines}
     for row in tails:
         reach["vdd"].append((row.tracks["vdd"], row.right))
@@ -371,10 +429,16 @@ def draw(drawing):
         reach[net].append((nboost_y + height, nn_x + nboost_width))
     reach["vdd"].append((sources_tracks["vdd"], sources.right))
     reach["vbp"].append((sources_tracks["vbp"], sources.right))
-    reach["vss"].append((replica_tracks["vss"], replica.right))
+    reach["vdd"].append((replica_tracks["vdd"], replica_source.right))
+    reach["vbp"].append((replica_tracks["vbp"], replica_source.right))
     reach["vcp"].append((replica_tracks["vcp"], replica.right))
-    for net, height in (("vdd", PBOOST_PMOS["vdd"]), ("vss", PBOOST_NMOS["vss"]), ("vbn", PBOOST_NMOS["vbn"])):
-        reach[net].append((pboost_y + height, pn_x + pboost_width))
+
+    # the p boosters' supplies and shields, from the left edge
+    boost = {"boost_vdd": ("vdd", PBOOST_PMOS["vdd"]), "boost_vss": ("vss", PBOOST_NMOS["vss"]),
+             "boost_vbn": ("vbn", PBOOST_NMOS["vbn"])}
+    boost.update({f"boost_shield{k}": ("vdd", height) for k, height in enumerate(PBOOST_SHIELDS)})
+    for net, height in boost.values():
+        reach[net].append((pboost_y + height, left))
     bottom = tails[0].tracks["vbp"] - 0.35
     for net, x in lines.items():
         width = SUPPLY_WIDTH if net in ("vdd", "vss") else 0.3
@@ -384,7 +448,6 @@ def draw(drawing):
         drawing.vwire(cell, 4, x, bottom, min(height for height, _ in reach[net]), width)
 
     # input, output and cmc ports on the left
-    left = -1.3
     cmc_x = left + 0.5
     cmc_port = casn.bottom + 7.3
     for row in sinks:
@@ -396,7 +459,11 @@ def draw(drawing):
     for net, (x, y, level) in ports.items():
         track(y, x, cmc_x + 0.3 if net == "cmc" else (quad[0].left if net.startswith("in") else casn.left))
     ports.update({net: (x, bottom, 4) for net, x in lines.items()})
-    for net, (x, y, level) in ports.items():
+    ports.update({port: (left, pboost_y + height, 3) for port, (_, height) in boost.items()})
+    ports.update({net: (left, pboost_y + height, 3) for net, height in PBOOST_BUS.items()})
+    ports["refp"] = (left, replica_tracks["refp"], 3)
+    for port, (x, y, level) in ports.items():
+        net = boost[port][0] if port in boost else port
         drawing.label(cell, level, net, x + 0.2 if level == 3 else x, y if level == 3 else y + 0.2)
     return cell, drawing.to_origin(cell, ports)
 

@@ -14,6 +14,7 @@ from draw import Drawing  # noqa: E402
 CMFB_Y = 0.0
 SAMPLING_Y = 39.0
 OTA_Y = 0.0
+BOOSTER_SPACE = 1.0
 CHANNEL_X = 78.5
 PITCH = 1.0
 SUPPLY = 0.6
@@ -54,6 +55,19 @@ def draw(drawing):
     blocks["ota"][2] = ota_x
     for child, _, x, y in blocks.values():
         drawing.place(cell, child, x, y)
+
+    # the OTA's p boosters above the sampling network, level with their lines on the OTA's left edge
+    boosters, booster_ports = ota.pboosters(drawing)
+    _, ota_ports, _, _ = blocks["ota"]
+    right, refp, _ = booster_ports["refp"]
+    booster_x = ota_x + ota_ports["refp"][0] - BOOSTER_SPACE - right
+    booster_y = OTA_Y + ota_ports["refp"][1] - refp
+    drawing.place(cell, boosters, booster_x, booster_y)
+    for name, (x, y, _) in booster_ports.items():
+        end_x, end_y, _ = ota_ports[name]
+        if abs(booster_y + y - OTA_Y - end_y) > 0.001:
+            raise ValueError(f"booster port {name} is not level with the OTA's")
+        drawing.hwire(cell, 3, booster_x + x - 0.15, ota_x + end_x + 0.15, OTA_Y + end_y, 0.3)
 
     def port(block, name):
         _, ports, x, y = blocks[block]

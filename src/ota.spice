@@ -51,11 +51,14 @@ xtail tail vbp vdd vdd sg13_lv_pmos w=768u l=1u ng=96 as=117.6p ad=115.2p ps=813
 xinp foldn inp tail tail sg13_lv_pmos w=120u l=0.5u ng=30 as=19.2p ad=18p ps=137.6u pd=129u
 xinn foldp inn tail tail sg13_lv_pmos w=120u l=0.5u ng=30 as=19.2p ad=18p ps=137.6u pd=129u
 
-* folding sinks, 160 uA per side against 120 uA of input and 40 uA of cascode
-* 12 vbn units of 288 um2 carry most of it. The 4 cmc units are kept near the gate area that
-* the cmfb sense caps were sized for, so they set the CM loop gain and little of the offset.
-xsinkp foldp vbn vss vss sg13_lv_nmos w=192u l=1.5u ng=24 as=31.2p ad=28.8p ps=215.8u pd=199.2u
-xsinkn foldn vbn vss vss sg13_lv_nmos w=192u l=1.5u ng=24 as=31.2p ad=28.8p ps=215.8u pd=199.2u
+* folding sinks, 180 uA per side against 120 uA of input and 60 uA of cascode
+* 14 vbn units carry most of it. The 4 cmc units are kept near the gate area that the cmfb
+* sense caps were sized for, so they set the CM loop gain and little of the offset.
+* While the pair slews at the start of hold one fold node takes the whole tail. With 40 uA of
+* cascode current the NMOS cascode turned off there and its booster wound its gate down to
+* about 0.11 V, and the output overshot until the booster slewed back.
+xsinkp foldp vbn vss vss sg13_lv_nmos w=224u l=1.5u ng=28 as=36p ad=33.6p ps=249u pd=232.4u
+xsinkn foldn vbn vss vss sg13_lv_nmos w=224u l=1.5u ng=28 as=36p ad=33.6p ps=249u pd=232.4u
 xcmcp foldp cmc vss vss sg13_lv_nmos w=64u l=1u ng=8 as=12p ad=9.6p ps=83u pd=66.4u
 xcmcn foldn cmc vss vss sg13_lv_nmos w=64u l=1u ng=8 as=12p ad=9.6p ps=83u pd=66.4u
 
@@ -66,9 +69,9 @@ xcasnp outp gatenp foldp vss sg13_lv_nmos w=64u l=0.18u ng=16 as=10.8p ad=9.6p p
 xcasnn outn gatenn foldn vss sg13_lv_nmos w=64u l=0.18u ng=16 as=10.8p ad=9.6p ps=77.4u pd=68.8u
 
 * PMOS sources and cascodes
-* sources: 4 units, 40 uA per side
-xsourcep sourcep vbp vdd vdd sg13_lv_pmos w=128u l=1u ng=16 as=21.6p ad=19.2p ps=149.4u pd=132.8u
-xsourcen sourcen vbp vdd vdd sg13_lv_pmos w=128u l=1u ng=16 as=21.6p ad=19.2p ps=149.4u pd=132.8u
+* sources: 6 units, 60 uA per side, which keeps the NMOS cascode on through the slew above
+xsourcep sourcep vbp vdd vdd sg13_lv_pmos w=192u l=1u ng=24 as=31.2p ad=28.8p ps=215.8u pd=199.2u
+xsourcen sourcen vbp vdd vdd sg13_lv_pmos w=192u l=1u ng=24 as=31.2p ad=28.8p ps=215.8u pd=199.2u
 * cascodes: wells on their sources for the lowest vdss
 xcaspp outp gatepp sourcep sourcep sg13_lv_pmos w=256u l=0.25u ng=32 as=40.8p ad=38.4p ps=282.2u pd=265.6u
 xcaspn outn gatepn sourcen sourcen sg13_lv_pmos w=256u l=0.25u ng=32 as=40.8p ad=38.4p ps=282.2u pd=265.6u
