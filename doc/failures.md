@@ -574,7 +574,26 @@ units then carry the difference and the output CM ends 39 mV above vcm (3 mV bel
 the sources. The change costs about 60 uA (0.07 mW at 1.2 V), but in units of the present size it
 needs 3 more sink units and 3 more source units a side, and the rows have no room for them inside the
 30,000 um2 of the core: a sources row of 8 units a side would be 113 um long against the OTA's 85.5 um.
-It also raises the sinks' and sources' share of the noise and the offset. Not taken yet.
+It also raises the sinks' and sources' share of the noise and the offset. Taken with a new floorplan
+(next note).
+
+**Cascode current of 60 uA a side, drawn.** On copies of the extracted netlist with both the sinks
+and the sources scaled, the settle bench at slow read 0.0047 mV with 14 vbn units a side in the
+sinks and 6 units in the sources (60 uA of cascode current), and 0.014 mV with 16 and 8 units. We
+took the first (xsinkp/xsinkn 224u/1.5u, xsourcep/xsourcen 192u/1u). The sink rows now take
+7-finger entries and the sources row 6-finger ones, so both outgrew the tail rows. To keep the core
+within its area, the two p boosters left the top of the OTA and stand above the sampling network,
+fed by Metal3 lines from the OTA's left edge that run over the sources row and the boosters' PMOS
+rows. Each side's gate and source lines lie between vdd lines, the n side's below the p side's, and
+the OTA's columns onto them stand as far apart as the boosters' own, so both sides' lines are equally
+long. The refp replica source and its cascode moved above the sources, level with the boosters'
+reference track. The core is 184.5 x 153.5 um (28,327 um2). The PMOS cascodes' sources carry 112.6
+and 113.3 fF of wiring (82.0 and 82.7 fF before) and their gates 81.7 and 82.7 fF (59.3 and 60.2 fF),
+most of the rise being the gate and source lines beside each other (36.1 and 37.7 fF). On the extracted
+core the settle bench reads 0.0045 mV at slow, 0.010 mV at typ and 0.0057 mV at fast (1.63, 0.141
+and 0.191 mV before), and the pm bench 75.3 deg at slow with an 85.3 MHz crossover. The cost is in
+the ota bench (schematic): ota_saturation_fast_low falls from -8.3 to -10.0 mV, still on xcasnp,
+which now carries 60 uA.
 
 **Output CM off vcm on the extracted core.** The function bench read cm_error 10.89 mV at typ,
 10.18 mV at slow and -8.29 mV at fast on the extracted core (6.55 and -7.17 mV at typ and fast on
