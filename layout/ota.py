@@ -1,4 +1,4 @@
-"""Gain-boosted folded-cascode OTA of th_core, with its four cascode boosters and the replica devices."""
+"""Gain-boosted folded-cascode OTA of th_core, its cascode boosters and the replica devices."""
 
 import os
 import sys

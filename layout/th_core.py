@@ -1,4 +1,5 @@
-"""th_core: the sampling network and the CMFB beside the OTA, joined by straight wires in a channel."""
+"""th_core: the sampling network and the CMFB beside the OTA, joined by straight wires in a channel, and the
+OTA's p boosters above the sampling network."""
 
 import os
 import sys
