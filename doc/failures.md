@@ -592,8 +592,9 @@ and 113.3 fF of wiring (82.0 and 82.7 fF before) and their gates 81.7 and 82.7 f
 most of the rise being the gate and source lines beside each other (36.1 and 37.7 fF). On the extracted
 core the settle bench reads 0.0045 mV at slow, 0.010 mV at typ and 0.0057 mV at fast (1.63, 0.141
 and 0.191 mV before), and the pm bench 75.3 deg at slow with an 85.3 MHz crossover. The cost is in
-the ota bench (schematic): ota_saturation_fast_low falls from -8.3 to -10.0 mV, still on xcasnp,
-which now carries 60 uA.
+the ota bench (schematic): ota_saturation_fast_low falls from -8.3 to -10.0 mV and
+ota_saturation_slow_hot from 0.33 to -1.35 mV, both on xcasnp, which now carries 60 uA. The locked
+corners keep 29.6, 29.0 and 26.4 mV at typ, slow and fast.
 
 **Output CM off vcm on the extracted core.** The function bench read cm_error 10.89 mV at typ,
 10.18 mV at slow and -8.29 mV at fast on the extracted core (6.55 and -7.17 mV at typ and fast on
