@@ -591,7 +591,7 @@ reference track. The core is 184.5 x 153.5 um (28,327 um2). The PMOS cascodes' s
 and 113.3 fF of wiring (82.0 and 82.7 fF before) and their gates 81.7 and 82.7 fF (59.3 and 60.2 fF),
 most of the rise being the gate and source lines beside each other (36.1 and 37.7 fF). On the extracted
 core the settle bench reads 0.0045 mV at slow, 0.010 mV at typ and 0.0057 mV at fast (1.63, 0.141
-and 0.191 mV before), the sfdr bench 96.6 dB at slow (58.1 dB before), and the pm bench 75.3 deg
+and 0.191 mV before), the sfdr bench 96.6 dB at slow, 93.8 dB at typ and 92.6 dB at fast (58.1, 73.0 and 75.7 dB before), and the pm bench 75.3 deg
 at slow with an 85.3 MHz crossover. The settle row of signoff/crossings.toml at fast_wcs (schematic)
 falls from 51.5 to 0.55 mV. The cost is in
 the ota bench (schematic): ota_saturation_fast_low falls from -8.3 to -10.0 mV and
