@@ -2,8 +2,8 @@
 
 * one side of the converter: its 1 pF array connects in hold and is precharged in track
 .subckt converter out preset connect connectb precharge prechargeb vdd vss
-xconnect out array connect connectb vdd vss bootsw
-xprecharge preset array precharge prechargeb vdd vss bootsw
+xconnect out array connect connectb vdd vss bootsw wcb=20u
+xprecharge preset array precharge prechargeb vdd vss bootsw wcb=20u
 xarray array vss cap_cmim w=25.8u l=25.8u
 .ends
 

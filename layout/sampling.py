@@ -8,15 +8,20 @@ import pya
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from draw import Drawing, MixedRow, Unit, um  # noqa: E402
 
-# boost tile: the 20 um boost cap's bottom plate, with the switch's small devices under it
+# boost tile: the boost cap's bottom plate, with the switch's small devices under it. The input
+# switches' caps are 28 um wide, S3's and S4's 20 um.
 TILE = 21.2
 TILE_PITCH = 22.0
+INPUT_CAP = 28.0
+INPUT_PITCH = INPUT_CAP + 2.0
 PMOS_Y, NMOS_Y, BAND_Y = 2.55, 10.0, 19.2
 TAB_X, TAB_Y = 13.0, -0.91
 
 # tile columns (x in the tile) and the band's tracks below its rows, outward
-COLUMN = {"p1": 15.6, "vss": 16.3, "gate": 17.0, "control": 17.7, "tail": 18.4, "phib": 19.1,
-          "vdd": 19.8, "vin": 20.5}
+# tail keeps away from phib, whose fall would kick it and the gate below vss at turn-on
+COLUMN = {"p1": 15.6, "vss": 16.3, "gate": 17.0, "control": 17.7, "tail": 18.4, "vdd": 19.1,
+          "phib": 19.8, "vin": 20.5}
+PMOS_TRACKS = {"top": 5.45, "gate": 6.05, "vdd": 6.65, "tail": 1.65, "control": 1.05, "phib": -0.15}
 BOTTOM_X = 5.0
 BAND_BELOW = [BAND_Y - 0.9 - k * 0.6 for k in range(5)]
 BAND_ABOVE = [BAND_Y + 2.0 + 0.9 + k * 0.6 for k in range(2)]
@@ -33,23 +38,24 @@ CAP_ROWS = ("ABBA", "BAAB")
 TAB_OFFSET = 3.0
 
 
-def boost_tile(drawing, cell, name, x, nets):
-    """The boost cap of bootsw `name` at x, its PMOS and NMOS rows under it and the columns between them.
+def boost_tile(drawing, cell, name, x, nets, cap=20.0):
+    """The boost cap of bootsw `name` at x, `cap` wide, its PMOS and NMOS rows under it and the columns
+    between them.
 
     Returns the heights of the tile's tracks by role."""
     net = dict(nets)
     for role in ("gate", "top", "bottom", "control", "tail"):
         net[role] = f"{name}_{role}"
 
-    drawing.cap(cell, 20.0, 20.0, x + 0.6, 0.6, f"{name}.xboost")
+    drawing.cap(cell, cap, 20.0, x + 0.6, 0.6, f"{name}.xboost")
 
     pmos = MixedRow(drawing, cell, "p", x + 0.3, PMOS_Y, [
         Unit(f"{name}.xcharge", net["top"], net["gate"], net["vdd"], ng=2),
         Unit(f"{name}.xlift", net["gate"], net["control"], net["top"], ng=2),
         Unit(f"{name}.xkeep", net["top"], net["gate"], net["control"], ng=1, finger=0.3, l=0.3),
         Unit(f"{name}.xraise", net["vdd"], net["phib"], net["tail"], ng=1, finger=1.5),
-    ], body=net["top"], above=[net["top"], net["gate"], net["vdd"]],
-        below=[net["control"], net["tail"], net["phib"]], ties=(True, False))
+    ], body=net["top"], tracks={net[role]: height for role, height in PMOS_TRACKS.items()},
+        ties=(True, False))
     nmos = MixedRow(drawing, cell, "n", x + 0.3, NMOS_Y, [
         Unit(f"{name}.xground", net["bottom"], net["phib"], net["vss"], ng=1),
         Unit(f"{name}.xinput", net["vin"], net["gate"], net["bottom"], ng=1, finger=1.0),
@@ -58,6 +64,7 @@ def boost_tile(drawing, cell, name, x, nets):
         Unit(f"{name}.xtrack", net["control"], net["gate"], net["bottom"], ng=1, finger=0.5),
         Unit(f"{name}.xcascode", net["gate"], net["vdd"], net["tail"], ng=2),
         Unit(f"{name}.xoff", net["tail"], net["phib"], net["bottom"], ng=1),
+        Unit(f"{name}.xhold", net["bottom"], net["vdd"], net["bottom"], ng=2, l=0.8),
     ], body=net["vss"], above=[net["bottom"], net["vin"], net["control"], net["gate"], net["tail"]],
         below=[net["vss"], net["phib"], net["phi"], net["vdd"]])
 
@@ -100,8 +107,8 @@ def inputs(drawing):
     cell = drawing.cell("sampling_inputs")
     tiles = {}
     for k, (name, vin) in enumerate((("xinp", "vinp"), ("xinn", "vinn"))):
-        tiles[name] = boost_tile(drawing, cell, name, k * TILE_PITCH,
-                                 {"vin": vin, "phi": "p1", "phib": "p1b", "vdd": "vdd", "vss": "vss"})
+        tiles[name] = boost_tile(drawing, cell, name, k * INPUT_PITCH,
+                                 {"vin": vin, "phi": "p1", "phib": "p1b", "vdd": "vdd", "vss": "vss"}, INPUT_CAP)
     heights = tiles["xinp"]
 
     row = main_row(drawing, cell, 5.8, ("xinp.xswitch", "xp", "xinp_gate", "vinp"),
@@ -109,7 +116,7 @@ def inputs(drawing):
 
     # gates and inputs from each tile up to the row
     for k, (name, vin) in enumerate((("xinp", "vinp"), ("xinn", "vinn"))):
-        x = k * TILE_PITCH
+        x = k * INPUT_PITCH
         gate = row.tracks[f"{name}_gate"]
         drawing.hwire(cell, 3, row.right, x + COLUMN["vin"] + 0.2, gate, 0.3)
         drawing.hwire(cell, 3, row.right, x + COLUMN["vin"] + 0.2, row.tracks[vin], 0.3)
@@ -119,7 +126,7 @@ def inputs(drawing):
 
     # shared tile tracks across both tiles
     for role in ("phi", "phib", "vdd", "vss"):
-        drawing.hwire(cell, 3, 0.3, TILE_PITCH + TILE - 0.3, heights[("n", role)], 0.3)
+        drawing.hwire(cell, 3, 0.3, INPUT_PITCH + TILE - 0.3, heights[("n", role)], 0.3)
     return cell, heights, row
 
 
@@ -252,7 +259,7 @@ def draw(drawing):
         drawing.hwire(cell, 3, PLATE / 2 - TAB_OFFSET - 0.3, right, height, 0.3)
 
     # S2's vss down to the input tiles' vss
-    drawing.hwire(cell, 3, 2 * TILE_PITCH - 0.8 - 0.3, right - 0.4, low_heights[("n", "vss")], 0.3)
+    drawing.hwire(cell, 3, INPUT_PITCH + TILE - 0.6, right - 0.4, low_heights[("n", "vss")], 0.3)
     drawing.column(cell, right - 0.6, [low_heights[("n", "vss")], s2.tracks["vss"]])
 
     # supplies and p1 up the left side to S4's tile

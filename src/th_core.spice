@@ -11,8 +11,8 @@ xsamp xp yp vcmi p1e vss sampler
 xsamn xn yn vcmi p1e vss sampler
 
 * S3 closes the loop around Ch in hold
-xs3p voutp xp p2 p2b vdd vss bootsw
-xs3n voutn xn p2 p2b vdd vss bootsw
+xs3p voutp xp p2 p2b vdd vss bootsw wcb=20u
+xs3n voutn xn p2 p2b vdd vss bootsw wcb=20u
 
 * yp drives the inverting input, so the loop through Ch is negative. The OTA outputs leave
 * the core on their own ports, which the level above joins to voutp and voutn.
@@ -20,7 +20,7 @@ xota yn yp otap otan cmc vbp vcp vcn vbn vdd vss ota
 xcmfb voutp voutn cmc vcm vcmref p1 p1b p2 p2b vdd vss cmfb
 
 * S4 resets the outputs in track
-xs4 voutp voutn p1 p1b vdd vss bootsw
+xs4 voutp voutn p1 p1b vdd vss bootsw wcb=20u
 
 * S4's static gate: after power-up with en low no hold phase has charged S4's boost cap, so its gate
 * sits near vdd - Vt and S4 is off at slow. This gate then holds the outputs together.
