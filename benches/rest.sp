@@ -92,10 +92,10 @@ foreach rail low high
   let bottom_s4 = v(xcore.xs4.bottom)
   let control_s4 = v(xcore.xs4.control)
   let tail_s4 = v(xcore.xs4.tail)
-  let peaks = vector(60)*0 - 1
+  let peaks = vector(65)*0 - 1
   let k = 0
   foreach s inp inn s3p s3n s4
-    if k lt 24
+    if k lt 26
       let phi = v(p1)*window
       let phib = v(p1b)*window
     else
@@ -106,19 +106,19 @@ foreach rail low high
       let vin = v(vinp)*window
       let vout = v(xcore.xp)*window
     end
-    if k eq 12
+    if k eq 13
       let vin = v(vinn)*window
       let vout = v(xcore.xn)*window
     end
-    if k eq 24
+    if k eq 26
       let vin = v(voutp)*window
       let vout = v(xcore.xp)*window
     end
-    if k eq 36
+    if k eq 39
       let vin = v(voutn)*window
       let vout = v(xcore.xn)*window
     end
-    if k eq 48
+    if k eq 52
       let phi = v(p1)*window
       let phib = v(p1b)*window
       let vin = v(voutp)*window
@@ -133,15 +133,16 @@ foreach rail low high
     let peaks[k + 1] = peak(supply, gate, top)
     let peaks[k + 2] = peak(bottom, phib, ground)
     let peaks[k + 3] = peak(vin, gate, bottom)
-    let peaks[k + 4] = peak(vin, phi, bottom)
-    let peaks[k + 5] = peak(top, control, gate)
-    let peaks[k + 6] = peak(top, gate, control)
-    let peaks[k + 7] = peak(control, phi, bottom)
-    let peaks[k + 8] = peak(control, gate, bottom)
-    let peaks[k + 9] = peak(gate, supply, tail)
-    let peaks[k + 10] = peak(tail, phib, bottom)
-    let peaks[k + 11] = peak(supply, phib, tail)
-    let k = k + 12
+    let peaks[k + 4] = peak(bottom, supply, bottom)
+    let peaks[k + 5] = peak(vin, phi, bottom)
+    let peaks[k + 6] = peak(top, control, gate)
+    let peaks[k + 7] = peak(top, gate, control)
+    let peaks[k + 8] = peak(control, phi, bottom)
+    let peaks[k + 9] = peak(control, gate, bottom)
+    let peaks[k + 10] = peak(gate, supply, tail)
+    let peaks[k + 11] = peak(tail, phib, bottom)
+    let peaks[k + 12] = peak(supply, phib, tail)
+    let k = k + 13
   end
   let headroom[case] = (vecmax(v(vdd)) + 0.05 - vecmax(peaks))*1000
   let value = headroom[case]

@@ -91,14 +91,14 @@ let bottom_s4 = v(xcore.xs4.bottom)
 let control_s4 = v(xcore.xs4.control)
 let tail_s4 = v(xcore.xs4.tail)
 
-let peaks = vector(36)*0 - 1
+let peaks = vector(39)*0 - 1
 let k = 0
 foreach s s3p s3n s4
-  let second = k ge 24
+  let second = k ge 26
   let phi = (v(p2)*(1 - second) + v(p1)*second)*window
   let phib = (v(p2b)*(1 - second) + v(p1b)*second)*window
-  let vin = (v(voutp)*(k lt 12) + v(voutn)*(k ge 12)*(k lt 24) + v(voutp)*second)*window
-  let vout = (v(xcore.xp)*(k lt 12) + v(xcore.xn)*(k ge 12)*(k lt 24) + v(voutn)*second)*window
+  let vin = (v(voutp)*(k lt 13) + v(voutn)*(k ge 13)*(k lt 26) + v(voutp)*second)*window
+  let vout = (v(xcore.xp)*(k lt 13) + v(xcore.xn)*(k ge 13)*(k lt 26) + v(voutn)*second)*window
   let gate = gate_{$s}*window
   let top = top_{$s}*window
   let bottom = bottom_{$s}*window
@@ -112,15 +112,16 @@ foreach s s3p s3n s4
   let peaks[k + 1] = peak(supply, gate, top)
   let peaks[k + 2] = peak(bottom, phib, ground)
   let peaks[k + 3] = peak(vin, gate, bottom)
-  let peaks[k + 4] = peak(vin, phi, bottom)
-  let peaks[k + 5] = peak(top, control, gate)
-  let peaks[k + 6] = peak(top, gate, control)
-  let peaks[k + 7] = peak(control, phi, bottom)
-  let peaks[k + 8] = peak(control, gate, bottom)
-  let peaks[k + 9] = peak(gate, supply, tail)
-  let peaks[k + 10] = peak(tail, phib, bottom)
-  let peaks[k + 11] = peak(supply, phib, tail)
-  let k = k + 12
+  let peaks[k + 4] = peak(bottom, supply, bottom)
+  let peaks[k + 5] = peak(vin, phi, bottom)
+  let peaks[k + 6] = peak(top, control, gate)
+  let peaks[k + 7] = peak(top, gate, control)
+  let peaks[k + 8] = peak(control, phi, bottom)
+  let peaks[k + 9] = peak(control, gate, bottom)
+  let peaks[k + 10] = peak(gate, supply, tail)
+  let peaks[k + 11] = peak(tail, phib, bottom)
+  let peaks[k + 12] = peak(supply, phib, tail)
+  let k = k + 13
 end
 if vecmin(peaks) ge 0
   let headroom_mv = (vecmax(v(vdd)) + 0.05 - vecmax(peaks))*1000

@@ -53,28 +53,28 @@ bprechargeb prechargeb 0 v = v(vdd)*(1 - v(wp))
 
 bsamplec samplec 0 v = v(vdd)/2 + 0.3*v(wh)
 routc samplec c_in 1k
-xc c_in c_out p2 p2b vdd 0 bootsw
+xc c_in c_out p2 p2b vdd 0 bootsw wcb=20u
 xe e_in e_out p1 p1b vdd 0 bootsw
 valiase e_out c_out 0
 vine ine 0 pwl(0 0 5n {vdd/2 + 0.3})
 rine ine e_in 100
 xchc c_out ynode cap_cmim w=25.7u l=25.7u
 bpresetc presetc 0 v = v(vdd)*(0.5 - 0.3/{vdd})
-xconnectc c_in arrayc connect connectb vdd 0 bootsw
-xprechargec presetc arrayc precharge prechargeb vdd 0 bootsw
+xconnectc c_in arrayc connect connectb vdd 0 bootsw wcb=20u
+xprechargec presetc arrayc precharge prechargeb vdd 0 bootsw wcb=20u
 xarrayc arrayc 0 cap_cmim w=25.8u l=25.8u
 
 bsampled sampled 0 v = v(vdd)/2 - 0.3*v(wh)
 routd sampled d_in 1k
-xd d_in d_out p2 p2b vdd 0 bootsw
+xd d_in d_out p2 p2b vdd 0 bootsw wcb=20u
 xf f_in f_out p1 p1b vdd 0 bootsw
 valiasf f_out d_out 0
 vinf inf 0 pwl(0 0 5n {vdd/2 - 0.3})
 rinf inf f_in 100
 xchd d_out ynode cap_cmim w=25.7u l=25.7u
 bpresetd presetd 0 v = v(vdd)*(0.5 + 0.3/{vdd})
-xconnectd d_in arrayd connect connectb vdd 0 bootsw
-xprecharged presetd arrayd precharge prechargeb vdd 0 bootsw
+xconnectd d_in arrayd connect connectb vdd 0 bootsw wcb=20u
+xprecharged presetd arrayd precharge prechargeb vdd 0 bootsw wcb=20u
 xarrayd arrayd 0 cap_cmim w=25.8u l=25.8u
 
 .control
@@ -109,10 +109,10 @@ foreach skew early late
   end
 
   * a device whose probe failed keeps the negative start value, and then no figure is printed
-  let peaks = vector(72)*0 - 1
+  let peaks = vector(78)*0 - 1
   let k = 0
   foreach c a b e f c d
-    let second = k ge 48
+    let second = k ge 52
     let phi = v(p1)*(1 - second) + v(p2)*second
     let phib = v(p1b)*(1 - second) + v(p2b)*second
     let vout = v({$c}_out)
@@ -130,15 +130,16 @@ foreach skew early late
     let peaks[k + 1] = peak(supply, gate, top)
     let peaks[k + 2] = peak(bottom, phib, ground)
     let peaks[k + 3] = peak(vin, gate, bottom)
-    let peaks[k + 4] = peak(vin, phi, bottom)
-    let peaks[k + 5] = peak(top, control, gate)
-    let peaks[k + 6] = peak(top, gate, control)
-    let peaks[k + 7] = peak(control, phi, bottom)
-    let peaks[k + 8] = peak(control, gate, bottom)
-    let peaks[k + 9] = peak(gate, supply, tail)
-    let peaks[k + 10] = peak(tail, phib, bottom)
-    let peaks[k + 11] = peak(supply, phib, tail)
-    let k = k + 12
+    let peaks[k + 4] = peak(bottom, supply, bottom)
+    let peaks[k + 5] = peak(vin, phi, bottom)
+    let peaks[k + 6] = peak(top, control, gate)
+    let peaks[k + 7] = peak(top, gate, control)
+    let peaks[k + 8] = peak(control, phi, bottom)
+    let peaks[k + 9] = peak(control, gate, bottom)
+    let peaks[k + 10] = peak(gate, supply, tail)
+    let peaks[k + 11] = peak(tail, phib, bottom)
+    let peaks[k + 12] = peak(supply, phib, tail)
+    let k = k + 13
   end
   if vecmin(peaks) ge 0
     let headroom = (vecmax(v(vdd)) + 0.05 - vecmax(peaks))*1000
