@@ -87,7 +87,7 @@ ends on the bottom plate, which holds 47 fF near vss and 10 fF at 0.9 V (typ), w
 track and column moved away from phib's (0.33 fF between them in the extracted core). With the
 20 um x 28 um boost cap below, the bench read 1.4 mV at slow, 15.4 mV at typ and 8.7 mV at fast on
 the schematic, and 18.5 mV at slow with the extracted wiring. It was taken out again with the boost
-cap (below), and the row stays open at -31.4 mV. A 4 um / 0.5 um xhold read -1.5 mV at
+cap (below) and came back with the cascode current (last note). A 4 um / 0.5 um xhold read -1.5 mV at
 fast, a 4 um / 1.2 um one 0.2 mV at slow.
 
 **Input switches' resistance in the drawn core.** The extracted core read 131.4 ohm at slow
@@ -112,6 +112,21 @@ everywhere and 1.56 mV with the old switch in the converter only, against 0.44 m
 change. Both switch changes were taken out again, so stress_headroom and ron_input_core stay open.
 A switch for them must come with the more cascode current that the booster wind-up (under
 Extracted core) needs.
+
+**Boost cap and xhold back, in the core with the p boosters above it.** With 60 uA of cascode
+current a side in the OTA the switch change came back, but the 16 um that it once added to the
+sampling network's height no longer fit under the p boosters. Every switch now has xhold, placed at
+the right end of its tile's NMOS row, with the tail track and column kept away from phib (0.54 fF
+between them in the extracted core). Only the input switches take the 0.84 pF boost cap, drawn
+28 um wide and 20 um high, so their tiles grow along x into the free space beside the input
+switches' main row, and the core keeps its 28,327 um2. S3, S4 and the bench's converter keep
+20 um x 20 um (wcb=20u). In a copy of the stress deck at slow, S3 with the old switch read
+-11.4 mV, and with xhold 12.8 mV. The stress bench now reads 1.4 mV at slow, 15.4 mV at typ and
+8.7 mV at fast (schematic), and 15.4 mV at slow with the extracted wiring of xinp and xs3p added to
+every switch. The ron bench reads 85.0 ohm at slow (0.36 % quadratic), and the ron_core bench on
+the extracted core 105.7, 68.7 and 63.6 ohm at slow, typ and fast. On the extracted core the
+function bench reads 0.58 mV at slow with cm_startup at 7 clocks, settle 0.032 mV at slow,
+restart_headroom 18.5 mV and rest_headroom 18.8 mV at fast.
 
 ## OTA
 
