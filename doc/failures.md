@@ -593,7 +593,9 @@ most of the rise being the gate and source lines beside each other (36.1 and 37.
 core the settle bench reads 0.0045 mV at slow, 0.010 mV at typ and 0.0057 mV at fast (1.63, 0.141
 and 0.191 mV before), the sfdr bench 96.6 dB at slow, 93.8 dB at typ and 92.6 dB at fast (58.1, 73.0 and 75.7 dB before), and the pm bench 75.3 deg
 at slow with an 85.3 MHz crossover. The settle row of signoff/crossings.toml at fast_wcs (schematic)
-falls from 51.5 to 0.55 mV. The cost is in
+falls from 51.5 to 0.55 mV. The function bench at slow reads cm_startup 7 clocks (41 before) and
+cm_error 5.41 mV, and the strain bench at typ 0.110 mV nominal and 0.073 and 0.192 mV on the two
+mismatch samples, which are new draws again. The cost is in
 the ota bench (schematic): ota_saturation_fast_low falls from -8.3 to -10.0 mV and
 ota_saturation_slow_hot from 0.33 to -1.35 mV, both on xcasnp, which now carries 60 uA. The locked
 corners keep 29.6, 29.0 and 26.4 mV at typ, slow and fast.
