@@ -588,8 +588,8 @@ Each side's gate and source lines lie between vdd lines, the n side's below the 
 OTA's columns onto them stand as far apart as the boosters' own, so both sides' lines are equally
 long. The refp replica source and its cascode moved above the sources, level with the boosters'
 reference track. The core is 184.5 x 153.5 um (28,327 um2). The PMOS cascodes' sources carry 112.6
-and 113.3 fF of wiring (82.0 and 82.7 fF before) and their gates 81.7 and 82.7 fF (59.3 and 60.2
-fF), of which 36.1 and 37.7 fF lie between each side's gate and source (26.0 and 27.3 fF before). On
+and 113.3 fF of wiring (82.0 and 82.7 fF before) and their gates 81.7 and 82.7 fF (59.3 and
+60.2 fF), of which 36.1 and 37.7 fF lie between each side's gate and source (26.0 and 27.3 fF before). On
 the extracted core the settle bench reads 0.0045 mV at slow, 0.010 mV at typ and 0.0057 mV at fast
 (1.63, 0.141 and 0.191 mV before), the sfdr bench 96.6 dB at slow, 93.8 dB at typ and 92.6 dB at
 fast (58.1, 73.0 and 75.7 dB before), and the pm bench 75.3 deg at slow with an 85.3 MHz crossover.
@@ -597,8 +597,8 @@ The function bench at slow reads cm_startup 7 clocks (41 before) and cm_error 5.
 strain bench at typ 0.110 mV nominal and 0.073 and 0.192 mV on the two mismatch samples, which are
 new draws again. On the schematic, the settle row of signoff/crossings.toml at fast_wcs falls from
 51.5 to 0.55 mV. The cost is in the ota bench (schematic): ota_saturation_fast_low falls from -8.3
-to -10.0 mV and ota_saturation_slow_hot from 0.33 to -1.35 mV, both on xcasnp, which now carries 60
-uA. The locked corners keep 29.6, 29.0 and 26.4 mV at typ, slow and fast.
+to -10.0 mV and ota_saturation_slow_hot from 0.33 to -1.35 mV, both on xcasnp, which now carries
+60 uA. The locked corners keep 29.6, 29.0 and 26.4 mV at typ, slow and fast.
 
 **Output CM off vcm on the extracted core.** The function bench read cm_error 10.89 mV at typ,
 10.18 mV at slow and -8.29 mV at fast on the extracted core (6.55 and -7.17 mV at typ and fast on
