@@ -125,8 +125,10 @@ switches' main row, and the core keeps its 28,327 um2. S3, S4 and the bench's co
 8.7 mV at fast (schematic), and 15.4 mV at slow with the extracted wiring of xinp and xs3p added to
 every switch. The ron bench reads 85.0 ohm at slow (0.36 % quadratic), and the ron_core bench on
 the extracted core 105.7, 68.7 and 63.6 ohm at slow, typ and fast. On the extracted core the
-function bench reads 0.58 mV at slow with cm_startup at 7 clocks, settle 0.032 mV at slow,
-restart_headroom 18.5 mV and rest_headroom 18.8 mV at fast.
+function bench reads 0.58 mV at slow with cm_startup at 7 clocks, settle 0.032, 0.012 and
+0.041 mV at slow, typ and fast, SFDR 92.6 dB at slow and 98.6 dB at typ, restart_headroom 18.5 mV
+and rest_headroom 18.8 mV at fast. The kick into the input reads 19.8, 32.3 and 36.7 mV at slow,
+typ and fast (stress bench) and 38.7 mV at vinp at fast (restart bench).
 
 ## OTA
 
