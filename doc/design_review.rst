@@ -50,10 +50,10 @@ on ``signoff/pending``.
        vdd + 0.05 V; wells and junctions stay within the kit's ratings.
      - ``stress`` bench at every corner with the input at vdd/2 +- 0.3 V, beyond the top of the
        range + 50 mV and the bottom - 50 mV, S3 under the array kick, and the measured phase skew
-       (row 17); project row ``stress_headroom`` holds its headroom at or above 0. It read 5.3 mV
-       at slow with the switch's wire estimates and reads -31.4 mV without them; a larger boost
-       cap with a bottom-plate MOS cap read 1.4 mV but cost the whole circuit its settling
-       (doc/failures.md). Status: open (``boosh:spec:stress_headroom``).
+       (row 17); project row ``stress_headroom`` holds its headroom at or above 0. Without the
+       switch's wire estimates it read -31.4 mV at slow; with a 4 um / 0.8 um MOS cap on every
+       boost cap's bottom plate and the tile's tail track kept away from phib it reads 1.4 mV at
+       slow, 15.4 mV at typ and 8.7 mV at fast (schematic, commit bb277a7). Status: covered.
    * - 4
      - A start-up time measured from a fixed point or a first crossing counts the ramp itself with
        the 100 us ramp, and goes negative when the bias follows the supply.
@@ -229,8 +229,11 @@ on ``signoff/pending``.
        vcmref and the output CM sits off vcm at every corner.
      - minor
      - Six vbn units per side, or seven PMOS source units.
-     - ``function`` prints the CM error in hold: -1.9 mV at typ, 6.1 mV at slow, -17.4 mV at
-       fast, inside the 20 mV window but using most of it at fast. Status: open (``cm_error``).
+     - ``function`` prints the CM error in hold, held within 10 mV by the own rows ``cm_error``
+       and ``cm_error_fast_low`` at every corner (extracted core; vcmref's replica at the fold
+       level, row D7). At ss, 1.08 V, 125 C, outside CI, it reads 12.2 mV (doc/crossings.md).
+       Status: covered at the locked corners, open at that crossing
+       (``crossing_cm_error_slow_hot``).
    * - C5
      - The arrays connected at clk fall while S4 was still on for 0.3-1.8 ns, so S4 erased their
        precharge and the opposite full-scale kick was never exercised.
@@ -253,8 +256,8 @@ on ``signoff/pending``.
      - A cross-coupled inv_2 pair on each phase aligns the complements (at most 29 ps apart); the
        switch's keeper is 0.3 um / 0.3 um and its precharge device 1.5 um.
      - ``restart`` prints the skew of each phase pair at the core's pins; ``stress`` drives the
-       skew measured at its supply, 20 ps earlier and 20 ps later (``stress_headroom``, -31.4 mV
-       at slow without wire estimates). Status: open (``boosh:spec:stress_headroom``).
+       skew measured at its supply, 20 ps earlier and 20 ps later (``stress_headroom``, 1.4 mV
+       at slow, schematic, commit bb277a7). Status: covered.
    * - 22
      - The CMFB transmission gates had no resistance sweep over 0.29-0.79 V, only two time
        constants at slow.
@@ -323,9 +326,10 @@ on ``signoff/pending``.
        with bcs, ff 1.32 V 125 C with wcs) and the ``pm``, ``settle`` and ``ota_saturation``
        rows; the other crossings ran once, outside CI (doc/crossings.md).
      - ``signoff run signoff/crossings.toml`` on the schematic. With wcs passives at ff the rhigh
-       unit falls to 6.1 uA: ``settle`` reads 47.4 mV and ``ota_saturation`` 17.0 mV there, and
-       the function bench 56.5 mV outside CI. Status: open (``crossings:spec:settle``,
-       ``crossings:spec:ota_saturation``, ``crossing_function_wcs``).
+       unit falls to 6.1 uA. With 60 uA of cascode current a side ``settle`` reads 0.55 mV there
+       (51.5 mV before) and ``ota_saturation`` 17.0 mV, and the function bench 0.78 mV outside
+       CI (56.5 mV before). Status: open (``crossings:spec:settle``,
+       ``crossings:spec:ota_saturation``).
    * - Bias loops
      - No bench covered the bias block's reference loop (xref_n, xref_follow, xref_comp) or the
        beta multiplier.
@@ -393,10 +397,10 @@ on ``signoff/pending``.
      - serious
      - Each booster has its own compensation cap and a loop-gain bench in place.
      - Row ``booster_pm`` at every corner (schematic); ``settle`` reads its error 45 ns into hold.
-       On the extracted core settle misses at slow while pm stays near 70 deg. The cause is not a
-       small-signal doublet but the NMOS boosters' wind-up while the input pair slews, whose
-       recovery the drawn wiring delays (doc/failures.md, Extracted core). Status: open
-       (``boosh:spec:settle``, ``boosh:spec:sfdr``).
+       On the extracted core settle missed at slow while pm stayed near 70 deg. The cause was not
+       a small-signal doublet but the NMOS boosters' wind-up while the input pair slews, which
+       60 uA of cascode current a side removes (doc/failures.md, Extracted core). Rows
+       ``settle`` and ``sfdr`` on the extracted core. Status: covered.
    * - D7
      - vcmref fed at 75 % of a unit shifts the output CM by about nUt ln(1/0.75).
      - serious
@@ -423,8 +427,7 @@ on ``signoff/pending``.
        place and direction from the GDS.
      - ``signoff run signoff/th_core.toml`` (DRC, LVS, ``ron_input_core``, ``latchup_distance``,
        ``wide_metal_space``, ``core_area``); rows ``strain`` and ``strain_mismatch`` on the
-       drawn core. Status: covered, with ``strain_mismatch`` open at 0.254 mV on a new mismatch
-       draw (``boosh:spec:strain_mismatch``).
+       drawn core. Status: covered.
 
    * - Drawn wiring
      - The drawn core loaded the two sides unequally (Y 77.9 against 90.6 fF, fold nodes 125
@@ -433,8 +436,9 @@ on ``signoff/pending``.
      - serious
      - p and n tracks of each OTA row 1.2 um apart or with a quiet track between them, vss between
        the outputs and cmc between yp and yn in the channel, cmc between outp and outn in the
-       CMFB, vcmref's replica held at the fold level. The boosters' wind-up that remains needs
-       more cascode current (doc/failures.md, Extracted core).
+       CMFB, vcmref's replica held at the fold level. The boosters' wind-up that remained took
+       60 uA of cascode current a side, with the p boosters drawn above the sampling network to
+       make room (doc/failures.md, Extracted core).
      - Rows ``cm_error`` (8.13 mV at slow, met), ``settle`` (1.63 mV at slow), ``sfdr``
        (58.1 dB at slow) and ``cm_startup`` (41 clocks at slow), extracted core, CI run of
        commit 1b03c43. Status: open (``boosh:spec:settle``, ``boosh:spec:sfdr``,

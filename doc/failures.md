@@ -436,7 +436,11 @@ the strain bench stays on the offset deck.
 bench's two mismatch samples are new draws (unstrained offsets +0.23 and -0.58 mV against +1.30 and
 +2.74 mV before). Sample 1 moves by 0.254 mV under uniaxial x tension rising from the left edge
 against 0.2 mV (CI run of commit 1b03c43, width method, extracted core; 0.104 mV on the nominal
-circuit, 0.053 mV on sample 2). Not yet analysed.
+circuit, 0.053 mV on sample 2). Not analysed. The core drawn again for the OTA's larger cascode
+current gives new draws once more (unstrained offsets -0.89 and -0.52 mV), which move by 0.133 and
+0.111 mV under the same case, and the nominal circuit by 0.112 mV (strain bench, typ, commit
+bb277a7). That draw meets the row, but the cause of the earlier 0.254 mV is not known, so another
+draw may miss it again.
 
 ## Noise
 

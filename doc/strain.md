@@ -60,8 +60,22 @@ CI), width method:
 The CI run of commit 1b03c43, on the core with the two sides' tracks kept apart and the CMFB's
 channel reordered, read 0.104 mV on the nominal circuit and 0.254 and 0.053 mV on the two samples,
 each under uniaxial x tension rising from an edge. The redrawn core numbers its devices anew, so
-those samples are new mismatch draws (unstrained offsets +0.23 and -0.58 mV), and the first of them
-misses the 0.2 mV limit (signoff/pending).
+those samples were new mismatch draws (unstrained offsets +0.23 and -0.58 mV), and the first of
+them missed the 0.2 mV limit.
+
+The core was drawn again for the OTA's larger cascode current (the p boosters above the sampling
+network) and the switch's bottom-plate MOS cap, which again gives new draws. The same bench on
+that core (`signoff sim signoff/boosh.toml strain --corner typ --samples 2 -j 3`, commit bb277a7,
+width method) reads:
+
+| circuit | unstrained offset | worst shift | its case |
+|---|---|---|---|
+| nominal | -0.018 mV | 0.112 mV | uniaxial x tension rising from the left edge |
+| mismatch sample 1 | -0.885 mV | 0.133 mV | the same |
+| mismatch sample 2 | -0.519 mV | 0.111 mV | the same |
+
+No further analysis of the earlier 0.254 mV draw was made. The mobility method has not been run on
+this core.
 
 The uniform cases move the offset by at most 0.027 mV. The gradients along x give the largest
 shifts, on the nominal circuit as much as on the samples, so they come from the drawn core's own
