@@ -509,6 +509,20 @@ start_branch and the plan define the share against the bias current. The loads d
 in all, so the row read 1.09 % at typ and 1.24 % at slow against 1 %. Fix: the bench records the bias block's supply current and divides by all that
 the block draws (0.14 % at typ).
 
+**Output CM too high at ss, 1.08 V, 125 C, and too low at fast.** With 60 uA of cascode current a
+side the function bench reads the output CM 11.95 mV above vcm at ss, 1.08 V, 125 C (schematic,
+`signoff sim signoff/boosh.toml function --corner slow --at temp=125 --at vdd=1.08 --schematic`),
+and on the extracted core -10.23 mV at fast, 3.92 mV at typ and 5.17 mV at slow (CI run of commit
+bb277a7, where fast read -5.68 mV before the change). vcmref's replica unit is fed 75 % of a unit,
+which puts vcmref nUt ln(4/3) below the level of a fully fed unit, about 7.5 mV at -40 C and 14 mV
+at 125 C. Attempts on scratch copies of src/bias.spice with the four feed devices scaled
+(schematic): a feed of 80 % read 8.23 mV at ss, 1.08 V, 125 C and -4.92 mV at fast (-3.16 mV at
+fast, 1.08 V); 85 % read 4.66 mV at ss, 1.08 V, 125 C. A higher feed brings the hot crossing in but
+moves fast further out, which on the extracted core already misses. From fast to the hot crossing
+the CM spans about 22 mV against the 20 mV window, and about 6.5 mV of that is the feed's offset
+growing with temperature, so no single feed holds both. A feed of a whole unit with the switch
+charge on cmc offset in another way would remove that part; not yet tried.
+
 ## CI time
 
 **The extracted core takes 11-13 s of CPU per 100 ns clock.** A CI run on a clean clone took 84
