@@ -288,7 +288,8 @@ signoff/crossings.toml missed there too, both from the NMOS boosters' wind-up (d
 Crossings). With the folding sinks at 140 uA of vbn units a side and the PMOS sources at 60 uA
 (src/ota.spice), the runs below read as follows. They ran on a scratch copy of src/ with those
 widths and finger counts but the earlier junction areas, through copies of the configurations
-named that point at it (schematic in every case).
+named that point at it (schematic in every case), except the run at ss, 1.08 V, 125 C, which ran
+on src/ of commit bb277a7 with the switch's bottom-plate MOS cap as well.
 
 ```
 signoff sim benches/crossing_runs.toml function --corner fast_wcs
@@ -306,15 +307,15 @@ signoff sim signoff/boosh.toml function --corner slow --at temp=125 --at vdd=1.0
 | tt, 1.2 V, 27 C, wcs | function | err_mv | 0.319 mV (4.85 mV before) | <= 4 mV | met |
 | tt, 1.2 V, 27 C, wcs | function | cm_clock_0, cm_clock_1 | 7, 8 clocks | <= 30 clocks | met |
 | tt, 1.2 V, 27 C, wcs | function | cm_error_mv_0 | 7.82 mV | -10 to 10 mV | met |
-| ss, 1.08 V, 125 C, wcs | function | err_mv | 0.486 mV | <= 4 mV | met |
+| ss, 1.08 V, 125 C, wcs | function | err_mv | 0.485 mV | <= 4 mV | met |
 | ss, 1.08 V, 125 C, wcs | function | cm_clock_0, cm_clock_1 | 6, 8 clocks (42 and 19 before) | <= 30 clocks | met |
-| ss, 1.08 V, 125 C, wcs | function | cm_error_mv_0 | 12.19 mV | -10 to 10 mV | missed |
+| ss, 1.08 V, 125 C, wcs | function | cm_error_mv_0 | 11.95 mV | -10 to 10 mV | missed |
 
 The settle row at ff, 1.32 V, 125 C with wcs passives still misses, since the rhigh unit falls to
 6.1 uA there and the cascode branches carry a smaller share of the tail than at the locked corners.
-At ss, 1.08 V, 125 C the output CM now enters its window at clock 6, but ends 12.2 mV above vcm
-(8.1 mV at slow, ss, 1.08 V, -40 C, on the extracted core). That miss has not been analysed yet and
-stands on signoff/pending.
+At ss, 1.08 V, 125 C the output CM now enters its window at clock 6, but ends 11.95 mV above vcm
+(5.17 mV at slow, ss, 1.08 V, -40 C, on the extracted core). doc/failures.md (Crossings) has the
+cause and two attempts, and the miss stands on signoff/pending.
 
 ## Earlier runs
 
