@@ -345,8 +345,11 @@ on ``signoff/pending``.
      - serious
      - The startup bench holds the multiplier in its zero-current state until vdd passes 90 %.
        A bias that has not started reads the rest of the record as its start-up time.
-     - Row ``startup`` 0.11 to 1.23 us over the corners and both ramps, and row ``start_branch``
-       (0.14 % at typ, against all that the bias block draws); the fault ``startup_branch`` reads 10.0 and 20.0 us at slow;
+     - Row ``startup`` (2.37 us at slow with the 100 us ramp, CI run of commit e1a0181;
+       the bench's NMOS loads sit under a cascode on vcn, as the OTA's sinks do, since a load
+       with its drain on the still rising supply moved by 5 % on its own), and row
+       ``start_branch`` (0.14 % at typ, against all that the bias block draws); the fault
+       ``startup_branch`` reads 20.0 us at slow with the 100 us ramp (the whole record);
        ``tests/test_startup.py``. Status: covered.
    * - D1
      - With en held low for a millisecond or more at 125 C, the boost caps of the input switches
@@ -439,10 +442,11 @@ on ``signoff/pending``.
        CMFB, vcmref's replica held at the fold level. The boosters' wind-up that remained took
        60 uA of cascode current a side, with the p boosters drawn above the sampling network to
        make room (doc/failures.md, Extracted core).
-     - Rows ``cm_error`` (8.13 mV at slow, met), ``settle`` (1.63 mV at slow), ``sfdr``
-       (58.1 dB at slow) and ``cm_startup`` (41 clocks at slow), extracted core, CI run of
-       commit 1b03c43. Status: open (``boosh:spec:settle``, ``boosh:spec:sfdr``,
-       ``boosh:spec:cm_startup``).
+     - Rows ``settle`` (0.032 mV at slow; 1.63 mV in the CI run of commit 1b03c43),
+       ``sfdr`` (92.6 dB at slow; 58.1 dB before) and ``cm_startup`` (7 clocks at slow; 41
+       before), extracted core, CI run of commit e1a0181. The larger cascode current moved the
+       output CM at fast to -10.23 mV (``cm_error``, -5.68 mV before). Status: covered for
+       settling, open for the CM at fast (``boosh:spec:cm_error``).
 
 Rows 17 and 22 to 24 come from the review of the first circuit, whose findings are numbered on
 from the plan's. Rows D1 to D9 come from a review of the changes made to the plan in the corners

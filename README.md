@@ -42,64 +42,63 @@ valid from the 30th enabled clock after the later of bias start and en rising.
 ## Results
 
 Every row of the specification and the project's own rows, from `signoff run` on each configuration
-in a CI run on a clean clone (commit 1b03c43). The figure is the worst over the corners of the
-row. "Extracted" means the row's bench ran the drawn core (th_core, extracted with its wire
-capacitance) with the bias and the phase generator as schematics; "schematic" means a block
-bench, which runs its block's schematic. Rows marked open stand on `signoff/pending`. That run
-ended in SIGNOFF FAIL for signoff/boosh.toml: startup, strain_mismatch and the start-up fault
-missed without a row on the list, and the cm_error row stood on it although met. The list now
-holds the first three and no longer the fourth; `.ci/run` has not been run again since.
+in a CI run on a clean clone (commit e1a0181, 60 minutes on 8 cores, every configuration SIGNOFF
+OPEN). The figure is the worst over the corners of the row. "Extracted" means the row's bench ran
+the drawn core (th_core, extracted with its wire capacitance) with the bias and the phase generator
+as schematics; "schematic" means a block bench, which runs its block's schematic. Rows marked open
+stand on `signoff/pending`.
 
 | row | limit | figure | worst corner | source | status |
 |---|---|---|---|---|---|
-| function_typ | err <= 4 mV | 0.827 mV | typ | extracted | met |
-| function | err <= 4 mV | 1.307 mV | slow | extracted | met |
-| sfdr | >= 66 dB | 58.1 dB | slow | extracted | open |
-| offset | -6 to 6 mV, \|mean\| + 3 sigma, 30 samples | 3.96 mV | typ | extracted | met |
-| strain | <= 0.2 mV | 0.104 mV | typ | extracted, strain read from the GDS | met |
-| strain_mismatch | <= 0.2 mV, 2 samples | 0.254 mV | typ, sample 1 | extracted, strain read from the GDS | open |
-| settle | <= 0.2 mV | 1.630 mV | slow | extracted | open |
-| droop | <= 0.2 mV | 0.012 mV | fast | extracted | met |
-| pm | >= 55 deg | 71.45 deg | fast | extracted | met |
-| cm_pm | >= 45 deg | 78.58 deg | slow | extracted | met |
-| startup | <= 5 us | 2.37 us (signoff sim after that run, bench loads cascoded) | slow, 100 us ramp | schematic (bias) | met |
-| power | <= 2 mW | 0.731 mW | typ | extracted | met |
-| noise (stretch) | <= 150 uVrms | 207.6 uVrms | typ | extracted, .noise estimate | open |
+| function_typ | err <= 4 mV | 0.528 mV | typ | extracted | met |
+| function | err <= 4 mV | 0.585 mV | slow | extracted | met |
+| sfdr | >= 66 dB | 92.6 dB | slow | extracted | met |
+| offset | -6 to 6 mV, \|mean\| + 3 sigma, 30 samples | 3.16 mV | typ | extracted | met |
+| strain | <= 0.2 mV | 0.112 mV | typ | extracted, strain read from the GDS | met |
+| strain_mismatch | <= 0.2 mV, 2 samples | 0.133 mV | typ, sample 1 | extracted, strain read from the GDS | met |
+| settle | <= 0.2 mV | 0.041 mV | fast | extracted | met |
+| droop | <= 0.2 mV | 0.0012 mV | fast | extracted | met |
+| pm | >= 55 deg | 75.4 deg | fast | extracted | met |
+| cm_pm | >= 45 deg | 82.8 deg | slow | extracted | met |
+| startup | <= 5 us | 2.37 us | slow, 100 us ramp | schematic (bias) | met |
+| power | <= 2 mW | 0.778 mW | typ | extracted | met |
+| noise (stretch) | <= 150 uVrms | 216.5 uVrms | typ | extracted, .noise estimate | open |
 | model_sfdr1024 | >= 66 dB | - | - | model not built | open |
 | model_agree | <= 2 dB | - | - | model not built | open |
 | logic_bench | 0 failures | - | - | RTL not built | open |
 | flow_slack | >= 0 ns | - | - | flow not built | open |
 | flow_violations | <= 0 | - | - | flow not built | open |
-| ron_input (own) | <= 120 ohm | 91.0 ohm | slow | schematic (bootsw) | met |
-| ron_quadratic (own) | <= 5 % | 0.49 % | slow | schematic (bootsw) | met |
-| stress_headroom (own) | >= 0 mV | -31.4 mV | slow | schematic (bootsw) | open |
-| cm_startup (own) | <= 30 clocks | 41 clocks | slow | extracted | open |
-| cm_restart (own) | <= 30 clocks | 18 clocks | slow | extracted | met |
+| ron_input (own) | <= 120 ohm | 85.0 ohm | slow | schematic (bootsw) | met |
+| ron_quadratic (own) | <= 5 % | 0.36 % | slow | schematic (bootsw) | met |
+| stress_headroom (own) | >= 0 mV | 1.41 mV | slow | schematic (bootsw) | met |
+| cm_startup (own) | <= 30 clocks | 10 clocks | fast | extracted | met |
+| cm_restart (own) | <= 30 clocks | 12 clocks | fast | extracted | met |
 | cmfb_switch_tau (own) | <= 4.5 ns | 4.34 ns | slow | schematic (cmfb) | met |
-| restart_headroom (own) | >= 0 mV | 14.0 mV | fast | extracted | met |
-| rest_headroom (own) | >= 0 mV | 9.4 mV | fast | extracted | met |
-| rest_cm_restart (own) | <= 30 clocks | 18 clocks | fast | extracted | met |
+| restart_headroom (own) | >= 0 mV | 18.5 mV | fast | extracted | met |
+| rest_headroom (own) | >= 0 mV | 18.8 mV | fast | extracted | met |
+| rest_cm_restart (own) | <= 30 clocks | 19 clocks | fast | extracted | met |
 | ota_saturation (own) | >= 25 mV | 26.4 mV | fast | schematic (ota) | met |
-| ota_saturation_fast_low (own) | >= 25 mV | -8.3 mV | fast, 1.08 V | schematic (ota) | open |
-| ota_saturation_slow_hot (own) | >= 25 mV | 0.33 mV | slow, 125 C | schematic (ota) | open |
-| booster_pm (own) | >= 45 deg | 55.9 deg | fast | schematic (ota) | met |
-| cm_error (own) | -10 to 10 mV | 8.13 mV | slow | extracted | met |
-| cm_error_fast_low (own) | -10 to 10 mV | -1.28 mV | fast, 1.08 V | extracted | met |
-| pm_fast_low (own) | >= 55 deg | 71.6 deg | fast, 1.08 V | extracted | met |
-| pm_slow_hot (own) | >= 55 deg | 73.8 deg | slow, 125 C | extracted | met |
+| ota_saturation_fast_low (own) | >= 25 mV | -9.97 mV | fast, 1.08 V | schematic (ota) | open |
+| ota_saturation_slow_hot (own) | >= 25 mV | -1.35 mV | slow, 125 C | schematic (ota) | open |
+| booster_pm (own) | >= 45 deg | 56.6 deg | fast | schematic (ota) | met |
+| cm_error (own) | -10 to 10 mV | -10.23 mV | fast | extracted | open |
+| cm_error_fast_low (own) | -10 to 10 mV | -5.25 mV | fast, 1.08 V | extracted | met |
+| pm_fast_low (own) | >= 55 deg | 75.6 deg | fast, 1.08 V | extracted | met |
+| pm_slow_hot (own) | >= 55 deg | 77.2 deg | slow, 125 C | extracted | met |
 | bias_pm (own) | >= 45 deg | 90.2 deg | slow | extracted load | met |
 | bias_beta_margin (own) | >= 6 dB | 7.27 dB | slow | extracted load | met |
 | start_branch (own) | <= 1 % | 0.134 % | fast | schematic (bias) | met |
 
-The drawn core's own configuration (signoff/th_core.toml) passes DRC and LVS; its rows are the
-core's area (29,673 um2 against 30,000), the input switches' on resistance in the drawn core
-(131.4 ohm at slow against 120, open) and LU.b and the wide-metal spaces, which signoff does not
-take from a command that reads only the GDS, so `make rules` checks them in its place (10.7 um, no
-violation). signoff/crossings.toml (schematic) meets pm at both of its corners and misses settle
-(51.5 mV) and the OTA's saturation margin (17.0 mV) with wcs passives at ff, 1.32 V, 125 C.
+The planted faults startup_branch and finger_along_y are both caught. The drawn core's own
+configuration (signoff/th_core.toml) passes DRC and LVS; its rows are the core's area (28,327 um2
+against 30,000), the input switches' on resistance in the drawn core (105.7 ohm at slow against
+120) and LU.b and the wide-metal spaces, which signoff does not take from a command that reads
+only the GDS, so `make rules` checks them in its place (11.5 um, no violation).
+signoff/crossings.toml (schematic) meets pm at both of its corners and misses settle (0.40 mV)
+and the OTA's saturation margin (17.0 mV) with wcs passives at ff, 1.32 V, 125 C.
 
-The same CI run took 61 minutes and 413 CPU minutes on 8 cores, against the 30 minutes that the CI
-budget assumes. The extracted core costs about 11-13 s of CPU for each 100 ns clock at typical.
+The CI run took 60 minutes on 8 cores, against the 30 minutes that the CI budget assumes. The
+extracted core costs about 11-13 s of CPU for each 100 ns clock at typical.
 
 ## Tools and commands
 

@@ -1,7 +1,7 @@
 # BOOSH datasheet
 
 BOOSH samples a 0.8 Vpp differential input at 10 MS/s and holds it for a SAR converter's 1 pF
-arrays. It runs from one supply of 1.08-1.32 V and draws 0.73 mW at 1.2 V (power bench, typical, extracted core, CI run of commit 1b03c43). Every figure here comes
+arrays. It runs from one supply of 1.08-1.32 V and draws 0.78 mW at 1.2 V (power bench, typical, extracted core, CI run of commit e1a0181). Every figure here comes
 from ngspice. The block figures below come from the schematic, from `signoff sim
 signoff/boosh.toml BENCH --corner CORNER`: the cmfb_switch and phase rows at the commit that
 added the rest state with en low, the ron, stress, ota and boostpm rows at commit bb277a7. The
@@ -124,24 +124,17 @@ doc/strain.md.
 
 ## Known limits of this release
 
-Figures from the CI run of commit 1b03c43 unless named otherwise.
+Figures from the CI run of commit e1a0181 on the extracted core unless named otherwise.
 
-- The held output still moves 45 ns into hold at slow: settle reads 1.63 mV against 0.2 mV and
-  SFDR 58.1 dB against 66 dB on the extracted core. While the input pair slews at the start of
-  hold it drives one fold node past its sink, and that node's booster winds its cascode gate down
-  and recovers late. More current in the cascode branches removes it in a one-step copy of the
-  deck, but needs a redrawn OTA.
 - At 1.08 V and 125 C the OTA cannot keep 25 mV of saturation margin on every device at full
-  scale. The smallest margin is -8.3 mV at ff and 0.3 mV at ss (ota bench, schematic), with the
-  gain at full scale still 81 dB.
-- With wcs passives at ff, 1.32 V, 125 C the bias reference's rhigh unit falls to 6.1 uA and the
-  settle bench reads 51.5 mV (signoff/crossings.toml, schematic).
-- At slow the output common mode enters its 20 mV window only at clock 41 against 30.
-- The bootstrapped switch leaves -31.4 mV of stress headroom at slow on its schematic without
-  wiring, and the input switches read 131.4 ohm at slow in the drawn core against 120 ohm.
-- The noise estimate reads 207.6 uVrms on the extracted core against the 150 uVrms stretch target.
+  scale. The smallest margin is -10.0 mV at ff and -1.4 mV at ss, on the NMOS cascode xcasnp, which
+  carries 60 uA (ota bench, schematic), with the gain at full scale still 80 dB.
+- With wcs passives at ff, 1.32 V, 125 C the bias reference's rhigh unit falls to 6.1 uA, and the
+  settle bench reads 0.40 mV against 0.2 mV (signoff/crossings.toml, schematic).
+- The output common mode ends -10.2 mV from vcm at fast and 11.95 mV at ss, 1.08 V, 125 C
+  (schematic), against 10 mV. vcmref's replica is fed 75 % of a unit, and the offset that this
+  sets grows with temperature.
+- The noise estimate reads 216.5 uVrms against the 150 uVrms stretch target.
 - The bootstrapped switch kicks 20-37 mV into the input behind 100 ohm when it opens at the top
   of the range, because its gate can only be discharged once the boost cap's bottom plate is on
   its way to vss.
-- Strain on the drawn core shifts the offset by 0.104 mV on the nominal circuit and by 0.254 mV
-  on one mismatch sample, against 0.2 mV (doc/strain.md).

@@ -513,7 +513,7 @@ the block draws (0.14 % at typ).
 side the function bench reads the output CM 11.95 mV above vcm at ss, 1.08 V, 125 C (schematic,
 `signoff sim signoff/boosh.toml function --corner slow --at temp=125 --at vdd=1.08 --schematic`),
 and on the extracted core -10.23 mV at fast, 3.92 mV at typ and 5.17 mV at slow (CI run of commit
-bb277a7, where fast read -5.68 mV before the change). vcmref's replica unit is fed 75 % of a unit,
+e1a0181, where fast read -5.68 mV before the change). vcmref's replica unit is fed 75 % of a unit,
 which puts vcmref nUt ln(4/3) below the level of a fully fed unit, about 7.5 mV at -40 C and 14 mV
 at 125 C. Attempts on scratch copies of src/bias.spice with the four feed devices scaled
 (schematic): a feed of 80 % read 8.23 mV at ss, 1.08 V, 125 C and -4.92 mV at fast (-3.16 mV at
