@@ -521,7 +521,10 @@ fast, 1.08 V); 85 % read 4.66 mV at ss, 1.08 V, 125 C. A higher feed brings the 
 moves fast further out, which on the extracted core already misses. From fast to the hot crossing
 the CM spans about 22 mV against the 20 mV window, and about 6.5 mV of that is the feed's offset
 growing with temperature, so no single feed holds both. A feed of a whole unit with the switch
-charge on cmc offset in another way would remove that part; not yet tried.
+charge on cmc offset in another way would remove that part; not yet tried. A third attempt, a feed
+of 70 %, read -5.52 mV at fast and -0.65 mV at fast, 1.08 V on the extracted core, and 15.86 mV at
+ss, 1.08 V, 125 C (schematic), so it brings the locked corners in at the cost of the hot crossing.
+typ and slow were not run with it, and it has not been taken.
 
 ## CI time
 
