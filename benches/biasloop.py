@@ -1,9 +1,11 @@
 """Loop gains inside the bias: a Tian probe in each loop of a copy of the bias subcircuit.
 
-The copy splits two nets. The gate of xref_follow leaves ref_drive for ref_follow_gate, which
-breaks the loop of xref_n and xref_follow, and the gate of xbeta_n2 leaves beta_gate_n for
-beta_n2_gate, which breaks the beta multiplier. benches/biasloop.spice joins each pair again
-through its probe and runs the bias with th_core in hold as its load.
+The copy splits four nets. The gate of xref_follow leaves ref_drive for ref_follow_gate, which
+breaks the loop of xref_n and xref_follow; the gate of xbeta_n2 leaves beta_gate_n for
+beta_n2_gate, which breaks the beta multiplier; and the gates of the vbn and vcmref followers
+leave vbn_drive and cmref_drive, which breaks the loops that hold the vbn unit and the vcmref
+unit at their feeds. benches/biasloop.spice joins each pair again through its probe and runs the
+bias with th_core in hold as its load.
 """
 
 import os
@@ -14,7 +16,8 @@ import sys
 from netlists import deck_body, drawn_instances, flatten_paths, is_extracted, subcircuits
 
 # device: (gate net, the net it is moved to)
-BREAKS = {"xref_follow": ("ref_drive", "ref_follow_gate"), "xbeta_n2": ("beta_gate_n", "beta_n2_gate")}
+BREAKS = {"xref_follow": ("ref_drive", "ref_follow_gate"), "xbeta_n2": ("beta_gate_n", "beta_n2_gate"),
+          "xvbn_follow": ("vbn_drive", "vbn_follow_gate"), "xcmref_follow": ("cmref_drive", "cmref_follow_gate")}
 
 
 class BiasLoopError(Exception):
@@ -60,7 +63,8 @@ def build_deck(header, netlist, root):
 
 def read_figures(log):
     """The printed figures of the run, which must all be there or all be absent."""
-    names = ("op_err_mv", "ref_pm_deg", "ref_fc_mhz", "beta_margin_db")
+    names = ("op_err_mv", "ref_pm_deg", "ref_fc_mhz", "beta_margin_db", "vbn_pm_deg", "vbn_fc_mhz",
+             "cmref_pm_deg", "cmref_fc_mhz")
     found = {}
     for name in names:
         values = re.findall(rf"^{name}\s*=\s*(\S+)\s*$", log, re.MULTILINE)

@@ -6,11 +6,15 @@
 xcore vinp vinn voutp voutn otap otan vcm vcmi vcmref vbp vcp vcn vbn p1e p1 p2 p1b p2b
 + vdd vss th_core
 
-* Tian probes at the two breaks that biasloop.py makes in the bias
+* Tian probes at the four breaks that biasloop.py makes in the bias
 vrefprobe xbias.ref_follow_gate xbias.ref_drive dc 0 ac 0
 irefprobe 0 xbias.ref_drive dc 0 ac 0
 vbetaprobe xbias.beta_n2_gate xbias.beta_gate_n dc 0 ac 0
 ibetaprobe 0 xbias.beta_gate_n dc 0 ac 0
+vvbnprobe xbias.vbn_follow_gate xbias.vbn_drive dc 0 ac 0
+ivbnprobe 0 xbias.vbn_drive dc 0 ac 0
+vcmrefprobe xbias.cmref_follow_gate xbias.cmref_drive dc 0 ac 0
+icmrefprobe 0 xbias.cmref_drive dc 0 ac 0
 
 .control
 set num_threads=1
@@ -82,6 +86,54 @@ set ref_fc_mhz = "$&ref_fc_mhz"
 alter irefprobe acmag = 0
 wrdata biasloop_ref.txt ref_mag ref_phase
 
+* vbn loop: the follower from vbn_drive, the unit and its cascode, voltage and then current injection
+alter vvbnprobe acmag = 1
+ac dec 40 1k 10g
+let tv = -v(xbias.vbn_drive) / v(xbias.vbn_follow_gate)
+set vbn_voltage = "$curplot"
+alter vvbnprobe acmag = 0
+alter ivbnprobe acmag = 1
+ac dec 40 1k 10g
+let d = i(vvbnprobe)
+let ti = -(1 + d) / d
+let vbn_loop = ({$vbn_voltage}.tv * ti - 1) / ({$vbn_voltage}.tv + ti + 2)
+let vbn_mag = mag(vbn_loop)
+let vbn_phase = 180 / pi * cph(vbn_loop)
+let vbn_gain_db = db(vbn_loop)
+meas ac vbn_dc_db find vbn_gain_db at=1e3
+meas ac vbn_fc when vbn_mag=1 fall=1
+meas ac vbn_phase_fc find vbn_phase at=$&vbn_fc
+let vbn_pm = 180 + vbn_phase_fc
+let vbn_fc_mhz = vbn_fc / 1e6
+set vbn_pm = "$&vbn_pm"
+set vbn_fc_mhz = "$&vbn_fc_mhz"
+alter ivbnprobe acmag = 0
+wrdata biasloop_vbn.txt vbn_mag vbn_phase
+
+* vcmref loop: the follower from cmref_drive, the cmc unit and its cascode, voltage and then current injection
+alter vcmrefprobe acmag = 1
+ac dec 40 1k 10g
+let tv = -v(xbias.cmref_drive) / v(xbias.cmref_follow_gate)
+set cmref_voltage = "$curplot"
+alter vcmrefprobe acmag = 0
+alter icmrefprobe acmag = 1
+ac dec 40 1k 10g
+let d = i(vcmrefprobe)
+let ti = -(1 + d) / d
+let cmref_loop = ({$cmref_voltage}.tv * ti - 1) / ({$cmref_voltage}.tv + ti + 2)
+let cmref_mag = mag(cmref_loop)
+let cmref_phase = 180 / pi * cph(cmref_loop)
+let cmref_gain_db = db(cmref_loop)
+meas ac cmref_dc_db find cmref_gain_db at=1e3
+meas ac cmref_fc when cmref_mag=1 fall=1
+meas ac cmref_phase_fc find cmref_phase at=$&cmref_fc
+let cmref_pm = 180 + cmref_phase_fc
+let cmref_fc_mhz = cmref_fc / 1e6
+set cmref_pm = "$&cmref_pm"
+set cmref_fc_mhz = "$&cmref_fc_mhz"
+alter icmrefprobe acmag = 0
+wrdata biasloop_cmref.txt cmref_mag cmref_phase
+
 * Beta multiplier. Its loop is positive feedback, stable while its gain stays below 1 at
 * every frequency, so the margin is how far the largest gain stays below 0 dB.
 alter vbetaprobe acmag = 1
@@ -108,5 +160,9 @@ if $op_err_mv <= 20
   echo "ref_pm_deg = $ref_pm"
   echo "ref_fc_mhz = $ref_fc_mhz"
   echo "beta_margin_db = $beta_margin"
+  echo "vbn_pm_deg = $vbn_pm"
+  echo "vbn_fc_mhz = $vbn_fc_mhz"
+  echo "cmref_pm_deg = $cmref_pm"
+  echo "cmref_fc_mhz = $cmref_fc_mhz"
 end
 .endc

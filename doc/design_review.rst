@@ -230,10 +230,11 @@ on ``signoff/pending``.
      - minor
      - Six vbn units per side, or seven PMOS source units.
      - ``function`` prints the CM error in hold, held within 10 mV by the own rows ``cm_error``
-       and ``cm_error_fast_low`` at every corner (extracted core; vcmref's replica at the fold
-       level, row D7). At ss, 1.08 V, 125 C, outside CI, it reads 12.2 mV (doc/crossings.md).
-       Status: covered at the locked corners, open at that crossing
-       (``crossing_cm_error_slow_hot``).
+       at every corner, ``cm_error_fast_low`` (fast at 1.08 V) and ``cm_error_slow_hot`` (slow
+       at 125 C), extracted core. The spread between fast and ss, 1.08 V, 125 C came from the
+       vbn unit sitting near triode at ff, 125 C only; its gate now comes from a follower, so its
+       drain sits 7-23 mV above the fold nodes at every corner, and vcmref's feed is 78 % of a unit
+       (doc/failures.md, Crossings). Status: covered.
    * - C5
      - The arrays connected at clk fall while S4 was still on for 0.3-1.8 ns, so S4 erased their
        precharge and the opposite full-scale kick was never exercised.
@@ -407,9 +408,10 @@ on ``signoff/pending``.
    * - D7
      - vcmref fed at 75 % of a unit shifts the output CM by about nUt ln(1/0.75).
      - serious
-     - The shift is inside the rows' window and is measured, not assumed.
-     - Rows ``cm_error`` and ``cm_error_fast_low`` (within 10 mV). Status: covered where those
-       rows are met (``cm_error`` on ``signoff/pending``).
+     - The shift is inside the rows' window and is measured, not assumed. The feed is now 78 %
+       of a unit, against the charge that the CMFB switches leave on the refresh caps.
+     - Rows ``cm_error``, ``cm_error_fast_low`` and ``cm_error_slow_hot`` (within 10 mV), and
+       ``bias_vbn_pm`` and ``bias_cmref_pm`` for the two follower loops. Status: covered.
    * - D8
      - The cross-coupled inverters on each phase make nets with two drivers, which a
        structural logic view and the digital flow see as combinational loops.
@@ -445,8 +447,18 @@ on ``signoff/pending``.
      - Rows ``settle`` (0.032 mV at slow; 1.63 mV in the CI run of commit 1b03c43),
        ``sfdr`` (92.6 dB at slow; 58.1 dB before) and ``cm_startup`` (7 clocks at slow; 41
        before), extracted core, CI run of commit e1a0181. The larger cascode current moved the
-       output CM at fast to -10.23 mV (``cm_error``, -5.68 mV before). Status: covered for
-       settling, open for the CM at fast (``boosh:spec:cm_error``).
+       output CM at fast to -10.23 mV (``cm_error``, -5.68 mV before), which the vbn follower
+       of row C4 brought back inside the window. Status: covered.
+   * - Bias strain
+     - The bias's replicas cancel most of the core's strain shift: with the bias unstrained the
+       strain bench's worst case reads 0.424 mV on the nominal circuit, against 0.112 mV with the
+       bias at the core's centre strain (doc/failures.md, Strain). So the shift depends on where
+       the bias sits against the OTA, which the plan leaves undrawn at the core's centre.
+     - serious
+     - None yet. The bias's replica units would need to sit beside the OTA's devices, inside the
+       drawn core, for the cancellation to hold under a gradient on a real part.
+     - Rows ``strain`` and ``strain_mismatch`` (bias at the core's centre, as the plan states);
+       sample 2 reads 0.218 mV against 0.2 mV. Status: open (``boosh:spec:strain_mismatch``).
 
 Rows 17 and 22 to 24 come from the review of the first circuit, whose findings are numbered on
 from the plan's. Rows D1 to D9 come from a review of the changes made to the plan in the corners

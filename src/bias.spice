@@ -34,28 +34,33 @@ xvcp_n vcp vcn vss vss sg13_lv_nmos w=2.1u l=0.5u ng=1 as=0.63p ad=0.63p ps=4.8u
 xvcp vcp vcp vdd vdd sg13_lv_pmos w=1.9u l=0.25u ng=1 as=0.57p ad=0.57p ps=4.4u pd=4.4u
 
 * vbn and vcmref: NMOS units fed like the ota's fold nodes
-* Three quarters of the feed sees the tail's Vds through a copy of the input pair on vcmi, a
-* quarter the sources' Vds through a copy of the refp cascode, as 12 tail units and 4 source
-* units feed each fold node. The wide cascode holds the unit at refn, and at ff, 125 C, where
-* vbn is below refn, it drops to a few mV.
-xvbn_p vbn_top vbp vdd vdd sg13_lv_pmos w=24u l=1u ng=3 as=4.8p ad=4.8p ps=33.2u pd=33.2u
-xvbn_pcas vbn vcmi vbn_top vbn_top sg13_lv_pmos w=6u l=0.5u ng=1 as=1.8p ad=1.8p ps=12.6u pd=12.6u
-xvbn_ps vbn_stop vbp vdd vdd sg13_lv_pmos w=8u l=1u ng=1 as=2.4p ad=2.4p ps=16.6u pd=16.6u
-xvbn_pscas vbn vcp vbn_stop vbn_stop sg13_lv_pmos w=8u l=1u ng=1 as=2.4p ad=2.4p ps=16.6u pd=16.6u
-xvbn_cas vbn vcn vbn_low vss sg13_lv_nmos w=96u l=0.75u ng=12 as=16.8p ad=14.4p ps=116.2u pd=99.6u
+* Three quarters of the feed is a copy of the tail, a quarter a copy of the sources. At ff, 125 C
+* vbn (0.17 V) lies below the fold nodes (0.20 V). A unit whose gate and cascode drain were one
+* node sat 19-26 mV above the fold nodes at typ and slow but 44 mV below them at ff, 125 C, near
+* triode, so there the sinks carried 3.8 % more than 14 units and the cmc units 18 % less (ota
+* bench operating point). Here the unit's gate comes from a follower, so its drain can follow
+* the fold nodes from above, 7-23 mV above them at every locked corner and at 125 C on slow. With
+* a cascode of refn's own density it sat 5-35 mV below them, where the unit's current moves
+* steeply with its drain, and the strain bench's worst case read 0.130 mV against 0.121 mV.
+xvbn_p vbn_drive vbp vdd vdd sg13_lv_pmos w=24u l=1u ng=3 as=4.8p ad=4.8p ps=33.2u pd=33.2u $ copy of the tail; no cascode, since vbn_drive sits a follower's Vgs above vbn (0.75 V at slow)
+xvbn_ps vbn_drive vbp vdd vdd sg13_lv_pmos w=8u l=1u ng=1 as=2.4p ad=2.4p ps=16.6u pd=16.6u $ copy of the sources
+xvbn_cas vbn_drive vcn vbn_low vss sg13_lv_nmos w=72u l=0.5u ng=9 as=12p ad=12p ps=81u pd=81u $ three times as wide as the ota's refn cascode at the same current, so its smaller Vgs lifts the unit's drain to the fold level
 xvbn vbn_low vbn vss vss sg13_lv_nmos w=16u l=1.5u ng=2 as=4.8p ad=2.4p ps=33.2u pd=16.6u $ unit of the vbn sinks
+xvbn_follow vdd vbn_drive vbn vss sg13_lv_nmos w=8u l=1u ng=1 as=2.4p ad=2.4p ps=16.6u pd=16.6u $ drives the sinks' 5 pF of gate
+xvbn_follow_n vbn vbn vss vss sg13_lv_nmos w=16u l=1.5u ng=2 as=4.8p ad=2.4p ps=33.2u pd=16.6u $ unit, the follower's 10 uA
+xvbn_c vbn_drive vss cap_cmim w=50u l=50u $ 3.8 pF, the loop's dominant pole; vbn's own pole is at 1/(2 gm) on the sinks' gates
 
 * vcmref: a cmc sink unit held at the fold level
 * The unit's gate comes from a follower, so its drain can stay near the fold level while vcmref
 * sits below it (about 0.14 V at ff, 125 C), where a cascoded diode let the drain fall 63 mV under
-* the fold nodes and vcmref rose against cmc. The feed is 75 % of a unit, which puts cmc about
-* 18 mV above vcmref at typical and 12 mV at fast, to offset the charge that the cmfb switches and
-* the drawn cmfb leave on cmc. The 2 pF sits on the follower's input, where it sets the loop's
-* dominant pole.
-xcmref_p cmref_top vbp vdd vdd sg13_lv_pmos w=18u l=1u ng=3 as=3.6p ad=3.6p ps=24.8u pd=24.8u
-xcmref_pcas cmref_drive vcmi cmref_top cmref_top sg13_lv_pmos w=4.5u l=0.5u ng=1 as=1.35p ad=1.35p ps=9.6u pd=9.6u
-xcmref_ps cmref_stop vbp vdd vdd sg13_lv_pmos w=6u l=1u ng=1 as=1.8p ad=1.8p ps=12.6u pd=12.6u
-xcmref_pscas cmref_drive vcp cmref_stop cmref_stop sg13_lv_pmos w=6u l=1u ng=1 as=1.8p ad=1.8p ps=12.6u pd=12.6u
+* the fold nodes and vcmref rose against cmc. The feed is 78 % of a unit, which puts cmc
+* 12-14 mV above vcmref at the locked corners (ota bench operating point), to offset the charge that
+* the cmfb switches leave on the refresh caps and on cmc. The 2 pF sits on the follower's input,
+* where it sets the loop's dominant pole.
+xcmref_p cmref_top vbp vdd vdd sg13_lv_pmos w=18.72u l=1u ng=3 as=3.74p ad=3.74p ps=25.8u pd=25.8u $ 78 % of the vbn feed's tail copy
+xcmref_pcas cmref_drive vcmi cmref_top cmref_top sg13_lv_pmos w=4.68u l=0.5u ng=1 as=1.4p ad=1.4p ps=9.96u pd=9.96u
+xcmref_ps cmref_stop vbp vdd vdd sg13_lv_pmos w=6.24u l=1u ng=1 as=1.87p ad=1.87p ps=13.08u pd=13.08u $ 78 % of the vbn feed's source copy
+xcmref_pscas cmref_drive vcp cmref_stop cmref_stop sg13_lv_pmos w=6.24u l=1u ng=1 as=1.87p ad=1.87p ps=13.08u pd=13.08u
 xcmref_cas cmref_drive vcn cmref_low vss sg13_lv_nmos w=96u l=0.75u ng=12 as=16.8p ad=14.4p ps=116.2u pd=99.6u
 xcmref cmref_low vcmref vss vss sg13_lv_nmos w=16u l=1u ng=2 as=4.8p ad=2.4p ps=33.2u pd=16.6u $ unit of the cmc sinks
 xcmref_follow vdd cmref_drive vcmref vss sg13_lv_nmos w=2u l=1u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u

@@ -317,6 +317,41 @@ At ss, 1.08 V, 125 C the output CM now enters its window at clock 6, but ends 11
 (5.17 mV at slow, ss, 1.08 V, -40 C, on the extracted core). doc/failures.md (Crossings) has the
 cause and two attempts, and the miss stands on signoff/pending.
 
+## After the vbn follower
+
+The vbn unit now takes its gate from a follower and vcmref's feed is 78 % of a unit
+(src/bias.spice; doc/failures.md, Crossings). The output CM was run again on the extracted core
+with a copy of the function deck cut at 4.86 us, the end of its first enabled segment, where
+cm_error_mv_0 is read; the restart segment and cm_clock_1 are not in it. The copies of
+signoff/boosh.toml and benches/crossing_runs.toml that ran it point the function bench at the cut
+deck, and the second also names th_core's extracted cell (build/cmexp/ in the working tree, not
+committed):
+
+```
+signoff sim build/cmexp/main/boosh.toml function --corner typ
+signoff sim build/cmexp/main/boosh.toml function --corner slow
+signoff sim build/cmexp/main/boosh.toml function --corner fast
+signoff sim build/cmexp/main/boosh.toml function --corner slow --at temp=125
+signoff sim build/cmexp/main/crossing_runs_x.toml function --corner slow_bcs
+signoff sim build/cmexp/main/crossing_runs_x.toml function --corner fast_wcs
+```
+
+| condition | cm_error_mv_0 | limit | status |
+|---|---|---|---|
+| tt, 1.2 V, 27 C (typ) | -2.60 mV | -10 to 10 mV | met |
+| ss, 1.08 V, -40 C, wcs (slow) | 1.34 mV | -10 to 10 mV | met |
+| ff, 1.32 V, 125 C, bcs (fast) | -6.61 mV | -10 to 10 mV | met |
+| ff, 1.08 V, 125 C, bcs | -1.72 mV | -10 to 10 mV | met |
+| ss, 1.08 V, 125 C, wcs | 4.72 mV (11.95 mV before, schematic) | -10 to 10 mV | met |
+| ss, 1.08 V, -40 C, bcs | 5.83 mV | -10 to 10 mV | met |
+| ff, 1.32 V, 125 C, wcs | -7.04 mV | -10 to 10 mV | met |
+
+The ss, 1.08 V, 125 C crossing is now the row cm_error_slow_hot of signoff/boosh.toml. With the
+vbn cascode a copy of refn's and the feed at two thirds of a unit, the schematic read 0.52, 4.02, 5.21 and 12.29 mV at
+ff 1.32 V 125 C wcs, tt wcs, tt bcs and ss 1.08 V -40 C bcs, and the extracted core -7.55, 1.36 and
+9.62 mV at the first, third and fourth, so the schematic does not stand in for the extracted core
+here.
+
 ## Earlier runs
 
 Earlier runs at ff 1.08 V 125 C, ss 1.08 V 125 C and ss with bcs passives read a start-up time of

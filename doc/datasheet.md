@@ -38,7 +38,7 @@ CMFB needs at most 15 clocks from empty caps (function bench, every corner).
 | ota | folded cascode, PMOS pair of 120 um / 0.5 um, 240 uA tail, 60 uA cascode branches, NMOS folding of 14 vbn and 4 cmc units per side, 6 PMOS source units per side; folded boosters on the NMOS cascodes, mirror boosters on the PMOS cascodes |
 | cmfb | switched-capacitor CMFB, 253 fF sense and 121 fF refresh caps, transmission gates |
 | phasegen | sg13g2 standard cells: two flip-flops for en, NAND/NOR non-overlap with delay cells, buf_4 and inv_4 drivers, a cross-coupled inv_2 pair on each phase |
-| bias | beta multiplier biasing a Vgs / rhigh reference of 10 uA units; vbp, vcp, vcn, vbn and vcmref from units at the ota's drain voltages, vcmi (4 pF) from a follower on vcn |
+| bias | beta multiplier biasing a Vgs / rhigh reference of 10 uA units; vbp, vcp, vcn, vbn and vcmref from units at the ota's drain voltages, vbn's and vcmref's units driven through followers, vcmi (4 pF) from a follower on vcn; 89 uA at typ |
 
 ## Layout
 
@@ -131,9 +131,11 @@ Figures from the CI run of commit e1a0181 on the extracted core unless named oth
   carries 60 uA (ota bench, schematic), with the gain at full scale still 80 dB.
 - With wcs passives at ff, 1.32 V, 125 C the bias reference's rhigh unit falls to 6.1 uA, and the
   settle bench reads 0.40 mV against 0.2 mV (signoff/crossings.toml, schematic).
-- The output common mode ends -10.2 mV from vcm at fast and 11.95 mV at ss, 1.08 V, 125 C
-  (schematic), against 10 mV. vcmref's replica is fed 75 % of a unit, and the offset that this
-  sets grows with temperature.
+- On one of the two fixed mismatch samples the offset moves by 0.218 mV under uniaxial x tension
+  rising from the left edge, against 0.2 mV (strain bench, typ, extracted core, run named in
+  doc/failures.md, Strain); the nominal circuit moves by 0.112 mV. The bias's replicas, strained
+  at the core's centre, cancel most of the core's shift, so the part's shift depends on where the
+  bias sits against the OTA.
 - The noise estimate reads 216.5 uVrms against the 150 uVrms stretch target.
 - The bootstrapped switch kicks 20-37 mV into the input behind 100 ohm when it opens at the top
   of the range, because its gate can only be discharged once the boost cap's bottom plate is on

@@ -442,6 +442,31 @@ current gives new draws once more (unstrained offsets -0.89 and -0.52 mV), which
 bb277a7). That draw meets the row, but the cause of the earlier 0.254 mV is not known, so another
 draw may miss it again.
 
+**The next draw misses it.** The vbn follower of the output CM fix (under Crossings) added a MIM cap
+to the bias, which draws from the kit's mismatch ahead of th_core, so the two samples are new draws
+once more. The strain bench reads 0.112 mV on the nominal circuit, 0.100 mV on sample 1 and
+0.218 mV on sample 2 against 0.2 mV, all under uniaxial x tension rising from the left edge (typ,
+extracted core, `signoff sim signoff/boosh.toml strain --corner typ --samples 2`). Runs of that
+one case (`BOOSH_STRAIN_CASES=uniaxial_x_tensile_x_from_left`) on scratch copies sorted it:
+
+| copy | nominal | sample 1 | sample 2 |
+|---|---|---|---|
+| src/ before the fix | 0.112 | 0.133 | 0.111 |
+| fix with the cascode a copy of refn's, feed 68 %, the MIM cap replaced by an ideal 3.8 pF (earlier draws kept) | 0.130 | 0.165 | 0.128 |
+| the same with the MIM cap (new draws) | 0.130 | 0.117 | 0.236 |
+| cascode 48 um, feed 68 % | 0.124 | 0.113 | 0.229 |
+| cascode 72 um, feed 68 % | 0.121 | 0.112 | 0.225 |
+| cascode 72 um, feed 78 % (taken) | 0.112 | 0.100 | 0.218 |
+| taken, bias devices with mm_ok=0 | 0.112 | 0.029 | 0.213 |
+| cascode 72 um, feed 68 %, bias devices not strained | 0.424 | 0.318 | 0.746 |
+
+All in mV. On the earlier draws the fix with refn's cascode raised the shifts by 0.017-0.032 mV,
+which the wider cascode and the feed took back on the nominal circuit. Sample 2 stays over the
+limit with the bias's own mismatch off, so its core draw sets the miss, and the last row shows that
+the bias, strained at the core's centre, cancels most of the core's shift through its replicas: the
+shift is what is left of that tracking between the centre and the devices of the OTA under a
+gradient. The two cascode widths are the recorded attempts; the miss stands on signoff/pending.
+
 ## Noise
 
 **Noise estimate above the 150 uVrms stretch target.** The noise bench reads 108.4 uVrms sampled on
@@ -525,6 +550,41 @@ charge on cmc offset in another way would remove that part; not yet tried. A thi
 of 70 %, read -5.52 mV at fast and -0.65 mV at fast, 1.08 V on the extracted core, and 15.86 mV at
 ss, 1.08 V, 125 C (schematic), so it brings the locked corners in at the cost of the hot crossing.
 typ and slow were not run with it, and it has not been taken.
+
+The cause of the spread, found on copies of the function deck cut at 4.86 us (the first enabled
+segment, whose last held CM is cm_error_mv_0) with cmc and vcmref saved, on the extracted core
+(signoff sim on scratch copies of signoff/boosh.toml and src/): in hold the output CM sits about
+9 mV below its level in track at every corner, while the CM in track less cmc - vcmref, which is
+the charge the opening switches leave on the refresh caps, reads -3.6 mV at typ, -1.4 mV at slow,
+-2.3 mV at ss, 1.08 V, 125 C and -10.9 mV at fast. So fast needs cmc - vcmref about 8 mV larger
+than the other corners, and it had it about 8 mV smaller (8.6 mV against 16.7 mV at typ). The
+ota bench's operating point showed why: at fast the OTA's sinks carried 150.8 uA against
+14 x 10.38 uA of the vbn unit (3.8 % more, -1.4 % at typ), so the cmc units carried 8.9 uA each
+against 10.9 uA at typ. At ff, 125 C vbn (0.169 V) lies below the fold nodes (0.200 V), and the
+vbn unit, whose drain sat a cascode's Vds below its own gate, was at 0.156 V, at the edge of
+triode, while the sinks at 0.200 V were not. A feed of a whole unit showed the same: cmc - vcmref
+-8.1 mV at fast against 3.7 mV at typ. Attempts, ota bench operating point (schematic) unless named:
+
+| change | cmc - vcmref at typ, slow, fast, ff 1.08 V 125 C, ss 1.08 V 125 C (mV) | taken |
+|---|---|---|
+| none (feed 75 %) | 17.2, 16.2, 9.3, 10.6, 21.2 | |
+| vcmref from a scaled fold node (feed of a unit less a 14/18 sink copy, cascode a copy of refn's) | -31.7, -27.2, -37.3, -35.4, -35.4 | no: the sink copy sits 1-26 mV below the fold nodes, where the sinks' current moves by about 1 %/mV |
+| vbn unit's gate from an ideal 0.2 V level shift, cascode a copy of refn's | 11.7, 11.7, 11.7, 13.4, 15.4 | no, ideal source; it showed the cause |
+| vbn unit's gate from an 8 um / 1 um follower on a 10 uA unit, cascode a copy of refn's, no PMOS cascodes on vbn's feed | 8.8, 11.8, 6.0, 7.7, 11.9 | yes, with the feed below |
+
+With the follower the function deck on the extracted core read cm_error_mv_0 of -6.38, -0.90,
+-13.60, -8.39 and -0.98 mV at typ, slow, fast, fast at 1.08 V and slow at 125 C with the feed at
+75 %, and 0.69, 4.78, -4.39, 0.61 and 7.71 mV with the feed at 65 %. With the cascode a copy of
+refn's, the unit's drain sat 5-35 mV below the fold nodes, where its current moves by about
+1 %/mV, and the strain bench's worst case (uniaxial_x_tensile_x_from_left, nominal, typ) read
+0.130 mV against 0.112 mV before; a cascode three times as wide lifts the drain 7-23 mV above the
+fold nodes and read 0.121 mV (feed 68 %). Fix: the follower, a cascode of 72 um / 0.5 um, and
+vcmref's feed at 78 % of a unit. The first segment of the function deck then reads -2.60, 1.34,
+-6.61, -1.72 and 4.72 mV at typ, slow, fast, fast at 1.08 V and slow at 125 C, and 5.83 and
+-7.04 mV at ss, 1.08 V, -40 C with bcs passives and at ff, 1.32 V, 125 C with wcs passives
+(extracted core, doc/crossings.md), and the strain bench 0.112 mV nominal (typ). The follower adds
+10 uA to the bias (89 uA at typ against the plan's 80 uA) and a 3.8 pF dominant-pole cap
+(biasloop bench, rows bias_vbn_pm and bias_cmref_pm).
 
 ## CI time
 
