@@ -4,7 +4,7 @@ BOOSH samples a 0.8 Vpp differential input at 10 MS/s and holds it for a SAR con
 arrays. It runs from one supply of 1.08-1.32 V and draws 0.78 mW at 1.2 V (power bench, typical, extracted core, CI run of commit e1a0181). Every figure here comes
 from ngspice. The block figures below come from the schematic, from `signoff sim
 signoff/boosh.toml BENCH --corner CORNER`: the cmfb_switch and phase rows at the commit that
-added the rest state with en low, the ron, stress, ota and boostpm rows at commit bb277a7. The
+added the rest state with en low, the ron, stress and boostpm rows at commit bb277a7, the ota rows at commit 900fa02. The
 rows of the specification, in the README, run on the extracted core wherever their bench places
 th_core.
 
@@ -69,14 +69,14 @@ merged, which every bench that places th_core simulates. The plot above was made
 | stress | headroom to vdd + 0.05 V with the measured phase skew +-20 ps (mV) | 1.4 | 15.4 | 8.7 |
 | stress | kick into the input behind 100 ohm at turn-off (mV) | 19.8 | 32.3 | 36.7 |
 | cmfb_switch | worst CMFB switch pair with its refresh cap (ns) | 4.42 | 0.27 | 0.09 |
-| ota | open-loop gain (dB) | 87.0 | 86.4 | 84.2 |
-| ota | gain at +-0.2 V per side, worse polarity (dB) | 86.8 | 86.4 | 84.1 |
+| ota | open-loop gain (dB) | 86.9 | 86.2 | 84.4 |
+| ota | gain at +-0.2 V per side, worse polarity (dB) | 86.7 | 86.2 | 84.3 |
 | ota | loop crossover at beta 0.65 (MHz) | 105 | 93 | 76 |
 | ota | phase margin at beta 0.65 (deg) | 76.5 | 76.4 | 76.0 |
 | ota | gm of an input device (mS) | 2.03 | 1.82 | 1.50 |
-| ota | supply current (uA) | 461 | 495 | 493 |
-| ota | smallest saturation margin at full scale (mV) | 29.0 | 29.6 | 26.4 |
-| ota | cmc - vcmref, the ota's share of the output CM error (mV) | 16.2 | 17.2 | 9.3 |
+| ota | supply current (uA) | 462 | 497 | 491 |
+| ota | smallest saturation margin at full scale (mV) | 28.6 | 28.6 | 26.4 |
+| ota | cmc - vcmref, the ota's share of the output CM error (mV) | 13.7 | 12.1 | 12.1 |
 | boostpm | phase margin of the worst booster (deg) | 59.7 | 58.1 | 56.6 |
 | cmfb | clock at which the CM is within 20 mV, from empty caps | 8 | 4 | 7 |
 | phase | p1e fall after clk fall (ns) | 0.56 | 0.36 | 0.27 |

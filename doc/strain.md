@@ -77,6 +77,22 @@ width method) reads:
 No further analysis of the earlier 0.254 mV draw was made. The mobility method has not been run on
 this core.
 
+The bias then changed (vbn's unit driven through a follower, with a 3.8 pF MIM cap, for the output
+CM; doc/failures.md, Crossings). The cap draws from the kit's mismatch ahead of th_core, so the
+samples are new draws again. The same bench (`signoff sim signoff/boosh.toml strain --corner typ
+--samples 2 -j 3`, working tree of commit 900fa02, width method, extracted core) reads:
+
+| circuit | unstrained offset | worst shift | its case |
+|---|---|---|---|
+| nominal | -0.109 mV | 0.112 mV | uniaxial x tension rising from the left edge |
+| mismatch sample 1 | +0.415 mV | 0.100 mV | the same |
+| mismatch sample 2 | +0.529 mV | 0.218 mV | the same |
+
+Sample 2 misses the 0.2 mV limit. With the bias's devices at mm_ok=0 it reads 0.213 mV, so the
+core's draw sets the miss; with the bias left unstrained the nominal circuit moves by 0.424 mV
+(vbn cascode at 72 um, feed 68 %), so the bias's replicas, strained at the core's centre, cancel
+most of the core's own shift. doc/failures.md (Strain) has the runs.
+
 The uniform cases move the offset by at most 0.027 mV. The gradients along x give the largest
 shifts, on the nominal circuit as much as on the samples, so they come from the drawn core's own
 arrangement rather than from the mismatch draw: under uniaxial x tension the nominal circuit moves
