@@ -152,14 +152,6 @@ def worst_shift(unstrained, strained):
     return abs(strained[case] - unstrained), case
 
 
-
-
-
-
-
-
-
-
 def deck_devices(netlist, body):
     """{instance path: kind} of every sg13_lv device that the deck places from the netlist's cells."""
     cells = subcircuits(netlist, body)

@@ -455,10 +455,16 @@ on ``signoff/pending``.
        bias at the core's centre strain (doc/failures.md, Strain). So the shift depends on where
        the bias sits against the OTA, which the plan leaves undrawn at the core's centre.
      - serious
-     - None yet. The bias's replica units would need to sit beside the OTA's devices, inside the
-       drawn core, for the cancellation to hold under a gradient on a real part.
-     - Rows ``strain`` and ``strain_mismatch`` (bias at the core's centre, as the plan states);
-       sample 2 reads 0.218 mV against 0.2 mV. Status: open (``boosh:spec:strain_mismatch``).
+     - The shift came from the OTA's main array, common-centroid but centred at x = 137 um of the
+       184 um box, whose vbn sinks a gradient moved against their replica in the bias while the
+       CMFB took the difference out of only 4 cmc units a side. Each side's sinks are now 10 vbn
+       and 8 cmc units, so the cmc units' current moves about a third as much (doc/failures.md,
+       Strain). The cancellation still rests on where the bias sits against the OTA on a real
+       part, which the plan leaves undrawn.
+     - Rows ``strain`` and ``strain_mismatch`` (bias at the core's centre, as the plan states):
+       0.056 mV nominal, 0.123 and 0.027 mV on the samples (strain bench, typ, extracted core,
+       working tree of the commit that split the sinks; 0.112 and 0.218 mV before). Offset
+       4.58 mV against 4.35 mV before. Status: covered.
 
 Rows 17 and 22 to 24 come from the review of the first circuit, whose findings are numbered on
 from the plan's. Rows D1 to D9 come from a review of the changes made to the plan in the corners

@@ -273,8 +273,8 @@ def draw(drawing):
     # Folding sinks and cmc units: ABBA over BAAB for each pair, the groups swapped between the rows.
     # The rows' vss tracks are fed from the right end, so their drop along a row is close to a
     # parabola, whose even part ABBA leaves and the second row's BAAB takes back.
-    sink = [unit("xsinkp", "foldp", "vbn", "vss", ng=7, l=1.5), unit("xsinkn", "foldn", "vbn", "vss", ng=7, l=1.5)]
-    cmc = [unit("xcmcp", "foldp", "cmc", "vss", ng=2), unit("xcmcn", "foldn", "cmc", "vss", ng=2)]
+    sink = [unit("xsinkp", "foldp", "vbn", "vss", ng=5, l=1.5), unit("xsinkn", "foldn", "vbn", "vss", ng=5, l=1.5)]
+    cmc = [unit("xcmcp", "foldp", "cmc", "vss", ng=4), unit("xcmcn", "foldn", "cmc", "vss", ng=4)]
     sinks = []
     y = quad[1].top + 5.4
     for first, second in (([sink[0], sink[1], sink[1], sink[0]], [cmc[0], cmc[1], cmc[1], cmc[0]]),

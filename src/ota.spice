@@ -52,15 +52,20 @@ xinp foldn inp tail tail sg13_lv_pmos w=120u l=0.5u ng=30 as=19.2p ad=18p ps=137
 xinn foldp inn tail tail sg13_lv_pmos w=120u l=0.5u ng=30 as=19.2p ad=18p ps=137.6u pd=129u
 
 * folding sinks, 180 uA per side against 120 uA of input and 60 uA of cascode
-* 14 vbn units carry most of it. The 4 cmc units are kept near the gate area that the cmfb
-* sense caps were sized for, so they set the CM loop gain and little of the offset.
+* 10 vbn units and 8 cmc units. The vbn units are set open loop by the bias block, which sits
+* apart from the core, and the cmfb trims the cmc units to whatever the vbn units do not carry.
+* With 14 vbn and 4 cmc units a strain gradient that moved the vbn units 2.6 % against their
+* replica moved the cmc units' current 9 % and the offset of a mismatch sample by 0.22 mV; with 8
+* cmc units their share moves half as far (doc/failures.md, Strain). The cmc units' larger gate
+* area leaves the CM loop gain nearly as it was, since gm and the cmc node's capacitance grow
+* together against the cmfb sense caps.
 * While the pair slews at the start of hold one fold node takes the whole tail. With 40 uA of
 * cascode current the NMOS cascode turned off there and its booster wound its gate down to
 * about 0.11 V, and the output overshot until the booster slewed back.
-xsinkp foldp vbn vss vss sg13_lv_nmos w=224u l=1.5u ng=28 as=36p ad=33.6p ps=249u pd=232.4u
-xsinkn foldn vbn vss vss sg13_lv_nmos w=224u l=1.5u ng=28 as=36p ad=33.6p ps=249u pd=232.4u
-xcmcp foldp cmc vss vss sg13_lv_nmos w=64u l=1u ng=8 as=12p ad=9.6p ps=83u pd=66.4u
-xcmcn foldn cmc vss vss sg13_lv_nmos w=64u l=1u ng=8 as=12p ad=9.6p ps=83u pd=66.4u
+xsinkp foldp vbn vss vss sg13_lv_nmos w=160u l=1.5u ng=20 as=26.4p ad=24p ps=182.6u pd=166u $ 10 units of 16u/1.5u, 100 uA
+xsinkn foldn vbn vss vss sg13_lv_nmos w=160u l=1.5u ng=20 as=26.4p ad=24p ps=182.6u pd=166u $ 10 units of 16u/1.5u, 100 uA
+xcmcp foldp cmc vss vss sg13_lv_nmos w=128u l=1u ng=16 as=21.6p ad=19.2p ps=149.4u pd=132.8u $ 8 units of 16u/1u, 80 uA at balance
+xcmcn foldn cmc vss vss sg13_lv_nmos w=128u l=1u ng=16 as=21.6p ad=19.2p ps=149.4u pd=132.8u $ 8 units of 16u/1u, 80 uA at balance
 
 * NMOS cascodes
 * L = 0.18 um raises Vth without raising vdss, which keeps the booster output above its

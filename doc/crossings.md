@@ -352,6 +352,35 @@ ff 1.32 V 125 C wcs, tt wcs, tt bcs and ss 1.08 V -40 C bcs, and the extracted c
 9.62 mV at the first, third and fourth, so the schematic does not stand in for the extracted core
 here.
 
+The rows of signoff/crossings.toml at ff, 1.32 V, 125 C with wcs passives were run again with the
+follower (schematic), and the settle row once more on a scratch worktree of this commit with
+src/bias.spice of commit e62725c, the bias before the follower:
+
+```
+signoff sim signoff/crossings.toml settle --corner fast_wcs
+signoff sim signoff/crossings.toml ota --corner fast_wcs
+```
+
+| bench | figure | with the follower | bias before it | limit | status |
+|---|---|---|---|---|---|
+| settle | err_mv | 2.103 mV | 0.398 mV | <= 0.2 mV | missed |
+| ota | sat_margin_mv | 19.42 mV | 16.99 mV | >= 25 mV | missed |
+| ota | cmc_err_mv | 9.44 mV | 0.69 mV | | |
+
+The settle miss comes from the positive full-scale step, the first after 40 samples at negative
+full scale: the held output is 139 mV of its 400 mV at 10 ns after the clock falls, overshoots
+to 461 mV at 30 ns and reads 401.7 mV at 45 ns against 399.6 mV at rest. The negative step
+settles within 0.03 mV by 30 ns. Before the follower the vbn unit sat near triode at ff, 125 C, so
+the sinks carried about 4 % more than their units and the cascode branches a larger share; with
+the follower the sinks carry what their units do, the cmc units take the rest, and the NMOS
+cascode that turns off while the pair slews recovers later. The locked settle row at fast reads
+0.076 mV with the follower (`signoff sim signoff/boosh.toml settle --corner fast`, extracted core).
+
+With each side's folding sinks then split into 10 vbn and 8 cmc units (doc/failures.md, Strain)
+the same two runs read 5.21 mV for settle, with 465 mV at 30 ns and 404.9 mV at 45 ns after the
+positive step, and 19.42 mV of saturation margin (cmc_err_mv 12.6 mV); the locked settle rows read
+0.112, 0.054 and 0.084 mV at fast, typ and slow (extracted core).
+
 ## Earlier runs
 
 Earlier runs at ff 1.08 V 125 C, ss 1.08 V 125 C and ss with bcs passives read a start-up time of

@@ -4,7 +4,7 @@ BOOSH samples a 0.8 Vpp differential input at 10 MS/s and holds it for a SAR con
 arrays. It runs from one supply of 1.08-1.32 V and draws 0.78 mW at 1.2 V (power bench, typical, extracted core, CI run of commit e1a0181). Every figure here comes
 from ngspice. The block figures below come from the schematic, from `signoff sim
 signoff/boosh.toml BENCH --corner CORNER`: the cmfb_switch and phase rows at the commit that
-added the rest state with en low, the ron, stress and boostpm rows at commit bb277a7, the ota rows at commit 900fa02. The
+added the rest state with en low, the ron, stress and boostpm rows at commit bb277a7, the ota rows at the commit that split each side's folding sinks into 10 vbn and 8 cmc units. The
 rows of the specification, in the README, run on the extracted core wherever their bench places
 th_core.
 
@@ -35,7 +35,7 @@ CMFB needs at most 15 clocks from empty caps (function bench, every corner).
 |---|---|
 | bootsw | bootstrapped NMOS switch, 14 um in 2 um fingers, a 4 um / 0.8 um MOS cap on the boost cap's bottom plate; 28 um x 20 um MIM boost cap on the input switches, 20 um x 20 um on S3 and S4 |
 | sampler | Ch of 4 x 250 fF MIM units, top plate on Y; S2, 6 um NMOS |
-| ota | folded cascode, PMOS pair of 120 um / 0.5 um, 240 uA tail, 60 uA cascode branches, NMOS folding of 14 vbn and 4 cmc units per side, 6 PMOS source units per side; folded boosters on the NMOS cascodes, mirror boosters on the PMOS cascodes |
+| ota | folded cascode, PMOS pair of 120 um / 0.5 um, 240 uA tail, 60 uA cascode branches, NMOS folding of 10 vbn and 8 cmc units per side, 6 PMOS source units per side; folded boosters on the NMOS cascodes, mirror boosters on the PMOS cascodes |
 | cmfb | switched-capacitor CMFB, 253 fF sense and 121 fF refresh caps, transmission gates |
 | phasegen | sg13g2 standard cells: two flip-flops for en, NAND/NOR non-overlap with delay cells, buf_4 and inv_4 drivers, a cross-coupled inv_2 pair on each phase |
 | bias | beta multiplier biasing a Vgs / rhigh reference of 10 uA units; vbp, vcp, vcn, vbn and vcmref from units at the ota's drain voltages, vbn's and vcmref's units driven through followers, vcmi (4 pF) from a follower on vcn; 89 uA at typ |
@@ -52,13 +52,13 @@ cross-quad, sinks, cascodes and PMOS sources in ABBA rows, each booster's pair i
 right. The OTA's two PMOS-cascode boosters stand above the sampling network, fed by straight
 Metal3 lines from the OTA's left edge, so that the OTA's wider sink and source rows fit. One
 Metal4 line per net in the channel between the blocks joins their Metal3 ports. Every channel runs
-along x. `make layout` writes build/layout/th_core.gds (184.5 um x 153.5 um, 0.0283 mm2 against
+along x. `make layout` writes build/layout/th_core.gds (181.3 um x 153.5 um, 0.0278 mm2 against
 the 0.03 mm2 budget); `signoff run signoff/th_core.toml` runs the kit's DRC, LVS and the input
 switches' resistance on the extracted core, and `make rules` runs `layout/rules.py`, which
 measures LU.b (largest distance from an N+ area to a substrate tie, 11.5 um against 20 um) and the
 wide-metal spaces. `make extract` writes the C-only extracted netlist with each device's fingers
 merged, which every bench that places th_core simulates. The plot above was made by
-`layout/render.py` from build/layout/th_core.gds at commit bb277a7.
+`layout/render.py` from build/layout/th_core.gds at the commit that split the folding sinks into 10 vbn and 8 cmc units a side.
 
 ## Block figures
 
@@ -69,14 +69,14 @@ merged, which every bench that places th_core simulates. The plot above was made
 | stress | headroom to vdd + 0.05 V with the measured phase skew +-20 ps (mV) | 1.4 | 15.4 | 8.7 |
 | stress | kick into the input behind 100 ohm at turn-off (mV) | 19.8 | 32.3 | 36.7 |
 | cmfb_switch | worst CMFB switch pair with its refresh cap (ns) | 4.42 | 0.27 | 0.09 |
-| ota | open-loop gain (dB) | 86.9 | 86.2 | 84.4 |
-| ota | gain at +-0.2 V per side, worse polarity (dB) | 86.7 | 86.2 | 84.3 |
-| ota | loop crossover at beta 0.65 (MHz) | 105 | 93 | 76 |
-| ota | phase margin at beta 0.65 (deg) | 76.5 | 76.4 | 76.0 |
+| ota | open-loop gain (dB) | 86.6 | 85.9 | 84.1 |
+| ota | gain at +-0.2 V per side, worse polarity (dB) | 86.5 | 86.0 | 84.0 |
+| ota | loop crossover at beta 0.65 (MHz) | 104 | 93 | 76 |
+| ota | phase margin at beta 0.65 (deg) | 76.6 | 76.4 | 76.1 |
 | ota | gm of an input device (mS) | 2.03 | 1.82 | 1.50 |
 | ota | supply current (uA) | 462 | 497 | 491 |
 | ota | smallest saturation margin at full scale (mV) | 28.6 | 28.6 | 26.4 |
-| ota | cmc - vcmref, the ota's share of the output CM error (mV) | 13.7 | 12.1 | 12.1 |
+| ota | cmc - vcmref, the ota's share of the output CM error (mV) | 12.7 | 13.0 | 14.9 |
 | boostpm | phase margin of the worst booster (deg) | 59.7 | 58.1 | 56.6 |
 | cmfb | clock at which the CM is within 20 mV, from empty caps | 8 | 4 | 7 |
 | phase | p1e fall after clk fall (ns) | 0.56 | 0.36 | 0.27 |
@@ -112,9 +112,9 @@ offset_breakdown --corner typ --samples 10 -j 2 --out build/offset_breakdown` an
 `benches/breakdown_table.py` (10 samples, typical, schematic, commit 222a35e). Ten samples leave
 about 22 % of sampling error on each sigma. A linear estimate from each device's sensitivity on
 the nominal circuit gives the pair 35 % of the variance, the vbn sinks 26 %, the boosters 20 % and
-the cmc sinks 17 %. The folding sinks and PMOS sources have grown since (14 vbn units and 6 source
-units a side instead of 12 and 4), which raises their share, and the breakdown has not been run
-again on the present circuit.
+the cmc sinks 17 %. The folding sinks and PMOS sources have changed since (10 vbn units, 8 cmc units and 6
+source units a side, against 12, 4 and 4 then), which raises the cmc sinks' and the sources'
+share, and the breakdown has not been run again on the present circuit.
 
 The sinks and boosters reach the input through a ratio of NMOS and PMOS gm, which strain moves,
 while the pair's own mismatch does not. On the schematic, before the core was drawn, the two

@@ -465,7 +465,36 @@ which the wider cascode and the feed took back on the nominal circuit. Sample 2 
 limit with the bias's own mismatch off, so its core draw sets the miss, and the last row shows that
 the bias, strained at the core's centre, cancels most of the core's shift through its replicas: the
 shift is what is left of that tracking between the centre and the devices of the OTA under a
-gradient. The two cascode widths are the recorded attempts; the miss stands on signoff/pending.
+gradient. The two cascode widths were the first two attempts; the third follows.
+
+**Where the gradient shift comes from.** A scratch script reran the worst case, uniaxial x
+tension rising from the left edge, with one group of drawn fingers on the gradient and every
+other finger at the centre strain (0.03 %), on the nominal circuit and sample 2 of commit 900fa02
+(width method, extracted core, typ). The OTA's main array gave 0.110 mV of the nominal 0.112 mV
+and 0.186 mV of sample 2's 0.218 mV; every other group, the boosters included, gave under 0.034 mV
+and the booster pairs cancel between sides. Within the array the vbn sinks gave 0.050 and
+0.093 mV, the PMOS tail 0.028 and 0.047 mV, the PMOS sources 0.015 and 0.026 mV and the cmc
+sinks 0.011 and 0.013 mV. The array is common-centroid, but its centroid sits at x = 137 um in a
+184 um box, where the gradient's strain is 0.0445 % against the centre's 0.03 % at which the
+undrawn bias sets the units' currents. So the vbn sinks carry about 2.6 % more than their
+replica, the PMOS units about 2 % less, and the CMFB takes the difference out of the 4 cmc units
+per side, whose current moves about 3.5 times as much as the sinks' in relative terms, with the
+sample's cmc and sink mismatch riding on it.
+
+Third attempt: 10 vbn and 8 cmc units per side instead of 14 and 4, so the same imbalance moves
+the cmc units' current 1.25 times as much as the sinks' rather than 3.5 times. The same totals
+and per-unit currents keep the bias as it was. Emulated first on the extracted netlist of 900fa02
+with the sink fingers scaled by 10/14 and the cmc fingers by 2 (same draws), the worst case read
+0.051 mV nominal and 0.135 mV on sample 2 (0.112 and 0.218 mV before). Drawn (the sink rows with
+5 sink and 4 cmc fingers per unit instead of 7 and 2; DRC and LVS pass), the strain bench reads
+0.056 mV on the nominal circuit and 0.123 and 0.027 mV on the two samples, all under the same
+case, against 0.2 mV (`signoff sim signoff/boosh.toml strain --corner typ --samples 2 -j 3`,
+extracted core, new draws with unstrained offsets -0.876 and +0.018 mV). Taken. The cost is in
+offset: the cmc units have two thirds of a vbn unit's gate area, and the offset row reads
+4.58 mV (sigma 1.51 mV) against 4.35 mV (sigma 1.41 mV) for the circuit before on its own draw
+(`signoff sim signoff/boosh.toml offset --corner typ --samples 30`, extracted core). The settle
+crossing at ff, 1.32 V, 125 C with wcs passives also moves further out, from 2.10 to 5.21 mV
+(doc/crossings.md).
 
 ## Noise
 

@@ -93,6 +93,22 @@ core's draw sets the miss; with the bias left unstrained the nominal circuit mov
 (vbn cascode at 72 um, feed 68 %), so the bias's replicas, strained at the core's centre, cancel
 most of the core's own shift. doc/failures.md (Strain) has the runs.
 
+The gradient shift comes from the OTA's common-centroid main array lying right of the core's
+centre while the undrawn bias sets its units' currents at the centre's strain; the CMFB then
+takes the sinks' excess out of the cmc units (doc/failures.md, Strain). With each side's folding
+sinks split into 10 vbn and 8 cmc units instead of 14 and 4, and the core drawn again for it (new
+draws once more), the same bench (`signoff sim signoff/boosh.toml strain --corner typ --samples 2
+-j 3`, working tree of the commit that made the split, width method, extracted core) reads:
+
+| circuit | unstrained offset | worst shift | its case |
+|---|---|---|---|
+| nominal | -0.224 mV | 0.056 mV | uniaxial x tension rising from the left edge |
+| mismatch sample 1 | -0.876 mV | 0.123 mV | the same |
+| mismatch sample 2 | +0.018 mV | 0.027 mV | the same |
+
+Every figure is within the 0.2 mV limit. The paragraph below was written for the circuit before
+the split (commit 900fa02).
+
 The uniform cases move the offset by at most 0.027 mV. The gradients along x give the largest
 shifts, on the nominal circuit as much as on the samples, so they come from the drawn core's own
 arrangement rather than from the mismatch draw: under uniaxial x tension the nominal circuit moves
