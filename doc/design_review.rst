@@ -188,11 +188,13 @@ on ``signoff/pending``.
        about 13 % of sampling error, so any change that moves the draws can move it past the limit.
      - serious
      - Rank the contributors by device group (mm_ok = 0 on every other group) and give the
-       dominant ones more area or less gm. The sinks are now single devices of 288 um2 (vbn) and
-       64 um2 (cmc) per side for 160 uA, the boosters' fold units have 24 um2, and
-       the PMOS sources carry 40 uA in 128 um2. Earlier tries are in doc/failures.md.
-     - ``offset`` row, 3.74 mV at typ (30 samples, output sigma 1.16 mV, schematic);
-       ``make offset-breakdown`` splits it by group (doc/datasheet.md). Status: covered.
+       dominant ones more area or less gm. The sinks are now single devices of 240 um2 (vbn) and
+       128 um2 (cmc) per side for 180 uA, the boosters' fold units have 24 um2, and
+       the PMOS sources carry 60 uA in 192 um2. Earlier tries are in doc/failures.md.
+     - ``offset`` row, 4.58 mV at typ (30 samples, output sigma 1.51 mV, extracted core, CI run
+       of commit 4215b61; 3.74 mV and 1.16 mV on the schematic of commit 222a35e);
+       ``make offset-breakdown`` splits it by group (doc/datasheet.md, run at commit 222a35e).
+       Status: covered.
    * - C2
      - The four cascode boosters and the bias loop have no stability bench. A full-scale step can
        lift a folding node by about 0.7 V and saturate its booster, whose recovery is not in the
@@ -463,8 +465,8 @@ on ``signoff/pending``.
        part, which the plan leaves undrawn.
      - Rows ``strain`` and ``strain_mismatch`` (bias at the core's centre, as the plan states):
        0.056 mV nominal, 0.123 and 0.027 mV on the samples (strain bench, typ, extracted core,
-       working tree of the commit that split the sinks; 0.112 and 0.218 mV before). Offset
-       4.58 mV against 4.35 mV before. Status: covered.
+       CI run of commit 4215b61; 0.112 and 0.218 mV before). Offset 4.58 mV against 4.35 mV
+       before (doc/failures.md, Strain). Status: covered.
 
 Rows 17 and 22 to 24 come from the review of the first circuit, whose findings are numbered on
 from the plan's. Rows D1 to D9 come from a review of the changes made to the plan in the corners

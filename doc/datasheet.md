@@ -1,7 +1,7 @@
 # BOOSH datasheet
 
 BOOSH samples a 0.8 Vpp differential input at 10 MS/s and holds it for a SAR converter's 1 pF
-arrays. It runs from one supply of 1.08-1.32 V and draws 0.78 mW at 1.2 V (power bench, typical, extracted core, CI run of commit e1a0181). Every figure here comes
+arrays. It runs from one supply of 1.08-1.32 V and draws 0.80 mW at 1.2 V (power bench, typical, extracted core, CI run of commit 4215b61). Every figure here comes
 from ngspice. The block figures below come from the schematic, from `signoff sim
 signoff/boosh.toml BENCH --corner CORNER`: the cmfb_switch and phase rows at the commit that
 added the rest state with en low, the ron, stress and boostpm rows at commit bb277a7, the ota rows at the commit that split each side's folding sinks into 10 vbn and 8 cmc units. The
@@ -92,7 +92,8 @@ ff, 1.32 V, -40 C, and the latest p2 rise, 2.48 ns, at ss, 1.08 V, 125 C.
 ## Offset breakdown
 
 The output offset before trim reads 3.74 mV (|mean| + 3 sigma, 30 samples, typical, offset row,
-schematic, commit 222a35e), with an output sigma of 1.16 mV. To see where it comes from, the offset
+schematic, commit 222a35e), with an output sigma of 1.16 mV; on the present circuit it reads
+4.58 mV with a sigma of 1.51 mV (extracted core, CI run of commit 4215b61). To see where it comes from, the offset
 deck is rerun on each mismatch sample with the kit's mm_ok set to 0 on every device outside one
 group, so that only that group keeps its draw. The groups are independent, so their variances
 add.
@@ -124,19 +125,19 @@ doc/strain.md.
 
 ## Known limits of this release
 
-Figures from the CI run of commit e1a0181 on the extracted core unless named otherwise.
+Figures from the CI run of commit 4215b61 on the extracted core unless named otherwise.
 
 - At 1.08 V and 125 C the OTA cannot keep 25 mV of saturation margin on every device at full
-  scale. The smallest margin is -10.0 mV at ff and -1.4 mV at ss, on the NMOS cascode xcasnp, which
+  scale. The smallest margin is -10.9 mV at ff and -1.0 mV at ss, on the NMOS cascode xcasnp, which
   carries 60 uA (ota bench, schematic), with the gain at full scale still 80 dB.
 - With wcs passives at ff, 1.32 V, 125 C the bias reference's rhigh unit falls to 6.1 uA, and the
-  settle bench reads 0.40 mV against 0.2 mV (signoff/crossings.toml, schematic).
-- On one of the two fixed mismatch samples the offset moves by 0.218 mV under uniaxial x tension
-  rising from the left edge, against 0.2 mV (strain bench, typ, extracted core, run named in
-  doc/failures.md, Strain); the nominal circuit moves by 0.112 mV. The bias's replicas, strained
-  at the core's centre, cancel most of the core's shift, so the part's shift depends on where the
-  bias sits against the OTA.
-- The noise estimate reads 216.5 uVrms against the 150 uVrms stretch target.
+  settle bench reads 5.21 mV against 0.2 mV (signoff/crossings.toml, schematic): the positive
+  full-scale step overshoots and its NMOS cascode recovers late (doc/crossings.md).
+- The strain rows hold (0.056 mV nominal, 0.123 mV on the worse mismatch sample, under uniaxial x
+  tension rising from the left edge), but only because the bias's replicas, strained at the
+  core's centre as the plan places it, cancel most of the core's shift; the part's shift depends
+  on where the bias sits against the OTA (doc/failures.md, Strain).
+- The noise estimate reads 217.8 uVrms against the 150 uVrms stretch target.
 - The bootstrapped switch kicks 20-37 mV into the input behind 100 ohm when it opens at the top
   of the range, because its gate can only be discharged once the boost cap's bottom plate is on
   its way to vss.

@@ -98,7 +98,7 @@ centre while the undrawn bias sets its units' currents at the centre's strain; t
 takes the sinks' excess out of the cmc units (doc/failures.md, Strain). With each side's folding
 sinks split into 10 vbn and 8 cmc units instead of 14 and 4, and the core drawn again for it (new
 draws once more), the same bench (`signoff sim signoff/boosh.toml strain --corner typ --samples 2
--j 3`, working tree of the commit that made the split, width method, extracted core) reads:
+-j 3`, commit 4215b61, width method, extracted core; its CI run reads the same) reads:
 
 | circuit | unstrained offset | worst shift | its case |
 |---|---|---|---|
