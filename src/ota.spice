@@ -55,10 +55,10 @@ xinn foldp inn tail tail sg13_lv_pmos w=120u l=0.5u ng=30 as=19.2p ad=18p ps=137
 * 10 vbn units and 8 cmc units. The vbn units are set open loop by the bias block, which sits
 * apart from the core, and the cmfb trims the cmc units to whatever the vbn units do not carry.
 * With 14 vbn and 4 cmc units a strain gradient that moved the vbn units 2.6 % against their
-* replica moved the cmc units' current 9 % and the offset of a mismatch sample by 0.22 mV; with 8
-* cmc units their share moves half as far (doc/failures.md, Strain). The cmc units' larger gate
-* area leaves the CM loop gain nearly as it was, since gm and the cmc node's capacitance grow
-* together against the cmfb sense caps.
+* replica moved the cmc units' current about 9 % and the offset of a mismatch sample by 0.22 mV;
+* with 8 cmc units their current moves about a third as far (doc/failures.md, Strain). The cmc
+* units' gm and their gate capacitance on the cmfb sense caps both double; cm_pm stays above
+* 79 deg.
 * While the pair slews at the start of hold one fold node takes the whole tail. With 40 uA of
 * cascode current the NMOS cascode turned off there and its booster wound its gate down to
 * about 0.11 V, and the output overshot until the booster slewed back.

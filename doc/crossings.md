@@ -353,7 +353,7 @@ ff 1.32 V 125 C wcs, tt wcs, tt bcs and ss 1.08 V -40 C bcs, and the extracted c
 here.
 
 The rows of signoff/crossings.toml at ff, 1.32 V, 125 C with wcs passives were run again with the
-follower (schematic), and the settle row once more on a scratch worktree of this commit with
+follower (schematic), and the settle row once more on a scratch worktree of commit 6cbed07 with
 src/bias.spice of commit e62725c, the bias before the follower:
 
 ```
@@ -372,8 +372,9 @@ full scale: the held output is 139 mV of its 400 mV at 10 ns after the clock fal
 to 461 mV at 30 ns and reads 401.7 mV at 45 ns against 399.6 mV at rest. The negative step
 settles within 0.03 mV by 30 ns. Before the follower the vbn unit sat near triode at ff, 125 C, so
 the sinks carried about 4 % more than their units and the cascode branches a larger share; with
-the follower the sinks carry what their units do, the cmc units take the rest, and the NMOS
-cascode that turns off while the pair slews recovers later. The locked settle row at fast reads
+the follower the sinks carry what their units do and the cmc units take the rest. That the NMOS
+cascode, which turns off while the pair slews, therefore recovers later is inferred from the
+overshoot; the cascode's own waveform was not read. The locked settle row at fast reads
 0.076 mV with the follower (`signoff sim signoff/boosh.toml settle --corner fast`, extracted core).
 
 With each side's folding sinks then split into 10 vbn and 8 cmc units (doc/failures.md, Strain)

@@ -4,7 +4,7 @@ BOOSH samples a 0.8 Vpp differential input at 10 MS/s and holds it for a SAR con
 arrays. It runs from one supply of 1.08-1.32 V and draws 0.80 mW at 1.2 V (power bench, typical, extracted core, CI run of commit 4215b61). Every figure here comes
 from ngspice. The block figures below come from the schematic, from `signoff sim
 signoff/boosh.toml BENCH --corner CORNER`: the cmfb_switch and phase rows at the commit that
-added the rest state with en low, the ron, stress and boostpm rows at commit bb277a7, the ota rows at the commit that split each side's folding sinks into 10 vbn and 8 cmc units. The
+added the rest state with en low, the ron, stress and boostpm rows at commit bb277a7, the ota rows at commit 4215b61. The
 rows of the specification, in the README, run on the extracted core wherever their bench places
 th_core.
 
@@ -58,7 +58,7 @@ switches' resistance on the extracted core, and `make rules` runs `layout/rules.
 measures LU.b (largest distance from an N+ area to a substrate tie, 11.5 um against 20 um) and the
 wide-metal spaces. `make extract` writes the C-only extracted netlist with each device's fingers
 merged, which every bench that places th_core simulates. The plot above was made by
-`layout/render.py` from build/layout/th_core.gds at the commit that split the folding sinks into 10 vbn and 8 cmc units a side.
+`layout/render.py` from build/layout/th_core.gds at commit 4215b61.
 
 ## Block figures
 
@@ -132,7 +132,7 @@ Figures from the CI run of commit 4215b61 on the extracted core unless named oth
   carries 60 uA (ota bench, schematic), with the gain at full scale still 80 dB.
 - With wcs passives at ff, 1.32 V, 125 C the bias reference's rhigh unit falls to 6.1 uA, and the
   settle bench reads 5.21 mV against 0.2 mV (signoff/crossings.toml, schematic): the positive
-  full-scale step overshoots and its NMOS cascode recovers late (doc/crossings.md).
+  full-scale step overshoots (doc/crossings.md).
 - The strain rows hold (0.056 mV nominal, 0.123 mV on the worse mismatch sample, under uniaxial x
   tension rising from the left edge), but only because the bias's replicas, strained at the
   core's centre as the plan places it, cancel most of the core's shift; the part's shift depends

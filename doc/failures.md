@@ -467,7 +467,7 @@ the bias, strained at the core's centre, cancels most of the core's shift throug
 shift is what is left of that tracking between the centre and the devices of the OTA under a
 gradient. The two cascode widths were the first two attempts; the third follows.
 
-**Where the gradient shift comes from.** A scratch script reran the worst case, uniaxial x
+**Where the gradient shift comes from.** A scratch script (not committed) reran the worst case, uniaxial x
 tension rising from the left edge, with one group of drawn fingers on the gradient and every
 other finger at the centre strain (0.03 %), on the nominal circuit and sample 2 of commit 900fa02
 (width method, extracted core, typ). The OTA's main array gave 0.110 mV of the nominal 0.112 mV
