@@ -1,25 +1,35 @@
-* bias: beta-multiplier reference, threshold-referenced unit current and the bias levels
+* bias: beta-multiplier reference, unit current and the bias levels
 
 .subckt bias vdd vss vbp vcp vcn vbn vcmi vcmref vdds
 
-* beta multiplier, K = 4, about 1.3 uA a branch
+* beta multiplier, K = 4, about 1 uA a branch
 xbeta_p1 beta_gate_n beta_gate_p vdd vdd sg13_lv_pmos w=4u l=1u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u $ long L to keep the two branches equal despite unequal drain voltages
 xbeta_p2 beta_gate_p beta_gate_p vdd vdd sg13_lv_pmos w=4u l=1u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u $ matches xbeta_p1
 xbeta_n1 beta_gate_n beta_gate_n vss vss sg13_lv_nmos w=2u l=1u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u $ unit of the multiplier
-xbeta_n2 beta_gate_p beta_gate_n beta_source vss sg13_lv_nmos w=8u l=1u ng=4 as=1.8p ad=1.2p ps=13.8u pd=9.2u $ four fingers of the unit, K = 4
-xbeta_r beta_source vss vss rppd w=1u l=200u $ 52 kohm sets 1.3 uA at typ
+xbeta_n2 beta_n2_drain beta_gate_n beta_source vss sg13_lv_nmos w=8u l=1u ng=4 as=1.8p ad=1.2p ps=13.8u pd=9.2u $ four fingers of the unit, K = 4
+* The cascode holds xbeta_n2's drain near xbeta_n1's. On beta_gate_p it followed the supply, and
+* its drain-induced barrier lowering moved the multiplier's current by about 5 % per 0.1 V.
+xbeta_cas beta_gate_p beta_cas beta_n2_drain vss sg13_lv_nmos w=8u l=1u ng=4 as=1.8p ad=1.2p ps=13.8u pd=9.2u
+xbeta_cas_p beta_cas beta_gate_p vdd vdd sg13_lv_pmos w=4u l=1u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u $ copy of the multiplier current
+xbeta_cas_n1 beta_cas beta_cas beta_cas_low vss sg13_lv_nmos w=2u l=1u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u $ two diodes like xbeta_n1 put beta_cas a Vgs above it
+xbeta_cas_n2 beta_cas_low beta_cas_low vss vss sg13_lv_nmos w=2u l=1u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u
+xbeta_r beta_source vss vss rppd w=1u l=200u $ 52 kohm sets 1.0 uA at typ
 
-* threshold-referenced unit current
-* The 10 uA unit is Vgs(xref_n)/R on rhigh. Vgs falls with temperature about as fast as rhigh does
-* (-2300 ppm/K), and both move the same way with process, so the unit stays within 5% over the corners.
-* The multiplier's own current moves by -26%/+74% at slow and fast, so it only biases xref_n.
+* unit current
+* The unit is Vgs(xref_n)/R plus a copy of the multiplier's current, both on rppd, whose sheet
+* resistance spreads +-10 % against rhigh's +-25 %. The Vgs term falls with temperature and
+* with fast transistors, the multiplier's term rises with both, so the unit is 8.8 uA at typ
+* and 7.0-11.2 uA over every process, supply, temperature and passive corner. A Vgs over
+* rhigh alone tracked its resistor only where the passive corner went with the transistors',
+* and spread over 5.3-16.2 uA.
 xref_p ref_drive beta_gate_p vdd vdd sg13_lv_pmos w=4u l=1u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u $ copy of the multiplier current biases xref_n
-xref_n ref_drive ref_node vss vss sg13_lv_nmos w=6u l=1u ng=2 as=1.8p ad=0.9p ps=13.2u pd=6.6u $ W/L = 6 at 1.3 uA puts its Vgs TC against rhigh's TC
+xref_n ref_drive ref_node vss vss sg13_lv_nmos w=6u l=1u ng=2 as=1.8p ad=0.9p ps=13.2u pd=6.6u
 xref_follow vbp ref_drive ref_node vss sg13_lv_nmos w=10u l=0.5u ng=2 as=3p ad=1.5p ps=21.2u pd=10.6u $ wide, so it keeps 0.2 V of Vds under vbp at slow
-xref_r ref_node vss vss rhigh w=1u l=14.8u $ 10 uA at typ
+xref_r ref_node vss vss rppd w=1u l=350u $ Vgs term, 2.4 uA at typ
+xref_ptat ref_node beta_gate_n vss vss sg13_lv_nmos w=8u l=1u ng=1 as=2.4p ad=2.4p ps=16.6u pd=16.6u $ multiplier term, 6.4 uA at typ; its drain sits near xbeta_n1's
 xref_comp ref_drive vss cap_cmim w=8u l=8u $ dominant pole of the xref_n/xref_follow loop
 
-* vbp: PMOS unit, 32u/1u at 10 uA, cascoded so it sees the Vds of the ota's sources
+* vbp: PMOS unit, 32u/1u, cascoded so it sees the Vds of the ota's sources
 xvbp vbp_low vbp vdd vdd sg13_lv_pmos w=32u l=1u ng=4 as=7.2p ad=4.8p ps=49.8u pd=33.2u $ unit
 xvbp_cas vbp vcp vbp_low vbp_low sg13_lv_pmos w=32u l=1u ng=4 as=7.2p ad=4.8p ps=49.8u pd=33.2u $ copy of the ota's refp cascode
 
@@ -47,7 +57,7 @@ xvbn_ps vbn_drive vbp vdd vdd sg13_lv_pmos w=8u l=1u ng=1 as=2.4p ad=2.4p ps=16.
 xvbn_cas vbn_drive vcn vbn_low vss sg13_lv_nmos w=72u l=0.5u ng=9 as=12p ad=12p ps=81u pd=81u $ three times as wide as the ota's refn cascode at the same current, so its smaller Vgs lifts the unit's drain to the fold level
 xvbn vbn_low vbn vss vss sg13_lv_nmos w=16u l=1.5u ng=2 as=4.8p ad=2.4p ps=33.2u pd=16.6u $ unit of the vbn sinks
 xvbn_follow vdd vbn_drive vbn vss sg13_lv_nmos w=8u l=1u ng=1 as=2.4p ad=2.4p ps=16.6u pd=16.6u $ drives the sinks' 5 pF of gate
-xvbn_follow_n vbn vbn vss vss sg13_lv_nmos w=16u l=1.5u ng=2 as=4.8p ad=2.4p ps=33.2u pd=16.6u $ unit, the follower's 10 uA
+xvbn_follow_n vbn vbn vss vss sg13_lv_nmos w=16u l=1.5u ng=2 as=4.8p ad=2.4p ps=33.2u pd=16.6u $ unit, the follower's current
 xvbn_c vbn_drive vss cap_cmim w=50u l=50u $ 3.8 pF, the loop's dominant pole; vbn's own pole is at 1/(2 gm) on the sinks' gates
 
 * vcmref: a cmc sink unit held at the fold level

@@ -1,6 +1,7 @@
 * ota: gain-boosted fully differential folded cascode
 
-* Unit devices, 10 uA each: PMOS 32u/1u on vbp, NMOS 16u/1.5u on vbn, NMOS 16u/1u on cmc.
+* Unit devices, 10 uA each by design (the bias gives 8.8 uA at typ): PMOS 32u/1u on vbp,
+* NMOS 16u/1.5u on vbn, NMOS 16u/1u on cmc.
 * They run near weak inversion, so the four devices of an output stack fit between the rails
 * at 1.08 V. Every finger is at most 8 um wide, because the kit's PMOS model loses current in
 * single fingers wider than about 16 um, and every device of a mirror family has the same

@@ -615,6 +615,50 @@ vcmref's feed at 78 % of a unit. The first segment of the function deck then rea
 10 uA to the bias (89 uA at typ against the plan's 80 uA) and a 3.8 pF dominant-pole cap
 (biasloop bench, rows bias_vbn_pm and bias_cmref_pm).
 
+**SFDR lost with wcs passives at ff, 1.32 V, 125 C.** The sfdr bench had never run at this
+crossing. On the extracted core it read 37.79 dB against 66 dB, and the settle bench 20.93 mV
+against 0.2 mV (5.21 mV on the schematic), both from `signoff sim signoff/crossings.toml sfdr` and
+`settle --corner fast_wcs` at commit 12b14c7, once crossings.toml names th_core's extracted cell.
+The cause was the bias unit. Vgs(xref_n) over rhigh tracks its resistor only where the passive
+corner moves with the transistors' (ff with bcs, ss with wcs). With ff and wcs together the unit
+fell to 5.5 uA, and over every process, supply, temperature and passive corner it spread over
+5.3-16.2 uA (operating point of the bias block alone, 135 cases, from a scratch script that is not
+committed). The starved OTA recovers from the array kick too late: the positive step overshoots
+by 60-70 mV 20-25 ns into hold, and the tail of that ring is still there at 45 ns.
+
+We first scaled rhigh to find the unit the crossing needs (extracted core, fast_wcs; unit from the
+bias's operating point):
+
+| unit at ff, 1.32 V, 125 C, wcs | settle | sfdr |
+|---|---|---|
+| 5.5 uA (as drawn) | 20.93 mV | 37.79 dB |
+| 6.9 uA | 0.805 mV | 62.45 dB |
+| 7.9 uA | 1.192 mV | 60.94 dB |
+| 9.1 uA | 0.224 mV | 74.24 dB |
+
+The figures do not fall in order, because 45 ns lands at another phase of the ring. A larger unit
+everywhere is no mend, since at fast and 1.08 V each percent of unit current costs about 0.4 mV of
+saturation margin (ota bench: -20.7 mV with rhigh at 11.84 um, -10.9 mV as drawn), and
+ota_saturation_fast_low and ota_saturation_slow_hot already miss. The unit must rise at ff with
+wcs without rising at ff with bcs or at ss, 125 C. Three attempts, each run on a scratch copy of
+the project (extracted core, fast_wcs):
+
+| attempt | unit at fast_wcs | settle | sfdr | cost | taken |
+|---|---|---|---|---|---|
+| 1: unit as Vgs(xref_n) over 270 um of rppd plus a 6.5 um copy of the beta multiplier's current, both on rppd (+-10 % sheet spread against rhigh's +-25 %) | 8.2 uA | 0.810 mV | 64.18 dB | the multiplier's current moves 5 % per 0.1 V of supply, and the startup bench reads 5.15 us at ss, 1.08 V, -40 C with bcs passives and the 100 us ramp (against 5 us) | no |
+| 2: attempt 1 with a clamp on each NMOS booster's output (an NMOS from vdd, gate on vcn, 2 um / 0.5 um; 8 um / 0.13 um) added to the schematic and to the extracted netlist, not drawn | 8.2 uA | 0.639 mV; 0.681 mV | 65.88 dB; 65.46 dB | a redrawn OTA; vcn sits only 0.13 V below a booster's output at rest (ota bench operating point, every corner run), so the clamp conducts only far below that level | no |
+| 3: attempt 1 with xbeta_n2 cascoded (its drain held near xbeta_n1's), retuned to 350 um of rppd and an 8 um copy | 7.6 uA | 1.370 mV | 59.71 dB | the unit at typ falls from 10.0 to 8.8 uA | yes |
+
+Attempt 3 keeps the supply sensitivity of the old unit (-1.2 % to -1.6 % per 0.1 V) and brings
+the startup bench back to 3.76 us at that crossing. It takes the unit to 7.0-11.2 uA over the same
+135 cases, and the OTA's saturation margins where they miss now read -10.26 mV at fast, 1.08 V
+(from -10.93 mV), -0.93 mV at slow, 125 C (from -0.96 mV) and 23.17 mV at fast_wcs (from 19.42 mV;
+ota bench, schematic). Attempt 1 reached further only through its supply sensitivity, since
+fast_wcs runs at 1.32 V and the two margins that bound it are read at 1.08 V. With a resistor whose
+corner spread is +-10 %, the unit at ff, 125 C can differ by about 20 % between bcs and wcs, and
+the crossing needs about as much unit as the fast corner, where 1.08 V allows no more. The rows
+sfdr and settle of signoff/crossings.toml stay open at this crossing.
+
 ## CI time
 
 **The extracted core takes 11-13 s of CPU per 100 ns clock.** A CI run on a clean clone took 84
