@@ -328,11 +328,15 @@ on ``signoff/pending``.
      - ``signoff/crossings.toml``, a models configuration with its own corners (ss 1.08 V -40 C
        with bcs, ff 1.32 V 125 C with wcs) and the ``pm``, ``settle`` and ``ota_saturation``
        rows; the other crossings ran once, outside CI (doc/crossings.md).
-     - ``signoff run signoff/crossings.toml`` on the schematic. With wcs passives at ff the rhigh
-       unit falls to 6.1 uA. With 60 uA of cascode current a side ``settle`` reads 0.55 mV there
-       (51.5 mV before) and ``ota_saturation`` 17.0 mV, and the function bench 0.78 mV outside
-       CI (56.5 mV before). Status: open (``crossings:spec:settle``,
+     - ``signoff run signoff/crossings.toml`` on the extracted core, with the ``sfdr`` row too.
+       At ff with wcs passives ``settle`` reads 1.37 mV and ``ota_saturation`` 23.2 mV (row
+       SFDR crossing). Status: open (``crossings:spec:settle``,
        ``crossings:spec:ota_saturation``).
+   * - SFDR crossing
+     - With wcs passives at ff, 1.32 V, 125 C the rhigh unit fell to 5.5 uA; SFDR read 37.8 dB.
+     - serious
+     - Unit on rppd: Vgs term plus a cascoded multiplier's copy.
+     - ``crossings:spec:sfdr``, extracted: 59.7 dB. Status: open.
    * - Bias loops
      - No bench covered the bias block's reference loop (xref_n, xref_follow, xref_comp) or the
        beta multiplier.
@@ -340,8 +344,9 @@ on ``signoff/pending``.
      - ``benches/biasloop.py`` puts a Tian probe at each loop in its own copy of the bias and runs
        it with th_core in hold as the load. The multiplier's loop is positive feedback, so its
        figure is how far its largest loop gain stays below 0 dB.
-     - Rows ``bias_pm`` (91.0, 90.8 and 92.4 deg at typ, slow and fast) and
-       ``bias_beta_margin`` (7.6, 7.3 and 7.8 dB), schematic. Status: covered.
+     - Rows ``bias_pm`` (88.2, 88.8 and 88.1 deg at typ, slow and fast) and
+       ``bias_beta_margin`` (6.5, 6.5 and 6.7 dB), th_core extracted as the load. Status:
+       covered.
    * - Start-up
      - The bias started without its kick device, because the ramp itself started it, so the
        planted start-up fault had no target.

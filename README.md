@@ -97,8 +97,12 @@ configuration (signoff/th_core.toml) passes DRC and LVS; its rows are the core's
 against 30,000), the input switches' on resistance in the drawn core (105.7 ohm at slow against
 120) and LU.b and the wide-metal spaces, which signoff does not take from a command that reads
 only the GDS, so `make rules` checks them in its place (11.5 um, no violation).
-signoff/crossings.toml (schematic) meets pm at both of its corners and misses settle (5.21 mV)
-and the OTA's saturation margin (19.4 mV) with wcs passives at ff, 1.32 V, 125 C.
+signoff/crossings.toml runs pm, settle and SFDR on the extracted core, and the OTA bench on its
+schematic, at ss, 1.08 V, -40 C with bcs passives and at ff, 1.32 V, 125 C with wcs passives.
+Every row holds at the first.
+At the second, SFDR fails the 66 dB row (59.7 dB), settle misses (1.37 mV against 0.2 mV) and so
+does the OTA's saturation margin (23.2 mV against 25 mV), because the bias unit is 7.6 uA there
+against 9.7 uA at the fast corner.
 
 The CI run took 34 minutes on 8 cores, against the 30 minutes that the CI budget assumes. The
 extracted core costs about 11-13 s of CPU for each 100 ns clock at typical.

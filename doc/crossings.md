@@ -382,6 +382,45 @@ the same two runs read 5.21 mV for settle, with 465 mV at 30 ns and 404.9 mV at 
 positive step, and 19.42 mV of saturation margin (cmc_err_mv 12.6 mV); the locked settle rows read
 0.112, 0.054 and 0.084 mV at fast, typ and slow (extracted core).
 
+## After the bias unit moved to rppd
+
+signoff/crossings.toml now names th_core's extracted cell and runs the sfdr bench too, so its rows
+at its two corners come from the drawn core. The bias unit is now Vgs over rppd plus a copy of a
+cascoded beta multiplier's current (doc/failures.md, Crossings). The runs below are on the tree
+of commit 983238e, one corner each (extracted core, except the ota and startup benches, which run
+their blocks' schematics):
+
+```
+signoff sim signoff/crossings.toml settle --corner fast_wcs
+signoff sim signoff/crossings.toml sfdr --corner fast_wcs
+signoff sim signoff/crossings.toml pm --corner fast_wcs
+signoff sim signoff/crossings.toml ota --corner fast_wcs
+signoff sim benches/crossing_runs.toml startup --corner fast_wcs
+```
+
+and the same at slow_bcs, and the startup bench at typ_wcs, typ_bcs and, through boosh.toml, at
+ss, 1.08 V, 125 C.
+
+| crossing | bench | figure | value | limit | status |
+|---|---|---|---|---|---|
+| ff, 1.32 V, 125 C, wcs | settle | err_mv | 1.370 mV (20.93 mV with the rhigh unit) | <= 0.2 mV | missed |
+| ff, 1.32 V, 125 C, wcs | sfdr | sfdr_db | 59.71 dB (37.79 dB with the rhigh unit) | >= 66 dB | missed |
+| ff, 1.32 V, 125 C, wcs | pm | pm_deg | 76.0 deg | >= 55 deg | met |
+| ff, 1.32 V, 125 C, wcs | ota | sat_margin_mv | 23.17 mV (19.42 mV) | >= 25 mV | missed |
+| ff, 1.32 V, 125 C, wcs | startup | t_us, 100 ns and 100 us ramps | 0.36, 0.15 us | <= 5 us | met |
+| ss, 1.08 V, -40 C, bcs | settle | err_mv | 0.033 mV | <= 0.2 mV | met |
+| ss, 1.08 V, -40 C, bcs | sfdr | sfdr_db | 91.59 dB | >= 66 dB | met |
+| ss, 1.08 V, -40 C, bcs | pm | pm_deg | 74.8 deg | >= 55 deg | met |
+| ss, 1.08 V, -40 C, bcs | ota | sat_margin_mv | 30.04 mV | >= 25 mV | met |
+| ss, 1.08 V, -40 C, bcs | startup | t_us, 100 us ramp | 3.76 us (4.06 us) | <= 5 us | met |
+| tt, 1.2 V, 27 C, wcs | startup | t_us, 100 ns ramp | 0.43 us | <= 5 us | met |
+| tt, 1.2 V, 27 C, bcs | startup | t_us, 100 ns ramp | 0.30 us | <= 5 us | met |
+| ss, 1.08 V, 125 C, wcs | startup | t_us, 100 ns ramp | 0.49 us | <= 5 us | met |
+
+The start-up branch reads 0.06-0.15 % of the bias current at each of these. At ff, 1.32 V, 125 C
+with wcs passives the unit is 7.6 uA against 9.7 uA at the fast corner, and the positive step
+still overshoots by about 73 mV 25 ns into hold, so settle and SFDR stay open there.
+
 ## Earlier runs
 
 Earlier runs at ff 1.08 V 125 C, ss 1.08 V 125 C and ss with bcs passives read a start-up time of

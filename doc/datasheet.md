@@ -4,7 +4,7 @@ BOOSH samples a 0.8 Vpp differential input at 10 MS/s and holds it for a SAR con
 arrays. It runs from one supply of 1.08-1.32 V and draws 0.80 mW at 1.2 V (power bench, typical, extracted core, CI run of commit 4215b61). Every figure here comes
 from ngspice. The block figures below come from the schematic, from `signoff sim
 signoff/boosh.toml BENCH --corner CORNER`: the cmfb_switch and phase rows at the commit that
-added the rest state with en low, the ron, stress and boostpm rows at commit bb277a7, the ota rows at commit 4215b61. The
+added the rest state with en low, the ron and stress rows at commit bb277a7, the ota and boostpm rows at commit 983238e. The
 rows of the specification, in the README, run on the extracted core wherever their bench places
 th_core.
 
@@ -38,7 +38,7 @@ CMFB needs at most 15 clocks from empty caps (function bench, every corner).
 | ota | folded cascode, PMOS pair of 120 um / 0.5 um, 240 uA tail, 60 uA cascode branches, NMOS folding of 10 vbn and 8 cmc units per side, 6 PMOS source units per side; folded boosters on the NMOS cascodes, mirror boosters on the PMOS cascodes |
 | cmfb | switched-capacitor CMFB, 253 fF sense and 121 fF refresh caps, transmission gates |
 | phasegen | sg13g2 standard cells: two flip-flops for en, NAND/NOR non-overlap with delay cells, buf_4 and inv_4 drivers, a cross-coupled inv_2 pair on each phase |
-| bias | beta multiplier biasing a Vgs / rhigh reference of 10 uA units; vbp, vcp, vcn, vbn and vcmref from units at the ota's drain voltages, vbn's and vcmref's units driven through followers, vcmi (4 pF) from a follower on vcn; 89 uA at typ |
+| bias | beta multiplier with a cascode on its degenerated side; a unit of Vgs over rppd plus a copy of the multiplier's current, 8.8 uA at typ and 7.0-11.2 uA over every corner with either passive corner; vbp, vcp, vcn, vbn and vcmref from units at the ota's drain voltages, vbn's and vcmref's units driven through followers, vcmi (4 pF) from a follower on vcn; 79 uA at typ |
 
 ## Layout
 
@@ -69,15 +69,15 @@ merged, which every bench that places th_core simulates. The plot above was made
 | stress | headroom to vdd + 0.05 V with the measured phase skew +-20 ps (mV) | 1.4 | 15.4 | 8.7 |
 | stress | kick into the input behind 100 ohm at turn-off (mV) | 19.8 | 32.3 | 36.7 |
 | cmfb_switch | worst CMFB switch pair with its refresh cap (ns) | 4.42 | 0.27 | 0.09 |
-| ota | open-loop gain (dB) | 86.6 | 85.9 | 84.1 |
-| ota | gain at +-0.2 V per side, worse polarity (dB) | 86.5 | 86.0 | 84.0 |
-| ota | loop crossover at beta 0.65 (MHz) | 104 | 93 | 76 |
-| ota | phase margin at beta 0.65 (deg) | 76.6 | 76.4 | 76.1 |
-| ota | gm of an input device (mS) | 2.03 | 1.82 | 1.50 |
-| ota | supply current (uA) | 462 | 497 | 491 |
-| ota | smallest saturation margin at full scale (mV) | 28.6 | 28.6 | 26.4 |
-| ota | cmc - vcmref, the ota's share of the output CM error (mV) | 12.7 | 13.0 | 14.9 |
-| boostpm | phase margin of the worst booster (deg) | 59.7 | 58.1 | 56.6 |
+| ota | open-loop gain (dB) | 87.2 | 86.5 | 84.2 |
+| ota | gain at +-0.2 V per side, worse polarity (dB) | 87.1 | 86.5 | 84.1 |
+| ota | loop crossover at beta 0.65 (MHz) | 99 | 85 | 75 |
+| ota | phase margin at beta 0.65 (deg) | 76.5 | 76.3 | 76.1 |
+| ota | gm of an input device (mS) | 1.92 | 1.67 | 1.48 |
+| ota | supply current (uA) | 421 | 436 | 479 |
+| ota | smallest saturation margin at full scale (mV) | 27.4 | 26.7 | 26.1 |
+| ota | cmc - vcmref, the ota's share of the output CM error (mV) | 12.3 | 12.5 | 14.8 |
+| boostpm | phase margin of the worst booster (deg) | 59.8 | 57.9 | 56.4 |
 | cmfb | clock at which the CM is within 20 mV, from empty caps | 8 | 4 | 7 |
 | phase | p1e fall after clk fall (ns) | 0.56 | 0.36 | 0.27 |
 | phase | p1e fall to p1 fall (ns) | 0.78 | 0.56 | 0.48 |
@@ -128,11 +128,12 @@ doc/strain.md.
 Figures from the CI run of commit 4215b61 on the extracted core unless named otherwise.
 
 - At 1.08 V and 125 C the OTA cannot keep 25 mV of saturation margin on every device at full
-  scale. The smallest margin is -10.9 mV at ff and -1.0 mV at ss, on the NMOS cascode xcasnp, which
+  scale. The smallest margin is -10.3 mV at ff and -0.9 mV at ss, on the NMOS cascode xcasnp, which
   carries 60 uA (ota bench, schematic), with the gain at full scale still 80 dB.
-- With wcs passives at ff, 1.32 V, 125 C the bias reference's rhigh unit falls to 6.1 uA, and the
-  settle bench reads 5.21 mV against 0.2 mV (signoff/crossings.toml, schematic): the positive
-  full-scale step overshoots (doc/crossings.md).
+- SFDR fails the 66 dB row with wcs passives at ff, 1.32 V, 125 C: it reads 59.7 dB there, and
+  the settle bench reads 1.37 mV against 0.2 mV (signoff/crossings.toml, extracted core). The bias
+  unit is 7.6 uA there against 9.7 uA at the fast corner, and the positive full-scale step
+  overshoots by about 73 mV and still rings 45 ns into hold (doc/crossings.md).
 - The strain rows hold (0.056 mV nominal, 0.123 mV on the worse mismatch sample, under uniaxial x
   tension rising from the left edge), but only because the bias's replicas, strained at the
   core's centre as the plan places it, cancel most of the core's shift; the part's shift depends

@@ -624,7 +624,7 @@ corner moves with the transistors' (ff with bcs, ss with wcs). With ff and wcs t
 fell to 5.5 uA, and over every process, supply, temperature and passive corner it spread over
 5.3-16.2 uA (operating point of the bias block alone, 135 cases, from a scratch script that is not
 committed). The starved OTA recovers from the array kick too late: the positive step overshoots
-by 60-70 mV 20-25 ns into hold, and the tail of that ring is still there at 45 ns.
+by about 73 mV, 35 ns into hold, and the tail of that ring is still there at 45 ns.
 
 We first scaled rhigh to find the unit the crossing needs (extracted core, fast_wcs; unit from the
 bias's operating point):
