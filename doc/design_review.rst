@@ -337,6 +337,12 @@ on ``signoff/pending``.
      - serious
      - Unit on rppd: Vgs term plus a cascoded multiplier's copy.
      - ``crossings:spec:sfdr``, extracted: 59.7 dB. Status: open.
+   * - Array charge
+     - An array connecting at the opposite full scale leaves over 0.2 mV of settling error at
+       45 ns at 1.08 V, 125 C.
+     - minor
+     - README and datasheet require each array back at vcm.
+     - None. Status: documented.
    * - Bias loops
      - No bench covered the bias block's reference loop (xref_n, xref_follow, xref_comp) or the
        beta multiplier.

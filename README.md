@@ -25,8 +25,10 @@ and S4 shorts the outputs. The sample is taken when p1e falls, so the input swit
 reach the held charge. In hold (clk low) S3 joins X to the output, Ch closes the loop around the
 OTA, and the output settles to the sampled input. The converter must connect its arrays once p2
 is up (the benches use 3 ns after clk fall) and disconnect them before clk rises, and it reads the
-output 45-50 ns into hold. The output is
-valid from the 30th enabled clock after the later of bias start and en rising.
+output 45-50 ns into hold. Each array must be back at vcm when it connects. An array that still
+holds the opposite full-scale level leaves more than 0.2 mV of settling error 45 ns into hold at
+1.08 V and 125 C, and at the fast corner with the input CM 50 mV below vcm. The output is valid
+from the 30th enabled clock after the later of bias start and en rising.
 
 ## Ports
 

@@ -134,6 +134,9 @@ Figures from the CI run of commit 4215b61 on the extracted core unless named oth
   the settle bench reads 1.37 mV against 0.2 mV (signoff/crossings.toml, extracted core). The bias
   unit is 7.6 uA there against 9.7 uA at the fast corner, and the positive full-scale step
   overshoots by about 73 mV and still rings 45 ns into hold (doc/crossings.md).
+- Each converter array must be back at vcm when it connects. An array that still holds the
+  opposite full-scale level leaves more than 0.2 mV of settling error 45 ns into hold at 1.08 V
+  and 125 C, and at the fast corner with the input CM 50 mV below vcm.
 - The strain rows hold (0.056 mV nominal, 0.123 mV on the worse mismatch sample, under uniaxial x
   tension rising from the left edge), but only because the bias's replicas, strained at the
   core's centre as the plan places it, cancel most of the core's shift; the part's shift depends
