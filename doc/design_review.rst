@@ -191,8 +191,8 @@ on ``signoff/pending``.
        dominant ones more area or less gm. The sinks are now single devices of 240 um2 (vbn) and
        128 um2 (cmc) per side for 180 uA, the boosters' fold units have 24 um2, and
        the PMOS sources carry 60 uA in 192 um2. Earlier tries are in doc/failures.md.
-     - ``offset`` row, 4.58 mV at typ (30 samples, output sigma 1.51 mV, extracted core, CI run
-       of commit 4215b61; 3.74 mV and 1.16 mV on the schematic of commit 222a35e);
+     - ``offset`` row, 3.84 mV at typ (30 samples, output sigma 1.19 mV, extracted core, CI run
+       of commit 6cfb1aa; 3.74 mV and 1.16 mV on the schematic of commit 222a35e);
        ``make offset-breakdown`` splits it by group (doc/datasheet.md, run at commit 222a35e).
        Status: covered.
    * - C2
@@ -359,10 +359,10 @@ on ``signoff/pending``.
      - serious
      - The startup bench holds the multiplier in its zero-current state until vdd passes 90 %.
        A bias that has not started reads the rest of the record as its start-up time.
-     - Row ``startup`` (2.37 us at slow with the 100 us ramp, CI run of commit e1a0181;
+     - Row ``startup`` (2.02 us at slow with the 100 us ramp, CI run of commit 6cfb1aa;
        the bench's NMOS loads sit under a cascode on vcn, as the OTA's sinks do, since a load
        with its drain on the still rising supply moved by 5 % on its own), and row
-       ``start_branch`` (0.14 % at typ, against all that the bias block draws); the fault
+       ``start_branch`` (0.12 % at typ, against all that the bias block draws); the fault
        ``startup_branch`` reads 20.0 us at slow with the 100 us ramp (the whole record);
        ``tests/test_startup.py``. Status: covered.
    * - D1
@@ -475,9 +475,9 @@ on ``signoff/pending``.
        Strain). The cancellation still rests on where the bias sits against the OTA on a real
        part, which the plan leaves undrawn.
      - Rows ``strain`` and ``strain_mismatch`` (bias at the core's centre, as the plan states):
-       0.056 mV nominal, 0.123 and 0.027 mV on the samples (strain bench, typ, extracted core,
-       CI run of commit 4215b61; 0.112 and 0.218 mV before). Offset 4.58 mV against 4.35 mV
-       before (doc/failures.md, Strain). Status: covered.
+       0.078 mV nominal, 0.082 and 0.076 mV on the samples (strain bench, typ, extracted core,
+       CI run of commit 6cfb1aa, new draws after the bias unit moved to rppd; 0.056, 0.123 and
+       0.027 mV at commit 4215b61, 0.112 and 0.218 mV before the split). Status: covered.
 
 Rows 17 and 22 to 24 come from the review of the first circuit, whose findings are numbered on
 from the plan's. Rows D1 to D9 come from a review of the changes made to the plan in the corners

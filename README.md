@@ -44,7 +44,7 @@ from the 30th enabled clock after the later of bias start and en rising.
 ## Results
 
 Every row of the specification and the project's own rows, from `signoff run` on each configuration
-in a CI run on a clean clone (commit 4215b61, 34 minutes on 8 cores, every configuration SIGNOFF
+in a CI run on a clean clone (commit 6cfb1aa, 35 minutes on 8 cores, every configuration SIGNOFF
 OPEN). The figure is the worst over the corners of the row. "Extracted" means the row's bench ran
 the drawn core (th_core, extracted with its wire capacitance) with the bias and the phase generator
 as schematics; "schematic" means a block bench, which runs its block's schematic. Rows marked open
@@ -52,19 +52,19 @@ stand on `signoff/pending`.
 
 | row | limit | figure | worst corner | source | status |
 |---|---|---|---|---|---|
-| function_typ | err <= 4 mV | 0.568 mV | typ | extracted | met |
-| function | err <= 4 mV | 0.613 mV | slow | extracted | met |
-| sfdr | >= 66 dB | 84.2 dB | fast | extracted | met |
-| offset | -6 to 6 mV, \|mean\| + 3 sigma, 30 samples | 4.58 mV | typ | extracted | met |
-| strain | <= 0.2 mV | 0.056 mV | typ | extracted, strain read from the GDS | met |
-| strain_mismatch | <= 0.2 mV, 2 samples | 0.123 mV | typ, sample 1 | extracted, strain read from the GDS | met |
-| settle | <= 0.2 mV | 0.112 mV | fast | extracted | met |
-| droop | <= 0.2 mV | 0.0010 mV | fast | extracted | met |
-| pm | >= 55 deg | 75.5 deg | fast | extracted | met |
-| cm_pm | >= 45 deg | 79.3 deg | slow | extracted | met |
-| startup | <= 5 us | 2.47 us | slow, 100 us ramp | schematic (bias) | met |
-| power | <= 2 mW | 0.795 mW | typ | extracted | met |
-| noise (stretch) | <= 150 uVrms | 217.8 uVrms | typ | extracted, .noise estimate | open |
+| function_typ | err <= 4 mV | 0.699 mV | typ | extracted | met |
+| function | err <= 4 mV | 0.699 mV | typ | extracted | met |
+| sfdr | >= 66 dB | 77.1 dB | typ | extracted | met |
+| offset | -6 to 6 mV, \|mean\| + 3 sigma, 30 samples | 3.84 mV | typ | extracted | met |
+| strain | <= 0.2 mV | 0.078 mV | typ | extracted, strain read from the GDS | met |
+| strain_mismatch | <= 0.2 mV, 2 samples | 0.082 mV | typ, sample 1 | extracted, strain read from the GDS | met |
+| settle | <= 0.2 mV | 0.196 mV | typ | extracted | met |
+| droop | <= 0.2 mV | 0.0005 mV | fast | extracted | met |
+| pm | >= 55 deg | 75.4 deg | fast | extracted | met |
+| cm_pm | >= 45 deg | 79.0 deg | slow | extracted | met |
+| startup | <= 5 us | 2.02 us | slow, 100 us ramp | schematic (bias) | met |
+| power | <= 2 mW | 0.710 mW | typ | extracted | met |
+| noise (stretch) | <= 150 uVrms | 216.0 uVrms | typ | extracted, .noise estimate | open |
 | model_sfdr1024 | >= 66 dB | - | - | model not built | open |
 | model_agree | <= 2 dB | - | - | model not built | open |
 | logic_bench | 0 failures | - | - | RTL not built | open |
@@ -73,26 +73,26 @@ stand on `signoff/pending`.
 | ron_input (own) | <= 120 ohm | 85.0 ohm | slow | schematic (bootsw) | met |
 | ron_quadratic (own) | <= 5 % | 0.36 % | slow | schematic (bootsw) | met |
 | stress_headroom (own) | >= 0 mV | 1.41 mV | slow | schematic (bootsw) | met |
-| cm_startup (own) | <= 30 clocks | 13 clocks | slow | extracted | met |
+| cm_startup (own) | <= 30 clocks | 13 clocks | typ | extracted | met |
 | cm_restart (own) | <= 30 clocks | 10 clocks | fast | extracted | met |
 | cmfb_switch_tau (own) | <= 4.5 ns | 4.34 ns | slow | schematic (cmfb) | met |
-| restart_headroom (own) | >= 0 mV | 20.7 mV | fast | extracted | met |
+| restart_headroom (own) | >= 0 mV | 21.2 mV | fast | extracted | met |
 | rest_headroom (own) | >= 0 mV | 17.9 mV | fast | extracted | met |
 | rest_cm_restart (own) | <= 30 clocks | 22 clocks | fast | extracted | met |
-| ota_saturation (own) | >= 25 mV | 26.4 mV | fast | schematic (ota) | met |
-| ota_saturation_fast_low (own) | >= 25 mV | -10.93 mV | fast, 1.08 V | schematic (ota) | open |
-| ota_saturation_slow_hot (own) | >= 25 mV | -0.96 mV | slow, 125 C | schematic (ota) | open |
-| booster_pm (own) | >= 45 deg | 56.5 deg | fast | schematic (ota) | met |
-| cm_error (own) | -10 to 10 mV | -3.4 mV | fast | extracted | met |
-| cm_error_fast_low (own) | -10 to 10 mV | 0.48 mV | fast, 1.08 V | extracted | met |
-| cm_error_slow_hot (own) | -10 to 10 mV | 5.33 mV | slow, 125 C | extracted | met |
+| ota_saturation (own) | >= 25 mV | 26.1 mV | fast | schematic (ota) | met |
+| ota_saturation_fast_low (own) | >= 25 mV | -10.26 mV | fast, 1.08 V | schematic (ota) | open |
+| ota_saturation_slow_hot (own) | >= 25 mV | -0.93 mV | slow, 125 C | schematic (ota) | open |
+| booster_pm (own) | >= 45 deg | 56.4 deg | fast | schematic (ota) | met |
+| cm_error (own) | -10 to 10 mV | -3.49 mV | fast | extracted | met |
+| cm_error_fast_low (own) | -10 to 10 mV | 0.41 mV | fast, 1.08 V | extracted | met |
+| cm_error_slow_hot (own) | -10 to 10 mV | 5.32 mV | slow, 125 C | extracted | met |
 | pm_fast_low (own) | >= 55 deg | 75.7 deg | fast, 1.08 V | extracted | met |
 | pm_slow_hot (own) | >= 55 deg | 77.3 deg | slow, 125 C | extracted | met |
-| bias_pm (own) | >= 45 deg | 90.2 deg | slow | extracted load | met |
-| bias_vbn_pm (own) | >= 45 deg | 74.1 deg | fast | extracted load | met |
-| bias_cmref_pm (own) | >= 45 deg | 75.0 deg | typ | extracted load | met |
-| bias_beta_margin (own) | >= 6 dB | 7.27 dB | slow | extracted load | met |
-| start_branch (own) | <= 1 % | 0.118 % | fast | schematic (bias) | met |
+| bias_pm (own) | >= 45 deg | 88.1 deg | fast | extracted load | met |
+| bias_vbn_pm (own) | >= 45 deg | 74.2 deg | fast | extracted load | met |
+| bias_cmref_pm (own) | >= 45 deg | 75.3 deg | typ | extracted load | met |
+| bias_beta_margin (own) | >= 6 dB | 6.48 dB | typ | extracted load | met |
+| start_branch (own) | <= 1 % | 0.121 % | fast | schematic (bias) | met |
 
 The planted faults startup_branch and finger_along_y are both caught. The drawn core's own
 configuration (signoff/th_core.toml) passes DRC and LVS; its rows are the core's area (27,832 um2
@@ -106,7 +106,7 @@ At the second, SFDR fails the 66 dB row (59.7 dB), settle misses (1.37 mV agains
 does the OTA's saturation margin (23.2 mV against 25 mV), because the bias unit is 7.6 uA there
 against 9.7 uA at the fast corner.
 
-The CI run took 34 minutes on 8 cores, against the 30 minutes that the CI budget assumes. The
+The CI run took 35 minutes on 8 cores, against the 30 minutes that the CI budget assumes. The
 extracted core costs about 11-13 s of CPU for each 100 ns clock at typical.
 
 ## Tools and commands

@@ -1,7 +1,7 @@
 # BOOSH datasheet
 
 BOOSH samples a 0.8 Vpp differential input at 10 MS/s and holds it for a SAR converter's 1 pF
-arrays. It runs from one supply of 1.08-1.32 V and draws 0.80 mW at 1.2 V (power bench, typical, extracted core, CI run of commit 4215b61). Every figure here comes
+arrays. It runs from one supply of 1.08-1.32 V and draws 0.71 mW at 1.2 V (power bench, typical, extracted core, CI run of commit 6cfb1aa). Every figure here comes
 from ngspice. The block figures below come from the schematic, from `signoff sim
 signoff/boosh.toml BENCH --corner CORNER`: the cmfb_switch and phase rows at the commit that
 added the rest state with en low, the ron and stress rows at commit bb277a7, the ota and boostpm rows at commit 983238e. The
@@ -20,7 +20,7 @@ The track phase p1 follows clk high. The input switches (bootstrapped NMOS) char
 1 pF hold capacitor while S2 holds plate Y at vcmi (about 0.3 V), and S4 shorts the outputs. The
 sample is taken when p1e falls, 0.3-0.5 ns after clk falls, and p1 falls 0.5-0.8 ns later, so the
 input switch's charge never reaches Y. In hold, S3 (also bootstrapped) joins X to the OTA output
-and the output settles to the sampled input within a few time constants of a 90 MHz loop. The
+and the output settles to the sampled input within a few time constants of a 70 MHz loop (pm bench, typ, extracted core). The
 converter reads the output 45-50 ns into hold. When en is low the circuit rests in track: S3 is
 open and every other switch of the core is closed, so S4 holds the outputs together and the CMFB
 keeps their common mode. The phase generator drops hold at once on en low, and after en returns
@@ -93,7 +93,7 @@ ff, 1.32 V, -40 C, and the latest p2 rise, 2.48 ns, at ss, 1.08 V, 125 C.
 
 The output offset before trim reads 3.74 mV (|mean| + 3 sigma, 30 samples, typical, offset row,
 schematic, commit 222a35e), with an output sigma of 1.16 mV; on the present circuit it reads
-4.58 mV with a sigma of 1.51 mV (extracted core, CI run of commit 4215b61). To see where it comes from, the offset
+3.84 mV with a sigma of 1.19 mV (extracted core, CI run of commit 6cfb1aa). To see where it comes from, the offset
 deck is rerun on each mismatch sample with the kit's mm_ok set to 0 on every device outside one
 group, so that only that group keeps its draw. The groups are independent, so their variances
 add.
@@ -125,7 +125,7 @@ doc/strain.md.
 
 ## Known limits of this release
 
-Figures from the CI run of commit 4215b61 on the extracted core unless named otherwise.
+Figures from the CI run of commit 6cfb1aa on the extracted core unless named otherwise.
 
 - At 1.08 V and 125 C the OTA cannot keep 25 mV of saturation margin on every device at full
   scale. The smallest margin is -10.3 mV at ff and -0.9 mV at ss, on the NMOS cascode xcasnp, which
@@ -134,14 +134,17 @@ Figures from the CI run of commit 4215b61 on the extracted core unless named oth
   the settle bench reads 1.37 mV against 0.2 mV (signoff/crossings.toml, extracted core). The bias
   unit is 7.6 uA there against 9.7 uA at the fast corner, and the positive full-scale step
   overshoots by about 73 mV and still rings 45 ns into hold (doc/crossings.md).
+- The settle row holds at typ by 4 uV: 0.196 mV against 0.2 mV, because the 45 ns read falls near
+  a peak of the ring that the positive full-scale step leaves (0.12 mV at 48 ns, 0.06 mV at
+  50 ns).
 - Each converter array must be back at vcm when it connects. An array that still holds the
   opposite full-scale level leaves more than 0.2 mV of settling error 45 ns into hold at 1.08 V
   and 125 C, and at the fast corner with the input CM 50 mV below vcm.
-- The strain rows hold (0.056 mV nominal, 0.123 mV on the worse mismatch sample, under uniaxial x
+- The strain rows hold (0.078 mV nominal, 0.082 mV on the worse mismatch sample, under uniaxial x
   tension rising from the left edge), but only because the bias's replicas, strained at the
   core's centre as the plan places it, cancel most of the core's shift; the part's shift depends
   on where the bias sits against the OTA (doc/failures.md, Strain).
-- The noise estimate reads 217.8 uVrms against the 150 uVrms stretch target.
+- The noise estimate reads 216.0 uVrms against the 150 uVrms stretch target.
 - The bootstrapped switch kicks 20-37 mV into the input behind 100 ohm when it opens at the top
   of the range, because its gate can only be discharged once the boost cap's bottom plate is on
   its way to vss.

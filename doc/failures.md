@@ -659,6 +659,11 @@ corner spread is +-10 %, the unit at ff, 125 C can differ by about 20 % between 
 the crossing needs about as much unit as the fast corner, where 1.08 V allows no more. The rows
 sfdr and settle of signoff/crossings.toml stay open at this crossing.
 
+The cost is at typ, where the unit is 12 % lower. In the CI run of commit 6cfb1aa every locked
+row holds, but settle reads 0.196 mV at typ against 0.2 mV (0.054 mV before) and SFDR 77.1 dB at
+typ (90.2 dB before): the positive step overshoots by 92 mV and the 45 ns read now falls near a
+peak of its ring (0.195 mV at 45 ns, 0.119 mV at 48 ns, 0.064 mV at 50 ns, extracted core).
+
 ## CI time
 
 **The extracted core takes 11-13 s of CPU per 100 ns clock.** A CI run on a clean clone took 84

@@ -106,8 +106,20 @@ draws once more), the same bench (`signoff sim signoff/boosh.toml strain --corne
 | mismatch sample 1 | -0.876 mV | 0.123 mV | the same |
 | mismatch sample 2 | +0.018 mV | 0.027 mV | the same |
 
-Every figure is within the 0.2 mV limit. The paragraph below was written for the circuit before
-the split (commit 900fa02).
+Every figure is within the 0.2 mV limit.
+
+The bias unit then moved from rhigh to rppd, with a cascode on the beta multiplier (doc/failures.md,
+Crossings). Its new devices draw from the kit's mismatch ahead of th_core, so the samples are new
+draws once more. The CI run of commit 6cfb1aa (strain bench, typ, width method, extracted core)
+reads:
+
+| circuit | unstrained offset | worst shift | its case |
+|---|---|---|---|
+| nominal | -0.245 mV | 0.078 mV | uniaxial x tension rising from the left edge |
+| mismatch sample 1 | -0.226 mV | 0.082 mV | the same |
+| mismatch sample 2 | +1.043 mV | 0.076 mV | the same |
+
+The paragraph below was written for the circuit before the split (commit 900fa02).
 
 The uniform cases move the offset by at most 0.027 mV. The gradients along x give the largest
 shifts, on the nominal circuit as much as on the samples, so they come from the drawn core's own
