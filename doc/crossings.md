@@ -386,9 +386,10 @@ positive step, and 19.42 mV of saturation margin (cmc_err_mv 12.6 mV); the locke
 
 signoff/crossings.toml now names th_core's extracted cell and runs the sfdr bench too, so its rows
 at its two corners come from the drawn core. The bias unit is now Vgs over rppd plus a copy of a
-cascoded beta multiplier's current (doc/failures.md, Crossings). The runs below are on the tree
-of commit 983238e, one corner each (extracted core, except the ota and startup benches, which run
-their blocks' schematics):
+cascoded beta multiplier's current (doc/failures.md, Crossings). The rows of
+signoff/crossings.toml below come from the CI run of commit 6cfb1aa, and the startup runs from the
+tree of commit 983238e, one corner each (extracted core, except the ota and startup benches, which
+run their blocks' schematics):
 
 ```
 signoff sim signoff/crossings.toml settle --corner fast_wcs
@@ -404,7 +405,7 @@ ss, 1.08 V, 125 C.
 | crossing | bench | figure | value | limit | status |
 |---|---|---|---|---|---|
 | ff, 1.32 V, 125 C, wcs | settle | err_mv | 1.370 mV (20.93 mV with the rhigh unit) | <= 0.2 mV | missed |
-| ff, 1.32 V, 125 C, wcs | sfdr | sfdr_db | 59.71 dB (37.79 dB with the rhigh unit) | >= 66 dB | missed |
+| ff, 1.32 V, 125 C, wcs | sfdr | sfdr_db | 59.72 dB (37.79 dB with the rhigh unit) | >= 66 dB | missed |
 | ff, 1.32 V, 125 C, wcs | pm | pm_deg | 76.0 deg | >= 55 deg | met |
 | ff, 1.32 V, 125 C, wcs | ota | sat_margin_mv | 23.17 mV (19.42 mV) | >= 25 mV | missed |
 | ff, 1.32 V, 125 C, wcs | startup | t_us, 100 ns and 100 us ramps | 0.36, 0.15 us | <= 5 us | met |

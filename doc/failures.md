@@ -647,7 +647,7 @@ the project (extracted core, fast_wcs):
 |---|---|---|---|---|---|
 | 1: unit as Vgs(xref_n) over 270 um of rppd plus a 6.5 um copy of the beta multiplier's current, both on rppd (+-10 % sheet spread against rhigh's +-25 %) | 8.2 uA | 0.810 mV | 64.18 dB | the multiplier's current moves 5 % per 0.1 V of supply, and the startup bench reads 5.15 us at ss, 1.08 V, -40 C with bcs passives and the 100 us ramp (against 5 us) | no |
 | 2: attempt 1 with a clamp on each NMOS booster's output (an NMOS from vdd, gate on vcn, 2 um / 0.5 um; 8 um / 0.13 um) added to the schematic and to the extracted netlist, not drawn | 8.2 uA | 0.639 mV; 0.681 mV | 65.88 dB; 65.46 dB | a redrawn OTA; vcn sits only 0.13 V below a booster's output at rest (ota bench operating point, every corner run), so the clamp conducts only far below that level | no |
-| 3: attempt 1 with xbeta_n2 cascoded (its drain held near xbeta_n1's), retuned to 350 um of rppd and an 8 um copy | 7.6 uA | 1.370 mV | 59.71 dB | the unit at typ falls from 10.0 to 8.8 uA | yes |
+| 3: attempt 1 with xbeta_n2 cascoded (its drain held near xbeta_n1's), retuned to 350 um of rppd and an 8 um copy; figures from the CI run of commit 6cfb1aa | 7.6 uA | 1.370 mV | 59.72 dB | the unit at typ falls from 10.0 to 8.8 uA | yes |
 
 Attempt 3 keeps the supply sensitivity of the old unit (-1.2 % to -1.6 % per 0.1 V) and brings
 the startup bench back to 3.76 us at that crossing. It takes the unit to 7.0-11.2 uA over the same
