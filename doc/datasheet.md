@@ -38,7 +38,7 @@ CMFB needs at most 15 clocks from empty caps (function bench, every corner).
 | ota | folded cascode, PMOS pair of 120 um / 0.5 um, 240 uA tail, 60 uA cascode branches, NMOS folding of 10 vbn and 8 cmc units per side, 6 PMOS source units per side; folded boosters on the NMOS cascodes, mirror boosters on the PMOS cascodes |
 | cmfb | switched-capacitor CMFB, 253 fF sense and 121 fF refresh caps, transmission gates |
 | phasegen | sg13g2 standard cells: two flip-flops for en, NAND/NOR non-overlap with delay cells, buf_4 and inv_4 drivers, a cross-coupled inv_2 pair on each phase |
-| bias | beta multiplier with a cascode on its degenerated side; a unit of Vgs over rppd plus a copy of the multiplier's current, 8.8 uA at typ and 7.0-11.2 uA over every corner with either passive corner; vbp, vcp, vcn, vbn and vcmref from units at the ota's drain voltages, vbn's and vcmref's units driven through followers, vcmi (4 pF) from a follower on vcn; 79 uA at typ |
+| bias | beta multiplier with a cascode on its degenerated side; a unit of Vgs over rppd plus a copy of the multiplier's current, 8.8 uA at typ and 7.0-11.2 uA over every process, supply, temperature and passive corner (bias operating point, doc/failures.md, Crossings); vbp, vcp, vcn, vbn and vcmref from units at the ota's drain voltages, vbn's and vcmref's units driven through followers, vcmi (4 pF) from a follower on vcn; 79 uA at typ |
 
 ## Layout
 
