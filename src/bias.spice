@@ -11,14 +11,14 @@ xbeta_n2 beta_n2_drain beta_gate_n beta_source vss sg13_lv_nmos w=8u l=1u ng=4 a
 * its drain-induced barrier lowering moved the multiplier's current by about 5 % per 0.1 V.
 xbeta_cas beta_gate_p beta_cas beta_n2_drain vss sg13_lv_nmos w=8u l=1u ng=4 as=1.8p ad=1.2p ps=13.8u pd=9.2u
 xbeta_cas_p beta_cas beta_gate_p vdd vdd sg13_lv_pmos w=4u l=1u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u $ copy of the multiplier current
-xbeta_cas_n1 beta_cas beta_cas beta_cas_low vss sg13_lv_nmos w=2u l=1u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u $ two diodes like xbeta_n1 put beta_cas a Vgs above it
+xbeta_cas_n1 beta_cas beta_cas beta_cas_low vss sg13_lv_nmos w=2u l=1u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u $ two diodes like xbeta_n1, so the cascode's source sits near beta_gate_n
 xbeta_cas_n2 beta_cas_low beta_cas_low vss vss sg13_lv_nmos w=2u l=1u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u
 xbeta_r beta_source vss vss rppd w=1u l=200u $ 52 kohm sets 1.0 uA at typ
 
 * unit current
 * The unit is Vgs(xref_n)/R plus a copy of the multiplier's current, both on rppd, whose sheet
 * resistance spreads +-10 % against rhigh's +-25 %. The Vgs term falls with temperature and
-* with fast transistors, the multiplier's term rises with both, so the unit is 8.8 uA at typ
+* with fast transistors, while the multiplier's term rises with both, so the unit is 8.8 uA at typ
 * and 7.0-11.2 uA over every process, supply, temperature and passive corner. A Vgs over
 * rhigh alone tracked its resistor only where the passive corner went with the transistors',
 * and spread over 5.3-16.2 uA.
